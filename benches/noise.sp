@@ -1,0 +1,32 @@
+* noise.sp  pisplit input-referred current noise at 100 kHz
+.include ../spice/pisplit.spice
+.include fixture.spice
+
+.param vin0 = 0.5
+.option sparse
+
+* Section at the typical code, 10 Mohm source, next-stage loads
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
+xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=12 level={vdd}
+vdd    vdd 0 {vdd}
+vsig   sig 0 dc {vin0} ac 1
+rsrc   sig in 10meg
+vpa    outpa pa 0
+xlpa   pa 0 pisplit_load
+vm     outm m 0
+xlm1   m 0 pisplit_load
+xlm2   m 0 pisplit_load
+
+.control
+set num_threads=1
+
+* KLU gives wrong .noise results, hence option sparse above.
+* Noise is referred to vsig in V/rtHz, and the 10 Mohm source turns it
+* into an input current (its own 0.04 pA/rtHz is included).
+noise v(outpa) vsig lin 1 100k 100k
+setplot noise1
+let in_pa = inoise_spectrum[0] / 10e6 * 1e12
+let out_pa = onoise_spectrum[0]
+echo "in_pa_rthz = $&in_pa"
+.endc
+.end

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# trim.py             production trim of the section on transistors
+# ---------------------------------------------------------------------------
+"""Run by the sign-off once per corner: f0 at codes 8 and 24, the linear fit
+of 1/f0 against the code, then f0 and Q at the picked code."""
+
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pisplit.measure import fit_trim, peak_and_q  # noqa: E402
+from pisplit.spice import read_wrdata, run_ngspice  # noqa: E402
+
+PROBE_CODES = (8, 24)
+TARGET_HZ = 100e3
+
+# Same front end as the section benches (10 Mohm source, diode loads)
+DECK = """* trim run at code {code}
+.include {header}
+.include {netlist}
+.include {root}/spice/pisplit.spice
+.include {root}/benches/fixture.spice
+
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
+xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
+vdd    vdd 0 {{vdd}}
+vsig   sig 0 dc 0.5 ac 1
+rsrc   sig in 10meg
+vpa    outpa pa 0
+xlpa   pa 0 pisplit_load
+vm     outm m 0
+xlm1   m 0 pisplit_load
+xlm2   m 0 pisplit_load
+
+.control
+set num_threads=1
+ac dec 200 10k 1meg
+let gain = mag(i(vpa) / ((v(sig) - v(in)) / 10e6))
+wrdata {data} gain
+.endc
+.end
+"""
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        sys.exit(f"trim: {name} is not set")
+    return value
+
+
+def centre(code, header, netlist, workdir):
+    data = workdir / f"gain_{code}.txt"
+    deck = DECK.format(code=code, header=header, netlist=netlist,
+                       root=ROOT, data=data.name)
+    run_ngspice(deck, workdir, f"trim_code{code}")
+    frequency, gain = read_wrdata(data, 1)
+    return peak_and_q(frequency, gain)
+
+
+def main():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    workdir = pathlib.Path(environment("SIGNOFF_DIR"))
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+
+    # Two probe codes, then the fit
+    code_a, code_b = PROBE_CODES
+    probe_a = centre(code_a, header, netlist, workdir)
+    probe_b = centre(code_b, header, netlist, workdir)
+    pick = fit_trim(code_a, probe_a.f0, code_b, probe_b.f0,
+                    target_hz=TARGET_HZ)
+
+    trimmed = centre(pick.code, header, netlist, workdir)
+    print(f"f0_code{code_a}_khz = {probe_a.f0 / 1e3:.4f}")
+    print(f"f0_code{code_b}_khz = {probe_b.f0 / 1e3:.4f}")
+    print(f"code = {pick.code}")
+    print(f"clamped = {int(pick.clamped)}")
+    print(f"f0_khz = {trimmed.f0 / 1e3:.4f}")
+    print(f"q = {trimmed.q:.4f}")
+    print(f"centre_gain = {trimmed.peak:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# measure.py          centre frequency, Q, trim code and distortion
+# ---------------------------------------------------------------------------
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+
+class Resonance(NamedTuple):
+    f0:   float
+    q:    float
+    peak: float
+
+
+class Trim(NamedTuple):
+    code:    int
+    clamped: bool
+    a:       float
+    b:       float
+    f0:      float
+
+
+def _series(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.isfinite(array).all():
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+# ---------------------------------------------------------------------------
+# Centre frequency and Q
+# ---------------------------------------------------------------------------
+
+def _crossing(x, y, level, top, step):
+    index = top
+    while y[index + step] >= level:
+        index += step
+        if not 0 < index < x.size - 1:
+            side = "below" if step < 0 else "above"
+            raise ValueError(f"the sweep has no -3 dB point {side} the peak")
+    inner, outer = index, index + step
+    fraction = (y[inner] - level) / (y[inner] - y[outer])
+    return x[inner] + fraction * (x[outer] - x[inner])
+
+
+def peak_and_q(freq, mag):
+    """Return the centre frequency, Q and peak gain of a bandpass sweep.
+
+    mag is the linear magnitude at each frequency of a log-spaced AC sweep.
+    f0 and the peak come from a parabola in log|H| against log f through the
+    largest point and its neighbours. Q is f0 over the distance between the
+    half-power points, which are interpolated linearly in log f.
+
+    The sweep must be dense enough for the three-point parabola. At Q = 8,
+    200 points a decade hold f0 and Q within 0.05%, while 100 points a
+    decade can leave Q up to 0.5% low.
+    """
+    freq = _series(freq, "freq")
+    mag = _series(mag, "mag")
+    if freq.shape != mag.shape:
+        raise ValueError("freq and mag differ in length")
+    if freq.size < 5:
+        raise ValueError(f"{freq.size} points are too few for a peak and its Q")
+    if (freq <= 0).any() or (np.diff(freq) <= 0).any():
+        raise ValueError("frequencies must be positive and increasing")
+    if (mag <= 0).any():
+        raise ValueError("magnitudes must be positive")
+
+    x = np.log(freq)
+    y = np.log(mag)
+    top = int(np.argmax(y))
+    if top in (0, freq.size - 1):
+        raise ValueError("the largest point is at an end of the sweep")
+
+    # vertex
+    span = slice(top - 1, top + 2)
+    curve, slope, offset = np.polyfit(x[span] - x[top], y[span], 2)
+    if curve >= 0:
+        raise ValueError("the top of the sweep is flat")
+    shift = -slope / (2 * curve)
+    x_peak = x[top] + shift
+    y_peak = offset + slope * shift / 2
+
+    # half-power points
+    level = y_peak - 0.5 * math.log(2)
+    if y[top] < level:
+        raise ValueError("the sweep is too coarse to place the -3 dB points")
+    low = _crossing(x, y, level, top, -1)
+    high = _crossing(x, y, level, top, +1)
+
+    f0 = math.exp(x_peak)
+    return Resonance(f0, f0 / (math.exp(high) - math.exp(low)), math.exp(y_peak))
+
+
+# ---------------------------------------------------------------------------
+# Production trim
+# ---------------------------------------------------------------------------
+
+def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
+    """Pick the trim code from f0 measured at two codes.
+
+    The array is C = C0 + code*dC, so 1/f0 = a + b*code holds exactly. The
+    code returned is the integer nearest to (1/target_hz - a)/b, clamped to
+    0..codes-1. A tie goes to the higher code, which for a growing array
+    (b > 0) is also the code whose f0 lies nearer the target in hertz.
+    """
+    for label, value in (("f0_a", f0_a), ("f0_b", f0_b), ("target_hz", target_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{label} must be positive and finite, not {value}")
+    if code_a == code_b:
+        raise ValueError("the two trim points share one code")
+    if codes < 1:
+        raise ValueError("there must be at least one code")
+
+    b = (1 / f0_b - 1 / f0_a) / (code_b - code_a)
+    a = 1 / f0_a - b * code_a
+    if b == 0:
+        raise ValueError("f0 does not move with the code")
+
+    # Ties are widened by 1e-9 of a step to avoid losing one to rounding noise.
+    ideal = (1 / target_hz - a) / b
+    nearest = math.floor(ideal + 0.5 + 1e-9)
+    code = min(max(nearest, 0), codes - 1)
+
+    period = a + b * code
+    if period <= 0:
+        raise ValueError(f"the fit gives no positive f0 at code {code}")
+    return Trim(code, code != nearest, a, b, 1 / period)
+
+
+# ---------------------------------------------------------------------------
+# Distortion
+# ---------------------------------------------------------------------------
+
+def thd(t, y, f0, harmonics=9, periods=None):
+    """Return the THD in percent of a periodic waveform at fundamental f0.
+
+    The last whole periods of the record (or the last `periods` of them) are
+    resampled uniformly, at 64 points per period of the highest harmonic,
+    and the result is 100*sqrt(|H2|^2 + ... + |Hn|^2)/|H1| with n = harmonics.
+    """
+    t = _series(t, "t")
+    y = _series(y, "y")
+    if t.shape != y.shape:
+        raise ValueError("t and y differ in length")
+    if t.size < 2 or (np.diff(t) <= 0).any():
+        raise ValueError("time must be increasing")
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError(f"f0 must be positive and finite, not {f0}")
+    if not isinstance(harmonics, (int, np.integer)) or harmonics < 2:
+        raise ValueError("harmonics must be an integer of at least 2")
+
+    recorded = math.floor((t[-1] - t[0]) * f0 + 1e-9)
+    if recorded < 2:
+        raise ValueError("the record is shorter than two periods")
+    if periods is None:
+        periods = recorded
+    if not isinstance(periods, (int, np.integer)) or not 1 <= periods <= recorded:
+        raise ValueError(f"periods must be an integer from 1 to {recorded}")
+
+    # uniform resampling
+    per_period = 64 * harmonics
+    step = 1 / (f0 * per_period)
+    grid = t[-1] - periods / f0 + step * np.arange(periods * per_period)
+    samples = np.interp(grid, t, y)
+
+    # harmonic lines
+    spectrum = np.abs(np.fft.rfft(samples))
+    lines = spectrum[periods * np.arange(1, harmonics + 1)]
+    if lines[0] <= 1e-12 * spectrum.max():
+        raise ValueError("the waveform has no fundamental at f0")
+    return 100 * math.sqrt(np.sum(lines[1:] ** 2)) / lines[0]

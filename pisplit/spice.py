@@ -1,0 +1,175 @@
+# ---------------------------------------------------------------------------
+# spice.py            ngspice runs, wrdata files and printed figures
+# ---------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run or one of its output files cannot be trusted."""
+
+
+# ---------------------------------------------------------------------------
+# wrdata files
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path, columns, single_scale=False, complex_data=False):
+    """Read an ngspice wrdata file and return (scale, vector, ...) arrays.
+
+    columns is the number of vectors in the file. ngspice repeats the scale
+    column before every vector unless `set wr_singlescale` was given, in
+    which case pass single_scale=True. With complex_data=True every vector
+    is written as a real and an imaginary column and is returned complex.
+    """
+    path = Path(path)
+    if not isinstance(columns, int) or columns < 1:
+        raise ValueError(f"columns must be a positive integer, not {columns!r}")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no wrdata file")
+
+    width = 2 if complex_data else 1
+    if single_scale:
+        expected = 1 + columns * width
+        scales = [0]
+    else:
+        expected = columns * (1 + width)
+        scales = list(range(0, expected, 1 + width))
+
+    # rows
+    rows = []
+    numbers = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != expected:
+            raise SpiceError(f"{path}:{number}: {len(fields)} columns where "
+                             f"{expected} were expected: {line.strip()!r}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a row of numbers: "
+                             f"{line.strip()!r}") from None
+        numbers.append(number)
+    if not rows:
+        raise SpiceError(f"{path}: empty wrdata file")
+
+    table = np.array(rows)
+    bad = ~np.isfinite(table).all(axis=1)
+    if bad.any():
+        raise SpiceError(f"{path}:{numbers[int(np.argmax(bad))]}: NaN or infinite value")
+
+    # repeated scales
+    for index in scales[1:]:
+        if not np.array_equal(table[:, index], table[:, 0]):
+            raise SpiceError(f"{path}: scale column {index + 1} differs from column 1, "
+                             "so the file does not hold the vectors expected")
+
+    # vectors
+    data = np.delete(table, scales, axis=1)
+    if complex_data:
+        vectors = [data[:, 2 * k] + 1j * data[:, 2 * k + 1] for k in range(columns)]
+    else:
+        vectors = [data[:, k] for k in range(columns)]
+    return (table[:, 0], *vectors)
+
+
+# ---------------------------------------------------------------------------
+# Batch runs
+# ---------------------------------------------------------------------------
+
+ERROR_LINES = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"error:", re.IGNORECASE),
+    re.compile(r"\bmeas\w*\b.*\bfailed\b", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"doAnalyses", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"instance line, ignored", re.IGNORECASE),
+]
+
+
+def log_errors(text):
+    """Return the lines of an ngspice log that report a failure."""
+    return [line.strip() for line in text.splitlines()
+            if any(pattern.search(line) for pattern in ERROR_LINES)]
+
+
+def run_ngspice(deck_text, workdir, name, timeout=None):
+    """Run deck_text as NAME.sp in workdir with `ngspice -b` and return the log.
+
+    Standard output and standard error both go to NAME.log. SpiceError is
+    raised when ngspice is missing, exits non-zero, runs past timeout
+    seconds, or leaves an error line in the log.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SpiceError("ngspice is not on PATH")
+
+    with log.open("w") as stream:
+        try:
+            result = subprocess.run([executable, "-b", deck.name], cwd=workdir,
+                                    stdin=subprocess.DEVNULL, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{deck}: ngspice ran past {timeout} s") from None
+        except OSError as error:
+            raise SpiceError(f"{deck}: ngspice could not be started: {error}") from None
+
+    text = log.read_text(errors="replace")
+    problems = log_errors(text)
+    if result.returncode != 0 or problems:
+        lines = "\n".join(problems) or "(no error line in the log)"
+        raise SpiceError(f"{deck}: ngspice exit status {result.returncode}, "
+                         f"see {log}\n{lines}")
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Printed figures
+# ---------------------------------------------------------------------------
+
+FIGURE = re.compile(r"\s*([A-Za-z_][\w.#]*(?:\([^()\s]*\))?)\s*=(.*)")
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+ANNOTATIONS = re.compile(r"(?:\s*[A-Za-z]+=\s*\S+)*\s*")
+UNIT = re.compile(r"\s*[A-Za-z]+\.?\s*")
+
+
+def parse_figures(text):
+    """Read the "name = number" lines of a bench log into a dict.
+
+    ngspice's own notes after the number (at=, targ=, trig=) are allowed.
+    A number followed by a single word, as in ngspice's resource report
+    ("Stack = 0 bytes."), is not a figure. SpiceError is raised for a value
+    that is not a finite number and for a name given twice.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = FIGURE.fullmatch(line)
+        if match is None:
+            continue
+        name, rest = match.groups()
+        value, _, tail = rest.strip().partition(" ")
+        if tail and UNIT.fullmatch(tail):
+            continue
+
+        if not NUMBER.fullmatch(value) or not ANNOTATIONS.fullmatch(tail):
+            raise SpiceError(f"line {number}: figure {name} has no readable "
+                             f"number: {line.strip()!r}")
+        if not np.isfinite(float(value)):
+            raise SpiceError(f"line {number}: figure {name} is out of range: {value}")
+        if name in figures:
+            raise SpiceError(f"line {number}: figure {name} is given twice")
+        figures[name] = float(value)
+    return figures
