@@ -10,7 +10,7 @@ from pathlib import Path
 # Array plan
 # ---------------------------------------------------------------------------
 
-UNIT_SIDE       = 4.25      # um, square cap_mim_m3_1 unit
+UNIT_SIDE       = 3.72      # um, square cap_mim_m3_1 unit
 FIXED_LSB       = 26
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um

@@ -6,7 +6,7 @@
 import argparse
 from pathlib import Path
 
-UNITS       = 95
+UNITS       = 136
 UNIT_WIDTH  = 0.69      # um
 UNIT_LENGTH = 4.7       # um
 PER_ROW     = 20

@@ -338,8 +338,8 @@ C {devices/lab_pin.sym} 420 530 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {cascode gate} 1400 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MW1
-W=0.5
-L=8
+W=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -374,9 +374,9 @@ C {devices/lab_pin.sym} 1380 120 0 0 {name=l85 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 120 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {start-up} 1700 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MSP
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MSU
 W=0.42
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,11 +389,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l89 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l89 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l90 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 120 0 0 {name=MSD
-W=2
+W=1
 L=1
 nf=1
 mult=1
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 1720 90 0 1 {name=l92 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l93 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1720 150 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 120 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 240 0 0 {name=MSK
+C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=MSK
 W=1
 L=1
 nf=1
@@ -424,29 +424,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 210 0 1 {name=l96 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1680 240 0 0 {name=l97 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1720 270 0 1 {name=l98 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1720 240 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MSC
-W=0.42
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 -30 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 0 0 0 {name=l101 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1920 30 0 1 {name=l102 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1920 0 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 120 0 0 {name=MSR
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l96 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1880 120 0 0 {name=l97 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1920 150 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 120 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 120 0 0 {name=MSKC
 W=1
 L=1
 nf=1
@@ -460,25 +442,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 90 0 1 {name=l104 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1880 120 0 0 {name=l105 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1920 150 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 120 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 240 0 0 {name=MSH
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 210 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1880 240 0 0 {name=l109 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1920 270 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 240 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 90 0 1 {name=l100 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 2080 120 0 0 {name=l101 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 120 0 1 {name=l103 sig_type=std_logic lab=vss}
