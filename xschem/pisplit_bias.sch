@@ -446,3 +446,15 @@ C {devices/lab_pin.sym} 2120 90 0 1 {name=l100 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 2080 120 0 0 {name=l101 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {W 8 / L 4 source unit at IBIAS, long for matching} 70 -25 0 0 0.2 0.2 {}
+T {cascode, same unit as in the sources} 70 95 0 0 0.2 0.2 {}
+T {1x side, two core units at IBIAS} 70 275 0 0 0.2 0.2 {}
+T {2x side, four units at IBIAS/2 (K = 2)} 470 275 0 0 0.2 0.2 {}
+T {6.5 units of the R1 unit set IBIAS near 1.5 uA} 70 475 0 0 0.2 0.2 {}
+T {W 1 / L 4, VSG 0.2 V above a mirror unit} 1470 -25 0 0 0.2 0.2 {}
+T {core unit feeds IBIAS into MW1} 1470 95 0 0 0.2 0.2 {}
+T {W 0.42 / L 8 pull-up on vbn, 40 nA after start} 1770 -25 0 0 0.2 0.2 {}
+T {pulls kick low once vbn is up} 1770 95 0 0 0.2 0.2 {}
+T {start-up leg into vbp} 1970 95 0 0 0.2 0.2 {}
+T {also pulls vcasp down, because a high vcasp
+holds the cascodes off at zero current} 2170 95 0 0 0.2 0.2 {}

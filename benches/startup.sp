@@ -1,0 +1,70 @@
+* startup.sp  pisplit start-up from a supply ramp
+.include ../spice/pisplit.spice
+.include fixture.spice
+
+.param ramp_us = 1
+.param settle_us = 200
+.param vin0 = 0.6
+.csparam ramp_us = {ramp_us}
+.csparam settle_us = {settle_us}
+.csparam vdd_full = {vdd}
+
+* Section at the typical code, supply ramped from 0 V
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
+xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=12 level={vdd}
+vdd    vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
+vsig   sig 0 {vin0}
+rsrc   sig in 10meg
+vpa    outpa pa 0
+xlpa   pa 0 pisplit_load
+vm     outm m 0
+xlm1   m 0 pisplit_load
+xlm2   m 0 pisplit_load
+
+* Working state of the bias, for the forced-on operating point only
+.nodeset v(xdut.xbias.vbn)=0.78 v(xdut.vbp)=0.6 v(xdut.vcasp)=0.35
++ v(xdut.xbias.kick)=0
+
+.control
+set num_threads=1
+
+* Forced-on supply current, at the full supply
+op
+let idd_on = -i(vdd)
+let idd_on_ua = idd_on * 1e6
+echo "idd_on_ua = $&idd_on_ua"
+set idd_on = "$&idd_on"
+destroy all
+
+* Supply ramp, then the settling time against the forced-on current
+let tstop = (ramp_us + settle_us) * 1u
+let tmax = tstop / 2000
+tran $&tmax $&tstop 0 $&tmax
+let deviation = abs(-i(vdd) - $idd_on) / $idd_on
+let last = length(deviation) - 1
+let v90 = 0.9 * vdd_full
+meas tran t90 when v(vdd) = $&v90 rise=1
+if deviation[last] > 0.05
+  echo "start-up: supply current is off the forced-on value at the end of the run"
+  let startup_us = tstop * 1e6
+else
+  meas tran t_settled when deviation = 0.05 cross=last
+  * A slow ramp can bring the current within 5% before the supply reaches
+  * 90%, which counts as no delay.
+  let startup_us = (t_settled - t90) * 1e6
+  if startup_us < 0
+    let startup_us = 0
+  end
+end
+echo "startup_us = $&startup_us"
+
+* Start-up leg and its detector at the end of the run (device values are the
+* last time point)
+let leg = @m.xdut.xbias.xmsk.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmskc.msky130_fd_pr__nfet_01v8[id]
+let startup_leg_na = leg * 1e9
+let detector = @m.xdut.xbias.xmsu.msky130_fd_pr__pfet_01v8[id]
+let startup_detector_na = abs(detector) * 1e9
+echo "startup_leg_na = $&startup_leg_na"
+echo "startup_detector_na = $&startup_detector_na"
+.endc
+.end
