@@ -2,7 +2,7 @@
 .include ../spice/pisplit.spice
 .include fixture.spice
 
-.param vin0 = 0.5
+.param vin0 = 0.6
 .param code = 12
 
 * Section at the typical code, 10 Mohm source, next-stage loads

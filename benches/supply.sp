@@ -2,7 +2,7 @@
 .include ../spice/pisplit.spice
 .include fixture.spice
 
-.param vin0 = 0.5
+.param vin0 = 0.6
 
 * Section at the typical code, 10 Mohm source, next-stage loads
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit

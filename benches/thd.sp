@@ -2,7 +2,7 @@
 .include ../spice/pisplit.spice
 .include fixture.spice
 
-.param vin0  = 0.5
+.param vin0  = 0.6
 .param fsig  = 100k
 .param vpeak = 0.1
 
@@ -49,15 +49,27 @@ set t_max = "$&t_max"
 set f0_khz = "$&f0_khz"
 destroy all
 
-* 40 periods, the last 10 of them for the spectrum
+* 40 periods, the last 10 of them for the spectrum. The gain compresses at
+* this level, so the input is scaled twice more from the transient's own
+* output peak.
+let target = 0.4 * $ibias_ua * 1e-6
+set target = "$&target"
 alterparam fsig = $frequency
-alterparam vpeak = $amplitude
-reset
-tran $t_max $t_stop 0 $t_max
-meas tran out_high max i(vpa) from=$t_half to=$t_stop
-meas tran out_low  min i(vpa) from=$t_half to=$t_stop
-let peak_ua = (out_high - out_low) / 2 * 1e6
-echo "outpa_peak_ua = $&peak_ua"
+repeat 3
+  alterparam vpeak = $amplitude
+  reset
+  tran $t_max $t_stop 0 $t_max
+  meas tran out_high max i(vpa) from=$t_half to=$t_stop
+  meas tran out_low  min i(vpa) from=$t_half to=$t_stop
+  let peak = (out_high - out_low) / 2
+  let peak_ua = peak * 1e6
+  let scaled = $amplitude * $target / peak
+  set peak_ua = "$&peak_ua"
+  set used = "$amplitude"
+  set amplitude = "$&scaled"
+end
+echo "outpa_peak_ua = $peak_ua"
+echo "input_peak_v = $used"
 echo "ibias_ua = $ibias_ua"
 linearize i(vpa)
 wrdata outpa_thd.txt i(vpa)

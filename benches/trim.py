@@ -28,7 +28,7 @@ DECK = """* trim run at code {code}
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
 vdd    vdd 0 {{vdd}}
-vsig   sig 0 dc 0.5 ac 1
+vsig   sig 0 dc 0.6 ac 1
 rsrc   sig in 10meg
 vpa    outpa pa 0
 xlpa   pa 0 pisplit_load

@@ -146,13 +146,15 @@ ANNOTATIONS = re.compile(r"(?:\s*[A-Za-z]+=\s*\S+)*\s*")
 UNIT = re.compile(r"\s*[A-Za-z]+\.?\s*")
 
 
-def parse_figures(text):
+def parse_figures(text, names=None):
     """Read the "name = number" lines of a bench log into a dict.
 
     ngspice's own notes after the number (at=, targ=, trig=) are allowed.
     A number followed by a single word, as in ngspice's resource report
-    ("Stack = 0 bytes."), is not a figure. SpiceError is raised for a value
-    that is not a finite number and for a name given twice.
+    ("Stack = 0 bytes."), is not a figure. With names, only those figures
+    are read, so a measure repeated in a loop elsewhere in the log does no
+    harm. SpiceError is raised for a value that is not a finite number and
+    for a name given twice.
     """
     figures = {}
     for number, line in enumerate(text.splitlines(), 1):
@@ -160,6 +162,8 @@ def parse_figures(text):
         if match is None:
             continue
         name, rest = match.groups()
+        if names is not None and name not in names:
+            continue
         value, _, tail = rest.strip().partition(" ")
         if tail and UNIT.fullmatch(tail):
             continue

@@ -10,11 +10,11 @@ from pathlib import Path
 # Array plan
 # ---------------------------------------------------------------------------
 
-UNIT_SIDE       = 3.72      # um, square cap_mim_m3_1 unit
+UNIT_SIDE       = 3.75      # um, square cap_mim_m3_1 unit
 FIXED_LSB       = 26
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um
-SWITCH_PER_UNIT = 0.25      # um of switch width per capacitor unit
+SWITCH_PER_UNIT = 0.5       # um of switch width per capacitor unit
 
 ARRAYS = {
     "pisplit_c1": {"units_per_lsb": 4, "bottom": "vss",

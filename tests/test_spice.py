@@ -223,3 +223,10 @@ def test_parse_bad_number(line):
 def test_parse_twice():
     with pytest.raises(SpiceError, match="f0 is given twice"):
         parse_figures("f0 = 1\nq = 4\nf0 = 1\n")
+
+
+def test_parse_figures_by_name():
+    text = "peak = 1\npeak = 2\nthd_f0_khz = 100.5\n"
+    assert parse_figures(text, names=("thd_f0_khz",)) == {"thd_f0_khz": 100.5}
+    with pytest.raises(SpiceError, match="twice"):
+        parse_figures(text, names=("peak",))

@@ -156,8 +156,8 @@ C {devices/lab_pin.sym} 620 150 0 1 {name=l30 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {1x and 2x nMOS units} 0 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1A
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,8 +174,8 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l33 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MN1B
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=l37 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2A
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,8 +210,8 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l41 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l42 sig_type=std_logic lab=nrb}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN2B
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,8 +228,8 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l45 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l46 sig_type=std_logic lab=nrb}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2C
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -246,8 +246,8 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l49 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l50 sig_type=std_logic lab=nrb}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN2D
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -356,8 +356,8 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l81 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l82 sig_type=std_logic lab=vcasp}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MNW
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

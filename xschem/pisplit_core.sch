@@ -10,8 +10,8 @@ W 1.1 / L 4 gives gm/ID near 8.6 at 1.5 uA (THD),
 4.4 um2 for sigma(B) under 1 %, and 3 gate units
 at amp near 75 fF for the OUTM bandwidth.} -200 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l0g sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l0s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l0b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M1B1
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 240 0 0 0 {name=l1g sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l1s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l1b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1B2
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} 500 0 0 0 {name=l2g sig_type=std_logic lab=amp}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l2s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l2b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M2A
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l3g sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l3s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l3b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M2B1
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l4g sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l4s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l4b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M2B2
-W=1.1
-L=4
+W=1.65
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
