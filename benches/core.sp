@@ -79,6 +79,8 @@ meas ac outm_bw when outm_gain = edge fall=1
 let outm_bw_mhz = outm_bw / 1e6
 echo "ratio_pb_pa = $&ratio_pb_pa"
 echo "b_gain = $&b_gain"
+echo "b_gain_short = $&b_gain_short"
+echo "ratio_pb_pa_short = $&ratio_pb_pa_short"
 echo "outm_low_gain = $&outm_low"
 echo "outm_bw_mhz = $&outm_bw_mhz"
 .endc
