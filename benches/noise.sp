@@ -23,10 +23,9 @@ set num_threads=1
 * KLU gives wrong .noise results, hence option sparse above.
 * Noise is referred to vsig in V/rtHz, and the 10 Mohm source turns it
 * into an input current (its own 0.04 pA/rtHz is included).
-noise v(outpa) vsig lin 1 100k 100k
+noise v(outpa) vsig lin 3 99k 101k
 setplot noise1
-let in_pa = inoise_spectrum[0] / 10e6 * 1e12
-let out_pa = onoise_spectrum[0]
+let in_pa = inoise_spectrum[1] / 10e6 * 1e12
 echo "in_pa_rthz = $&in_pa"
 .endc
 .end

@@ -3,7 +3,7 @@
 .include fixture.spice
 
 .param code   = 0
-.param vin0   = 0.5
+.param vin0   = 0.6
 .param vstep  = 1
 .param tstep  = 20u
 
@@ -29,15 +29,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alterparam code = $code
   reset
   tran 20n 120u 0 200n
-  meas tran settled avg i(vpa) from=15u to=20u
+  meas tran final avg i(vpa) from=110u to=120u
   meas tran early_high max i(vpa) from=30u to=60u
   meas tran early_low  min i(vpa) from=30u to=60u
   meas tran late_high  max i(vpa) from=90u to=120u
   meas tran late_low   min i(vpa) from=90u to=120u
-  let early = early_high - settled
-  let early_down = settled - early_low
-  let late = late_high - settled
-  let late_down = settled - late_low
+  let early = early_high - final
+  let early_down = final - early_low
+  let late = late_high - final
+  let late_down = final - late_low
   let early = (early + early_down + abs(early - early_down)) / 2
   let late = (late + late_down + abs(late - late_down)) / 2
   let decay = late / early
