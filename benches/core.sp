@@ -53,6 +53,7 @@ meas tran outm_dc avg i(vm) from=150u to=200u
 meas tran tail_v avg v(tail) from=150u to=200u
 meas tran in_v avg v(in) from=150u to=200u
 meas tran outpa_v avg v(outpa) from=150u to=200u
+meas tran outm_v avg v(outm) from=150u to=200u
 let outpa_load_ua = outpa_dc * 1e6
 let outm_load_ua = outm_dc * 1e6
 echo "outpa_load_ua = $&outpa_load_ua"
@@ -60,6 +61,7 @@ echo "outm_load_ua = $&outm_load_ua"
 echo "tail_v = $&tail_v"
 echo "in_v = $&in_v"
 echo "outpa_v = $&outpa_v"
+echo "outm_v = $&outm_v"
 
 * Small-signal gains about the operating point
 ac dec 50 100 100meg

@@ -5,6 +5,7 @@
 .param ramp_us = 1
 .param settle_us = 200
 .param vin0 = 0.6
+.param csrc_ff = 30
 .csparam ramp_us = {ramp_us}
 .csparam settle_us = {settle_us}
 .csparam vdd_full = {vdd}
@@ -15,6 +16,7 @@ xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=12 level={vdd}
 vdd    vdd 0 dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 vsig   sig 0 {vin0}
 rsrc   sig in 10meg
+csrc   in 0 {csrc_ff*1f}
 vpa    outpa pa 0
 xlpa   pa 0 pisplit_load
 vm     outm m 0

@@ -4,6 +4,7 @@
 
 .param code   = 0
 .param vin0   = 0.6
+.param csrc_ff = 30
 .param vstep  = 1
 .param tstep  = 20u
 
@@ -13,6 +14,7 @@ xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 pwl(0 {vin0} {tstep} {vin0} {tstep+100n} {vin0+vstep})
 rsrc   sig in 10meg
+csrc   in 0 {csrc_ff*1f}
 vpa    outpa pa 0
 xlpa   pa 0 pisplit_load
 vm     outm m 0

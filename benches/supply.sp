@@ -3,6 +3,7 @@
 .include fixture.spice
 
 .param vin0 = 0.6
+.param csrc_ff = 30
 
 * Section at the typical code, 10 Mohm source, next-stage loads
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
@@ -10,6 +11,7 @@ xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=12 level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 {vin0}
 rsrc   sig in 10meg
+csrc   in 0 {csrc_ff*1f}
 vpa    outpa pa 0
 xlpa   pa 0 pisplit_load
 vm     outm m 0

@@ -17,6 +17,7 @@ from pisplit.spice import read_wrdata, run_ngspice  # noqa: E402
 
 PROBE_CODES = (8, 24)
 TARGET_HZ = 100e3
+SOURCE_CAP_FF = 30          # nominal source capacitance at in
 
 # Same front end as the section benches (10 Mohm source, diode loads)
 DECK = """* trim run at code {code}
@@ -30,6 +31,7 @@ xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
 vdd    vdd 0 {{vdd}}
 vsig   sig 0 dc 0.6 ac 1
 rsrc   sig in 10meg
+csrc   in 0 {source_cap}f
 vpa    outpa pa 0
 xlpa   pa 0 pisplit_load
 vm     outm m 0
@@ -58,10 +60,10 @@ def environment(name):
     return value
 
 
-def centre(code, header, netlist, workdir):
+def centre(code, header, netlist, workdir, source_cap):
     data = workdir / f"gain_{code}.txt"
     deck = DECK.format(code=code, header=header, netlist=netlist,
-                       root=ROOT, data=data.name)
+                       root=ROOT, data=data.name, source_cap=source_cap)
     run_ngspice(deck, workdir, f"trim_code{code}")
     frequency, gain = read_wrdata(data, 1)
     return peak_and_q(frequency, gain)
@@ -72,15 +74,16 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     workdir = pathlib.Path(environment("SIGNOFF_DIR"))
     (workdir / ".spiceinit").write_text(SPICEINIT)
+    source_cap = float(os.environ.get("SIGNOFF_CSRC_FF", SOURCE_CAP_FF))
 
     # Two probe codes, then the fit
     code_a, code_b = PROBE_CODES
-    probe_a = centre(code_a, header, netlist, workdir)
-    probe_b = centre(code_b, header, netlist, workdir)
+    probe_a = centre(code_a, header, netlist, workdir, source_cap)
+    probe_b = centre(code_b, header, netlist, workdir, source_cap)
     pick = fit_trim(code_a, probe_a.f0, code_b, probe_b.f0,
                     target_hz=TARGET_HZ)
 
-    trimmed = centre(pick.code, header, netlist, workdir)
+    trimmed = centre(pick.code, header, netlist, workdir, source_cap)
     print(f"f0_code{code_a}_khz = {probe_a.f0 / 1e3:.4f}")
     print(f"f0_code{code_b}_khz = {probe_b.f0 / 1e3:.4f}")
     print(f"code = {pick.code}")
