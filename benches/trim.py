@@ -2,9 +2,6 @@
 # ---------------------------------------------------------------------------
 # trim.py             production trim of the section on transistors
 # ---------------------------------------------------------------------------
-"""Run by the sign-off once per corner: f0 at codes 8 and 24, the linear fit
-of 1/f0 against the code, then f0 and Q at the picked code."""
-
 import os
 import pathlib
 import sys

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MC1A
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l10 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=MC1B
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l18 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=MC2A
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l26 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 120 0 0 {name=MC2B
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 420 530 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {cascode gate} 1400 -90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MW1
-W=1
+W=1.5
 L=4
 nf=1
 mult=1
@@ -447,11 +447,11 @@ C {devices/lab_pin.sym} 2080 120 0 0 {name=l101 sig_type=std_logic lab=kick}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 120 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {W 8 / L 4 source unit at IBIAS, long for matching} 70 -25 0 0 0.2 0.2 {}
-T {cascode, same unit as in the sources} 70 95 0 0 0.2 0.2 {}
+T {W 16 / L 4 cascode, as in the sources} 70 95 0 0 0.2 0.2 {}
 T {1x side, two core units at IBIAS} 70 275 0 0 0.2 0.2 {}
 T {2x side, four units at IBIAS/2 (K = 2)} 470 275 0 0 0.2 0.2 {}
 T {6.5 units of the R1 unit set IBIAS near 1.5 uA} 70 475 0 0 0.2 0.2 {}
-T {W 1 / L 4, VSG 0.2 V above a mirror unit} 1470 -25 0 0 0.2 0.2 {}
+T {W 1.5 / L 4, VSG 0.16 V above a mirror unit} 1470 -25 0 0 0.2 0.2 {}
 T {core unit feeds IBIAS into MW1} 1470 95 0 0 0.2 0.2 {}
 T {W 0.42 / L 8 pull-up on vbn, 40 nA after start} 1770 -25 0 0 0.2 0.2 {}
 T {pulls kick low once vbn is up} 1770 95 0 0 0.2 0.2 {}

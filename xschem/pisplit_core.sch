@@ -6,9 +6,9 @@ S {}
 E {}
 T {pisplit_core.sch  split nMOS pair, gains -2 +1 +2} -200 -400 0 0 0.4 0.4 {}
 T {Every device is the bias core's 1x unit at IBIAS:
-W 1.1 / L 4 gives gm/ID near 8.6 at 1.5 uA (THD),
-4.4 um2 for sigma(B) under 1 %, and 3 gate units
-at amp near 75 fF for the OUTM bandwidth.} -200 -330 0 0 0.25 0.25 {}
+W 1.65 / L 6 gives gm/ID near 8.8 at 1.5 uA (THD),
+and holds the OUTPB output resistance up at 0.44 V of VDS.
+L 8 would put the OUTM bandwidth at 5 MHz at ss_hot.} -200 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A
 W=1.65
 L=6
