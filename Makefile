@@ -14,7 +14,7 @@ NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
             build/gen/pisplit_r1.sch
 
-.PHONY: all netlists generated section test check clean
+.PHONY: all netlists generated section plots test check clean
 
 # ---------------------------------------------------------------------------
 # Build and typical run
@@ -43,6 +43,10 @@ build/gen/pisplit_r1.sch: scripts/gen_r1.py
 
 section: netlists
 	$(SIGNOFF) sim $(CONFIG) section --corner tt
+
+# Datasheet curves in doc/, written by the script
+plots: netlists
+	$(PYTHON) scripts/plot_curves.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

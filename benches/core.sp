@@ -2,8 +2,6 @@
 .include ../spice/pisplit.spice
 .include fixture.spice
 
-.param vret0 = 0.5
-
 * Bias, sources and core as in the section, OUTPB into R1 to vret
 xbias    vdd 0 vbp vcasp pisplit_bias
 xsources vdd 0 vbp vcasp amp in outpa outm tail vref vret pisplit_sources
@@ -18,7 +16,7 @@ vpacore  outpa outpacore 0
 vmcore   outm outmcore 0
 
 * Signal current into amp, 10 Mohm source, DC blocked
-vsig     sig 0 dc 0 ac 1 pulse(0 0.1 10u 100n 100n 100u 200u)
+vsig     sig 0 dc 0 ac 1
 csig     sig sigc 1u
 rsrc     sigc amp 10meg
 
