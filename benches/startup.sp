@@ -10,6 +10,11 @@
 .csparam settle_us = {settle_us}
 .csparam vdd_full = {vdd}
 
+* Trapezoidal integration rings on the supply current after the ramp
+* (10% from one time point to the next at ss_cold with steady nodes), which
+* reads as a bias that never settles, so this bench integrates with gear.
+.option method=gear
+
 * Section at the typical code, supply ramped from 0 V
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=12 level={vdd}
