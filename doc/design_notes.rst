@@ -41,8 +41,9 @@ fails unless the peak is within 3% of 0.4·IBIAS; vret was raised to put in
 0.44 V above the tail at tt (0.59 V at ss_cold, within the switches' 0.6 V);
 the core unit went from L 4 um to L 6 um (W 1.65 um), and the array switches
 were doubled to 0.5 um per unit, which removed the fourth and fifth harmonics.
-THD is now 0.84% (thd, tt). L 8 um gave 0.76% but cut the OUTM bandwidth to
-5.0 MHz at ss_hot, so it was not taken.
+THD was then 0.84% (thd, tt), and is 0.87% with the vref filter of section 7.
+L 8 um gave 0.76% but cut the OUTM bandwidth to 5.0 MHz at ss_hot, so it was
+not taken.
 
 4 OUTPB ratio with OUTPB into R1
 ================================
@@ -73,19 +74,35 @@ of 2.63, and ff at 85 C and 1.62 V gave 3.33 (trim). Both corners run IBIAS
 above 2.2 uA at the low supply: the amp source's cascode had about 0.2 V left
 and went into triode, the tail units lost their headroom, and gm·R_B drifted
 about 4% from tt. Fix so far: W 16 um cascodes and tail units and the W 1.5 um
-cascode gate diode, which give 3.06 and 3.50 at the same corners with no
-change at tt. The level-shift source of the vret generator (MPR) is not
+cascode gate diode, which gave 3.06 and 3.50 at the same corners with no
+change at tt (3.18 and 3.57 with the present design). The level-shift source of the vret generator (MPR) is not
 cascoded and has 0.11 V across it at 1.62 V and 85 C, so the tail and in
 levels still move with the supply (tail 0.33 V at 1.62 V, 0.45 V at 1.98 V,
 ff at 85 C). This is open for the corner work.
 
-7 Input noise from the tail reference
-=====================================
+7 Input noise from the tail reference and vref
+==============================================
 
-The input noise is 5.9 pA/√Hz at tt (noise), against the plan's 3 pA/√Hz
-budget and the 5 pA/√Hz stretch row. The device breakdown at tt puts 3.8
-pA/√Hz on MTBR and 1.9 pA/√Hz on MPT (the tail reference, mirrored six times
-into the tail), 2.8 pA/√Hz on the bias core's nMOS and 1.5 pA/√Hz on the core
-itself. Tail noise enters every core branch and reaches in through OUTPB
-instead of cancelling, which the plan's thermal estimate left out. No fix is
-taken yet.
+The input noise was 5.9 pA/√Hz at tt (noise), against the plan's 3 pA/√Hz
+budget and the 5 pA/√Hz stretch row. The device breakdown at tt put 3.8
+pA/√Hz on MTBR and 1.9 pA/√Hz on MPT (a one-unit tail reference, mirrored six
+times into the tail), 2.8 pA/√Hz on the bias core's nMOS and 1.5 pA/√Hz on
+the core itself. Two paths were left out of the plan's thermal estimate. Noise
+of the tail reference enters every core branch and reaches in through OUTPB,
+and bias noise moves the level that vref is built on, which reaches the M2
+gates directly. Fixes: the tail reference is three units into three diode
+units (the tail mirror gain drops from 6 to 2, for 3 uA more supply current),
+and two W 10 um, L 15 um gate capacitors put 2.3 pF on vref. The noise is now
+3.2 to 4.7 pA/√Hz over the four corners (4.27 at tt). 4.6 pF gave 3.7 pA/√Hz
+at tt but raised THD to 0.92% and lowered Q by 3%, so half of it was kept.
+
+8 Start-up read as dead from integrator ringing
+===============================================
+
+After the vref filter went in, bias_startup reported the run length at
+ss_cold with the 1 us ramp, and the planted fault could no longer be told
+from the good circuit. The nodes had settled, but the supply current
+alternated between 17.7 and 19.9 uA from one time point to the next, about
+the 18.8 uA of the forced-on operating point. Cause: trapezoidal integration
+ringing on the current of the ideal supply source. Fix: the startup bench
+integrates with gear, and reads 1.1 us there.

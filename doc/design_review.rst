@@ -40,21 +40,21 @@ part is listed in signoff/pending.
      - serious
      - tt, 0.4·IBIAS peak. The pair's input voltage is not linear in its
        current and drives C2 inside the loop, so THD rises with gm/ID.
-     - gm/ID of 8.8 at tt (W 1.65 um, L 6 um). THD is 0.84%; the third
-       harmonic (0.72%) is this term, the rest came from M2B's drain swing
-       (design notes, section 3).
+     - gm/ID of 8.8 at tt (W 1.65 um, L 6 um). THD is 0.87%; the third
+       harmonic (about 0.7%) is this term, the rest comes from M2B's drain
+       swing (design notes, section 3).
      - thd bench (outpa_thd); the model's distortion term is pending
    * - R4
      - serious
      - ss_hot. A tail near 0.2 V has enough conductance to pull B low, and
        core_ratio does not see it because OUTPA loses the same share.
      - Cascoded 6·IBIAS tail at 0.257 V or more (ss_cold); the core bench
-       prints b_gain, 1.930 to 1.931 over the four corners.
+       prints b_gain, 1.930 to 1.932 over the four corners.
      - core bench b_gain at every corner, q_trimmed
    * - R5
      - serious
      - ss_cold, K = 4. gm·R_B drifts 3% over the corners, which moves Q 10%.
-     - K = 2. The drift is still visible (Q 3.62 at ss_hot against 3.99 at
+     - K = 2. The drift is still visible (Q 3.65 at ss_hot against 3.98 at
        tt); the model's per-corner record is pending.
      - q_trimmed; the model is pending
    * - R6
@@ -77,9 +77,10 @@ part is listed in signoff/pending.
        hundreds of fF at in and amp, so C2/C1 moves with the code.
      - C1's bottom plates grounded, C2's bottom plates all on amp, switches
        on the in side, estimated bottom-plate and routing capacitors in the
-       netlists, R1 centred on the loaded Q at the tt code (3.99). At tt, Q
-       still runs from 3.56 at code 0 to 4.41 at code 31, partly because f0
-       itself moves with the code; at the trimmed codes Q spans 3.62 to 4.21.
+       netlists, R1 centred on the loaded Q at the tt code (3.98). At tt, Q
+       still runs from 3.51 at code 0 to 4.42 at code 31, partly because
+       f0 itself moves with the code; at the trimmed codes Q spans 3.65 to
+       4.21.
      - trim bench q at every corner; the model's parasitic terms are pending
    * - R9
      - minor
@@ -93,13 +94,14 @@ part is listed in signoff/pending.
      - Mismatch. The ±15% Q spread row needs sigma of B near 0.36%, a unit
        whose gates would cut the OUTM bandwidth.
      - None; the row is expected to stay unmet. The 20-draw run gives Q from
-       3.10 to 5.12 at codes 0 and 31.
+       2.98 to 5.43 at codes 0 and 31.
      - step_ends (q per draw); the model is pending
    * - S1
      - serious
      - ff, 85 C, 1.62 V with a W 5 um, L 0.5 um next-stage diode. Its low
        VGS takes M2A and M1B out of saturation. Run outside CI: trimmed Q
-       1.09, and 2.58 even at tt.
+       1.10, and 2.55 even at tt, against 3.57 and 3.98 with the reference
+       load.
      - The port table gives the load (W 0.5 um, L 5 um per IBIAS) and a
        minimum output level of 0.75 V; every bench uses that load.
      - outpa_level and outm_level rows (0.89 V or more)
@@ -109,7 +111,7 @@ part is listed in signoff/pending.
        or bench covered it.
      - The port table gives 30 fF nominal and 100 fF at most, R1 is centred
        with 30 fF, and every section bench carries it. With 100 fF the
-       trimmed Q is 3.43 at ss_hot.
+       trimmed Q is 3.46 at ss_hot.
      - q_source_cap and step_decay_source_cap rows (30 and 100 fF)
    * - S3
      - serious

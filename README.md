@@ -35,20 +35,20 @@ four corners are those of the locked limits: tt (1.80 V, 27 C), ss_cold
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Trimmed f0 (kHz) | 96 to 104 | 99.14 | 99.72 | 99.76 | 99.97 | trim | met |
+| Trimmed f0 (kHz) | 96 to 104 | 99.41 | 100.21 | 100.50 | 100.27 | trim | met |
 | Trimmed code | 0 to 31 | 12 | 3 | 1 | 28 | trim | not clamped |
-| Q at the trimmed code | 3.0 to 5.5 | 3.99 | 3.87 | 3.62 | 4.21 | trim | met |
-| Step decay, worst of 32 codes | ≤ 0.9 | 0.033 | 0.086 | 0.103 | 0.013 | step | met |
-| Step decay, codes 0 and 31, 20 mismatch draws | ≤ 0.9 | 0.057 | | | | step_ends | met |
-| OUTPB over OUTPA, OUTPB into R1 | 1.98 to 2.02 | 1.902 | 1.889 | 1.898 | 1.892 | core | unmet, pending |
+| Q at the trimmed code | 3.0 to 5.5 | 3.98 | 3.87 | 3.65 | 4.21 | trim | met |
+| Step decay, worst of 32 codes | ≤ 0.9 | 0.033 | 0.081 | 0.105 | 0.013 | step | met |
+| Step decay, codes 0 and 31, 20 mismatch draws | ≤ 0.9 | 0.075 | | | | step_ends | met |
+| OUTPB over OUTPA, OUTPB into R1 | 1.98 to 2.02 | 1.902 | 1.889 | 1.897 | 1.892 | core | unmet, pending |
 | OUTPB over OUTPA, OUTPB shorted (printed only) | | 2.009 | 1.993 | 2.009 | 2.002 | core | |
-| B, OUTPB into R1 over the current into amp | | 1.931 | 1.931 | 1.931 | 1.930 | core | printed |
-| OUTM bandwidth (MHz) | ≥ 5 at ss_hot | 9.07 | 8.14 | 8.22 | 10.47 | core | met |
-| OUTPA THD at f0, 0.4 IBIAS peak (%) | ≤ 1 at tt | 0.843 | | | | thd | met |
-| Supply current (uA) | ≤ 40 at tt | 25.9 | | | | supply | met |
-| Start-up, 1 us ramp (us) | ≤ 50 | 0.93 | 1.03 | 1.22 | 0.66 | startup | met |
+| B, OUTPB into R1 over the current into amp | | 1.931 | 1.931 | 1.932 | 1.930 | core | printed |
+| OUTM bandwidth (MHz) | ≥ 5 at ss_hot | 10.63 | 9.58 | 9.11 | 12.68 | core | met |
+| OUTPA THD at f0, 0.4 IBIAS peak (%) | ≤ 1 at tt | 0.867 | | | | thd | met |
+| Supply current (uA) | ≤ 40 at tt | 28.9 | | | | supply | met |
+| Start-up, 1 us ramp (us) | ≤ 50 | 1.01 | 1.10 | 1.32 | 0.73 | startup | met |
 | Start-up, 1 ms ramp (us) | ≤ 50 | 0 | 0 | 0 | 0 | startup | met |
-| Input noise at 100 kHz (pA/√Hz) | ≤ 5, stretch | 5.88 | 4.41 | 5.01 | 6.12 | noise | unmet, printed |
+| Input noise at 100 kHz (pA/√Hz) | ≤ 5, stretch | 4.27 | 3.21 | 3.52 | 4.67 | noise | met |
 | Model against transistors on f0 (%) | ≤ 2 | | | | | model | not built, pending |
 | 3-sigma Q spread, model (%) | ≤ 15, stretch | | | | | model | not built |
 
@@ -89,8 +89,9 @@ hold the specification's rows are built on them.
 
 A wide, short next-stage diode (W 5 um, L 0.5 um) pulls OUTPA and OUTM down to
 the tail level and takes M2A and M1B out of saturation. With that load the
-trimmed Q was 2.58 at tt and 1.09 at ff, 85 C and 1.62 V, against 3.33 with
-the reference load (trim bench, run outside CI).
+trimmed Q was 2.55 at tt and 1.10 at ff, 85 C and 1.62 V, against 3.98 and
+3.57 with the reference load (trim bench with the load swapped, run outside
+CI).
 
 ## 4 Blocks
 
@@ -100,7 +101,7 @@ and the top is hand-written SPICE.
 | Cell | Source | Contents |
 | --- | --- | --- |
 | pisplit_bias | xschem/pisplit_bias.sch | Constant-gm beta multiplier, K = 2 (two 1x and four 2x units), R_B of 6.5 res_high_po units, cascoded pMOS mirror, cascode gate and a start-up whose leg turns off |
-| pisplit_sources | xschem/pisplit_sources.sch | Cascoded pfet_01v8 sources (IBIAS into amp, 2·IBIAS into in, 2·IBIAS into outpa, 4·IBIAS into outm), the 6·IBIAS cascoded nfet tail, the vref replica and the vret follower |
+| pisplit_sources | xschem/pisplit_sources.sch | Cascoded pfet_01v8 sources (IBIAS into amp, 2·IBIAS into in, 2·IBIAS into outpa, 4·IBIAS into outm), the 6·IBIAS cascoded nfet tail on a three-unit reference, the vref replica with 2.3 pF of gate capacitance, and the vret follower |
 | pisplit_core | xschem/pisplit_core.sch | Six identical nfet_01v8 units of W 1.65 um and L 6 um (M1A, M1B of two, M2A, M2B of two), each the bias core's 1x device |
 | pisplit_r1 | xschem/pisplit_r1.sch, written by scripts/gen_r1.py | R1, 124 res_high_po units of W 0.69 um and L 4.7 um in series |
 | pisplit_c1, pisplit_c2 | spice/pisplit_c1.spice and spice/pisplit_c2.spice, written by scripts/gen_arrays.py | 5-bit binary arrays of one cap_mim_m3_1 unit (3.75 um square), 4 units per LSB in C1 and 7 in C2, a fixed part of 26 LSB, nfet_01v8 switches on the in side |
@@ -156,7 +157,7 @@ a fixed seed and `reltol=1e-4`.
 The project's own rows guard the ports of section 3: outpa_level and
 outm_level hold both outputs at 0.75 V or more, and q_source_cap and
 step_decay_source_cap repeat the trim and step benches with 30 fF and 100 fF
-at `in` (Q 3.43 at ss_hot with 100 fF). One planted fault
+at `in` (Q 3.46 at ss_hot with 100 fF). One planted fault
 (tests/faults/no_startup.patch) ties the start-up leg's gates to vss, and
 bias_startup must fail under it. The measurement code in pisplit/ has pytest
 tests in tests/.
