@@ -2,6 +2,8 @@
 .include ../spice/pisplit.spice
 .include fixture.spice
 
+.csparam supply = {vdd}
+
 * Bias, sources and core as in the section, OUTPB into R1 to vret
 xbias    vdd 0 vbp vcasp pisplit_bias
 xsources vdd 0 vbp vcasp amp in outpa outm tail vref vret pisplit_sources
@@ -52,6 +54,8 @@ meas tran tail_v avg v(tail) from=150u to=200u
 meas tran in_v avg v(in) from=150u to=200u
 meas tran outpa_v avg v(outpa) from=150u to=200u
 meas tran outm_v avg v(outm) from=150u to=200u
+meas tran amp_v avg v(amp) from=150u to=200u
+let headroom_v = supply - amp_v
 let outpa_load_ua = outpa_dc * 1e6
 let outm_load_ua = outm_dc * 1e6
 echo "outpa_load_ua = $&outpa_load_ua"
@@ -60,6 +64,7 @@ echo "tail_v = $&tail_v"
 echo "in_v = $&in_v"
 echo "outpa_v = $&outpa_v"
 echo "outm_v = $&outm_v"
+echo "headroom_v = $&headroom_v"
 
 * Small-signal gains about the operating point
 ac dec 50 100 100meg
