@@ -77,7 +77,7 @@ about 4% from tt. Fix so far: W 16 um cascodes and tail units and the W 1.5 um
 cascode gate diode, which gave 3.06 and 3.50 at the same corners with no
 change at tt (3.18 and 3.57 with the present design). The level-shift source of the vret generator (MPR) is not
 cascoded and has 0.11 V across it at 1.62 V and 85 C, so the tail and in
-levels still move with the supply (tail 0.33 V at 1.62 V, 0.45 V at 1.98 V,
+levels still move with the supply (tail about 0.33 V at 1.62 V and 0.45 V at 1.98 V,
 ff at 85 C). This is open for the corner work.
 
 7 Input noise from the tail reference and vref
@@ -93,7 +93,7 @@ and bias noise moves the level that vref is built on, which reaches the M2
 gates directly. Fixes: the tail reference is three units into three diode
 units (the tail mirror gain drops from 6 to 2, for 3 uA more supply current),
 and two W 10 um, L 15 um gate capacitors put 2.3 pF on vref. The noise is now
-3.2 to 4.7 pA/√Hz over the four corners (4.27 at tt). 4.6 pF gave 3.7 pA/√Hz
+3.2 to 4.7 pA/√Hz over the four corners (4.26 at tt). 4.6 pF gave 3.7 pA/√Hz
 at tt but raised THD to 0.92% and lowered Q by 3%, so half of it was kept.
 
 8 Start-up read as dead from integrator ringing

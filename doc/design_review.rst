@@ -48,7 +48,7 @@ part is listed in signoff/pending.
      - serious
      - ss_hot. A tail near 0.2 V has enough conductance to pull B low, and
        core_ratio does not see it because OUTPA loses the same share.
-     - Cascoded 6·IBIAS tail at 0.257 V or more (ss_cold); the core bench
+     - Cascoded 6·IBIAS tail at 0.254 V or more (ss_cold); the core bench
        prints b_gain, 1.930 to 1.932 over the four corners.
      - core bench b_gain at every corner, q_trimmed
    * - R5
@@ -94,13 +94,13 @@ part is listed in signoff/pending.
      - Mismatch. The ±15% Q spread row needs sigma of B near 0.36%, a unit
        whose gates would cut the OUTM bandwidth.
      - None; the row is expected to stay unmet. The 20-draw run gives Q from
-       2.98 to 5.43 at codes 0 and 31.
+       2.90 to 5.13 at codes 0 and 31.
      - step_ends (q per draw); the model is pending
    * - S1
      - serious
      - ff, 85 C, 1.62 V with a W 5 um, L 0.5 um next-stage diode. Its low
        VGS takes M2A and M1B out of saturation. Run outside CI: trimmed Q
-       1.10, and 2.55 even at tt, against 3.57 and 3.98 with the reference
+       1.12, and 2.62 even at tt, against 3.57 and 3.98 with the reference
        load.
      - The port table gives the load (W 0.5 um, L 5 um per IBIAS) and a
        minimum output level of 0.75 V; every bench uses that load.

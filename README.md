@@ -35,20 +35,20 @@ four corners are those of the locked limits: tt (1.80 V, 27 C), ss_cold
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Trimmed f0 (kHz) | 96 to 104 | 99.41 | 100.21 | 100.50 | 100.27 | trim | met |
+| Trimmed f0 (kHz) | 96 to 104 | 99.38 | 100.17 | 100.48 | 100.24 | trim | met |
 | Trimmed code | 0 to 31 | 12 | 3 | 1 | 28 | trim | not clamped |
 | Q at the trimmed code | 3.0 to 5.5 | 3.98 | 3.87 | 3.65 | 4.21 | trim | met |
-| Step decay, worst of 32 codes | ≤ 0.9 | 0.033 | 0.081 | 0.105 | 0.013 | step | met |
-| Step decay, codes 0 and 31, 20 mismatch draws | ≤ 0.9 | 0.075 | | | | step_ends | met |
-| OUTPB over OUTPA, OUTPB into R1 | 1.98 to 2.02 | 1.902 | 1.889 | 1.897 | 1.892 | core | unmet, pending |
-| OUTPB over OUTPA, OUTPB shorted (printed only) | | 2.009 | 1.993 | 2.009 | 2.002 | core | |
-| B, OUTPB into R1 over the current into amp | | 1.931 | 1.931 | 1.932 | 1.930 | core | printed |
-| OUTM bandwidth (MHz) | ≥ 5 at ss_hot | 10.63 | 9.58 | 9.11 | 12.68 | core | met |
-| OUTPA THD at f0, 0.4 IBIAS peak (%) | ≤ 1 at tt | 0.867 | | | | thd | met |
+| Step decay, worst of 32 codes | ≤ 0.9 | 0.033 | 0.081 | 0.106 | 0.013 | step | met |
+| Step decay, codes 0 and 31, 20 mismatch draws | ≤ 0.9 | 0.059 | | | | step_ends | met |
+| OUTPB over OUTPA, OUTPB into R1 | 1.98 to 2.02 | 1.902 | 1.889 | 1.898 | 1.892 | core | unmet, pending |
+| OUTPB over OUTPA, OUTPB shorted (printed only) | | 2.009 | 1.993 | 2.009 | 2.001 | core | |
+| B, OUTPB into R1 over the current into amp | | 1.932 | 1.931 | 1.932 | 1.930 | core | printed |
+| OUTM bandwidth (MHz) | ≥ 5 at ss_hot | 10.63 | 9.57 | 9.11 | 12.67 | core | met |
+| OUTPA THD at f0, 0.4 IBIAS peak (%) | ≤ 1 at tt | 0.866 | | | | thd | met |
 | Supply current (uA) | ≤ 40 at tt | 28.9 | | | | supply | met |
 | Start-up, 1 us ramp (us) | ≤ 50 | 1.01 | 1.10 | 1.32 | 0.73 | startup | met |
 | Start-up, 1 ms ramp (us) | ≤ 50 | 0 | 0 | 0 | 0 | startup | met |
-| Input noise at 100 kHz (pA/√Hz) | ≤ 5, stretch | 4.27 | 3.21 | 3.52 | 4.67 | noise | met |
+| Input noise at 100 kHz (pA/√Hz) | ≤ 5, stretch | 4.26 | 3.20 | 3.52 | 4.66 | noise | met |
 | Model against transistors on f0 (%) | ≤ 2 | | | | | model | not built, pending |
 | 3-sigma Q spread, model (%) | ≤ 15, stretch | | | | | model | not built |
 
@@ -82,14 +82,14 @@ hold the specification's rows are built on them.
 | Port | Direction | DC level | Function and conditions |
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V | Supply and ground |
-| in | input | `vret`, 0.59 V (ss_cold) to 0.81 V (ss_hot) | Signal current from a source of 10 Mohm or more. Source capacitance 30 fF nominal, 100 fF at most; the design is centred on 30 fF |
+| in | input | `vret`, 0.59 V (ss_cold) to 0.80 V (ss_hot) | Signal current from a source of 10 Mohm or more. Source capacitance 30 fF nominal, 100 fF at most; the design is centred on 30 fF |
 | outpa | output | 0.89 to 0.97 V | +7 centre-band current on IBIAS of DC. Load: one diode-connected nfet_01v8 of W 0.5 um and L 5 um per IBIAS; the load must hold OUTPA at 0.75 V or more at every corner |
 | outm | output | 0.90 to 0.98 V | −14 centre-band current on 2·IBIAS of DC. Load: two such devices in parallel, holding OUTM at 0.75 V or more |
 | trim4 to trim0 | input | 0 or vdd, static | Capacitor code, trim4 the MSB; each pin drives its switch gates directly. Code 0 gives the highest f0 |
 
 A wide, short next-stage diode (W 5 um, L 0.5 um) pulls OUTPA and OUTM down to
 the tail level and takes M2A and M1B out of saturation. With that load the
-trimmed Q was 2.55 at tt and 1.10 at ff, 85 C and 1.62 V, against 3.98 and
+trimmed Q was 2.62 at tt and 1.12 at ff, 85 C and 1.62 V, against 3.98 and
 3.57 with the reference load (trim bench with the load swapped, run outside
 CI).
 
@@ -127,13 +127,15 @@ The DC levels are listed in the table below (core bench, schematic).
 | Node | tt | ss_cold | ss_hot | ff_cold | Set by |
 | --- | --- | --- | --- | --- | --- |
 | IBIAS (uA) | 1.51 | 0.97 | 1.45 | 1.49 | beta multiplier |
-| tail (V) | 0.348 | 0.257 | 0.337 | 0.301 | vref less the VGS of M2, vref a replica over 81 resistor units |
-| in (V) | 0.790 | 0.589 | 0.805 | 0.676 | vret follower, 74 units above vref |
-| outpa (V) | 0.934 | 0.900 | 0.972 | 0.892 | the next-stage load |
+| tail (V) | 0.344 | 0.254 | 0.334 | 0.297 | vref less the VGS of M2, vref a replica over 80 resistor units |
+| in (V) | 0.786 | 0.586 | 0.803 | 0.672 | vret follower, 74 units above vref |
+| outpa (V) | 0.934 | 0.899 | 0.972 | 0.892 | the next-stage load |
+| vdd less amp (V) | 0.62 | 0.55 | 0.45 | 0.86 | cascode headroom of the IBIAS source |
 
 `in` sits 0.44 V above the tail at tt, which keeps M2B out of its low-VDS
 region for OUTPA distortion, and at 0.59 V at ss_cold, which keeps the C2
-switches on at 1.62 V and −40 C.
+switches on at 1.62 V and −40 C. The tail stays at 0.25 V or more and the
+cascodes of the IBIAS source keep 0.45 V at 1.62 V.
 
 ## 6 Verification
 
