@@ -87,7 +87,8 @@ The input noise was 5.9 pA/√Hz at tt (noise), against the plan's 3 pA/√Hz
 budget and the 5 pA/√Hz stretch row. The device breakdown at tt put 3.8
 pA/√Hz on MTBR and 1.9 pA/√Hz on MPT (a one-unit tail reference, mirrored six
 times into the tail), 2.8 pA/√Hz on the bias core's nMOS and 1.5 pA/√Hz on
-the core itself. Two paths were left out of the plan's thermal estimate. Noise
+the core itself, and R_B's poly units gave 1.0 pA/√Hz, which also shows that
+res_high_po makes thermal noise in .noise. Two paths were left out of the plan's thermal estimate. Noise
 of the tail reference enters every core branch and reaches in through OUTPB,
 and bias noise moves the level that vref is built on, which reaches the M2
 gates directly. Fixes: the tail reference is three units into three diode
