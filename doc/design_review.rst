@@ -2,9 +2,10 @@
 pisplit design review
 ==========================
 
-The plan was reviewed before design work by reviewers who worked concrete
-cases through it by hand. A second reading of the plan and the specification
-added three cases (S1 to S3). The table below keeps each finding with its
+Before design work the plan went through a review in which concrete cases
+were worked through it by hand (R1 to R10). A second reading of the plan and
+the specification added three cases (S1 to S3), which were then checked here
+by simulation. The table below keeps each finding with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Pending" marks a part that is not built yet; each such
 part is listed in signoff/pending.
