@@ -8,8 +8,8 @@ while Q stays put. The active element is the split nMOS differential pair with
 three current outputs (−2, +1, +2) from "Multiple output CMOS current
 amplifier" (Bulletin of the Polish Academy of Sciences: Technical Sciences,
 vol. 64, no. 2, 2016, sections 2 and 5), moved from the paper's ±0.6 V
-supplies to one 1.8 V supply. Every block is first-cut transistors on the schematic; nothing
-is drawn yet.
+supplies to one 1.8 V supply. Every block is first-cut transistors on the
+schematic; nothing is drawn yet.
 
 ```
                  +------------------- OUTPB (+2) -------------------+
