@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pisplit.measure import fit_trim, peak_and_q  # noqa: E402
-from pisplit.spice import read_wrdata, run_ngspice  # noqa: E402
+from pisplit.spice import SPICEINIT, read_wrdata, run_ngspice  # noqa: E402
 
 PROBE_CODES = (8, 24)
 TARGET_HZ = 100e3
@@ -43,12 +43,6 @@ wrdata {data} gain
 .endc
 .end
 """
-
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
-
 
 def environment(name):
     value = os.environ.get(name, "")

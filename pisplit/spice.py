@@ -94,6 +94,13 @@ ERROR_LINES = [
 ]
 
 
+# The sign-off's own ngspice settings, for decks that a script runs itself
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
 def log_errors(text):
     """Return the lines of an ngspice log that report a failure."""
     return [line.strip() for line in text.splitlines()

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pisplit.spice import read_wrdata, run_ngspice  # noqa: E402
+from pisplit.spice import SPICEINIT, read_wrdata, run_ngspice  # noqa: E402
 
 CODES = (0, 12, 31)
 LEAVES = ["build/netlist/pisplit_bias.spice", "build/netlist/pisplit_sources.spice",
@@ -68,9 +68,6 @@ wrdata {data} i(vpa)
 .endc
 .end
 """
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
 
 def front(code):
     pdk = os.environ.get("PDK_ROOT")
