@@ -158,7 +158,7 @@ T {1x and 2x nMOS units} 0 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1A
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MN1B
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 220 300 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2A
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 420 300 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN2B
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 620 300 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2C
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 820 300 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN2D
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 1420 0 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 120 0 0 {name=MNW
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

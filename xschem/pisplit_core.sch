@@ -6,13 +6,14 @@ S {}
 E {}
 T {pisplit_core.sch  split nMOS pair, gains -2 +1 +2} -200 -400 0 0 0.4 0.4 {}
 T {Every device is the bias core's 1x unit at IBIAS:
-W 1.65 / L 6 gives gm/ID near 8.8 at 1.5 uA (THD),
+W 1.65 / L 6 in two fingers of 0.825 um, the half-units
+of the common-centroid row, gives gm/ID near 8.8 at 1.5 uA (THD),
 and holds the OUTPB output resistance up at 0.44 V of VDS.
 L 8 would put the OUTM bandwidth at 5 MHz at ss_hot.} -200 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1A
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -31,7 +32,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l0b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M1B1
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -50,7 +51,7 @@ C {devices/lab_pin.sym} 280 0 0 1 {name=l1b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M1B2
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +70,7 @@ C {devices/lab_pin.sym} 540 0 0 1 {name=l2b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M2A
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,7 +89,7 @@ C {devices/lab_pin.sym} 800 0 0 1 {name=l3b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M2B1
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,7 +108,7 @@ C {devices/lab_pin.sym} 1060 0 0 1 {name=l4b sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M2B2
 W=1.65
 L=6
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
