@@ -5,6 +5,7 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG    = signoff/pisplit.toml
+CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -55,8 +56,13 @@ plots: netlists
 test:
 	$(PYTHON) -m pytest -q
 
+# Every configuration runs whole, and a failing one fails the target after
+# the others have run.
 check: netlists generated test
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
