@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
-# Makefile            pisplit netlists, typical run, tests and sign-off
+# Makefile            pisplit netlists, layout, tests and sign-off
 # ---------------------------------------------------------------------------
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG    = signoff/pisplit.toml
+CONFIGS   = $(CONFIG)
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -14,10 +15,16 @@ NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
             build/gen/pisplit_r1.sch
 
-.PHONY: all netlists generated section plots test check clean
+MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+DRAWN     = pisplit_core
+LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: all netlists generated layout layout-png section plots test check clean
 
 # ---------------------------------------------------------------------------
-# Build and typical run
+# Netlists
 # ---------------------------------------------------------------------------
 
 all: netlists generated section
@@ -41,6 +48,30 @@ build/gen/pisplit_r1.sch: scripts/gen_r1.py
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_r1.py --out $@
 
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+# Magic draws each block from its script into build/layout. Magic exits 0
+# even when the script stops on an error, so the GDS is removed first and
+# must be there afterwards.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/home
+	@rm -f $@
+	HOME=$(CURDIR)/build/layout/home $(MAGIC) $< </dev/null \
+	    > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
+	@test -s $@ || (cat build/layout/$*.log; exit 1)
+
+# Layout picture in doc/, written by the script
+layout-png: layout
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py
+
+# ---------------------------------------------------------------------------
+# Typical run and curves
+# ---------------------------------------------------------------------------
+
 section: netlists
 	$(SIGNOFF) sim $(CONFIG) section --corner tt
 
@@ -55,8 +86,10 @@ plots: netlists
 test:
 	$(PYTHON) -m pytest -q
 
-check: netlists generated test
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and check fails if any of them did
+check: netlists generated layout test
+	@status=0; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
