@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG    = signoff/pisplit.toml
-CONFIGS   = $(CONFIG)
+CONFIGS   = $(CONFIG) signoff/pisplit_core.toml
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set undo_type memory; set top_is_subckt 1'
