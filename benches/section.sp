@@ -28,9 +28,9 @@ meas tran idd avg i(vdd) from=150u to=200u
 let idd_ua = -idd * 1e6
 set idd_ua = "$&idd_ua"
 
-* OUTPA and OUTM over the input current
+* OUTPA and OUTM over the source's short-circuit current
 ac dec 200 10k 1meg
-let input = (v(sig) - v(in)) / 10e6
+let input = v(sig) / 10e6
 let outpa_gain = mag(i(vpa) / input)
 let outpa_real = real(i(vpa) / input)
 let outm_real = real(i(vm) / input)

@@ -2,11 +2,12 @@
 .include ../spice/pisplit.spice
 .include fixture.spice
 
-.param code   = 0
-.param vin0   = 0.6
+.param code    = 0
+.param vin0    = 0.6
 .param csrc_ff = 30
-.param vstep  = 1
-.param tstep  = 20u
+.param vstep   = 1
+.param tstep   = 20u
+.csparam vstep = {vstep}
 
 * Section, 10 Mohm source, next-stage loads
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
@@ -21,29 +22,17 @@ vm     outm m 0
 xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
 
+* OUTPA records for step_post.py, which computes the decay at each code
 .control
 set num_threads=1
 save i(vpa)
-
-* A failed meas leaves the last code's value behind, so every figure is
-* removed before the next code and a missing one stops the deck.
+let input_step_na = vstep / 10e6 * 1e9
+echo "input_step_na = $&input_step_na"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset
   tran 20n 120u 0 200n
-  meas tran final avg i(vpa) from=110u to=120u
-  meas tran early_high max i(vpa) from=30u to=60u
-  meas tran early_low  min i(vpa) from=30u to=60u
-  meas tran late_high  max i(vpa) from=90u to=120u
-  meas tran late_low   min i(vpa) from=90u to=120u
-  let early = early_high - final
-  let early_down = final - early_low
-  let late = late_high - final
-  let late_down = final - late_low
-  let early = (early + early_down + abs(early - early_down)) / 2
-  let late = (late + late_down + abs(late - late_down)) / 2
-  let decay = late / early
-  echo "decay = $&decay at code $code"
+  wrdata step_{$code}.txt i(vpa)
   destroy all
 end
 .endc

@@ -15,8 +15,12 @@ from pisplit.spice import SPICEINIT, read_wrdata, run_ngspice  # noqa: E402
 PROBE_CODES = (8, 24)
 TARGET_HZ = 100e3
 SOURCE_CAP_FF = 30          # nominal source capacitance at in
+SOURCE_RES_MOHM = 10        # nominal source resistance, R1 is centred on it
+DATASHEET_RES_MOHM = (10, 100, 1000)
 
-# Same front end as the section benches (10 Mohm source, diode loads)
+# Same front end as the section benches (source resistance and capacitance,
+# diode loads). The gain is taken over the source's short-circuit current, so
+# the source resistance shunts R1 as it does in use.
 DECK = """* trim run at code {code}
 .include {header}
 .include {netlist}
@@ -27,7 +31,7 @@ xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
 vdd    vdd 0 {{vdd}}
 vsig   sig 0 dc 0.6 ac 1
-rsrc   sig in 10meg
+rsrc   sig in {source_res}meg
 csrc   in 0 {source_cap}f
 vpa    outpa pa 0
 xlpa   pa 0 pisplit_load
@@ -38,7 +42,7 @@ xlm2   m 0 pisplit_load
 .control
 set num_threads=1
 ac dec 200 10k 1meg
-let gain = mag(i(vpa) / ((v(sig) - v(in)) / 10e6))
+let gain = mag(i(vpa) / (v(sig) / {source_res}e6))
 wrdata {data} gain
 .endc
 .end
@@ -51,11 +55,13 @@ def environment(name):
     return value
 
 
-def centre(code, header, netlist, workdir, source_cap):
-    data = workdir / f"gain_{code}.txt"
-    deck = DECK.format(code=code, header=header, netlist=netlist,
-                       root=ROOT, data=data.name, source_cap=source_cap)
-    run_ngspice(deck, workdir, f"trim_code{code}")
+def centre(code, header, netlist, workdir, source_cap, source_res):
+    name = f"code{code}_rsrc{source_res:g}"
+    data = workdir / f"gain_{name}.txt"
+    deck = DECK.format(code=code, header=header, netlist=netlist, root=ROOT,
+                       data=data.name, source_cap=source_cap,
+                       source_res=f"{source_res:g}")
+    run_ngspice(deck, workdir, f"trim_{name}")
     frequency, gain = read_wrdata(data, 1)
     return peak_and_q(frequency, gain)
 
@@ -66,15 +72,27 @@ def main():
     workdir = pathlib.Path(environment("SIGNOFF_DIR"))
     (workdir / ".spiceinit").write_text(SPICEINIT)
     source_cap = float(os.environ.get("SIGNOFF_CSRC_FF", SOURCE_CAP_FF))
+    source_res = float(os.environ.get("SIGNOFF_RSRC_MOHM", SOURCE_RES_MOHM))
+    if not source_res > 0:
+        sys.exit(f"trim: source resistance {source_res} Mohm is not positive")
+    front = (header, netlist, workdir, source_cap)
 
     # Two probe codes, then the fit
     code_a, code_b = PROBE_CODES
-    probe_a = centre(code_a, header, netlist, workdir, source_cap)
-    probe_b = centre(code_b, header, netlist, workdir, source_cap)
+    probe_a = centre(code_a, *front, source_res)
+    probe_b = centre(code_b, *front, source_res)
     pick = fit_trim(code_a, probe_a.f0, code_b, probe_b.f0,
                     target_hz=TARGET_HZ)
+    trimmed = centre(pick.code, *front, source_res)
 
-    trimmed = centre(pick.code, header, netlist, workdir, source_cap)
+    # Q against source resistance at the trimmed code, for the datasheet, from
+    # the nominal front end only
+    datasheet = {}
+    if source_res == SOURCE_RES_MOHM and source_cap == SOURCE_CAP_FF:
+        datasheet = {value: (trimmed if value == source_res else
+                             centre(pick.code, *front, value))
+                     for value in DATASHEET_RES_MOHM}
+
     print(f"f0_code{code_a}_khz = {probe_a.f0 / 1e3:.4f}")
     print(f"f0_code{code_b}_khz = {probe_b.f0 / 1e3:.4f}")
     print(f"code = {pick.code}")
@@ -82,6 +100,8 @@ def main():
     print(f"f0_khz = {trimmed.f0 / 1e3:.4f}")
     print(f"q = {trimmed.q:.4f}")
     print(f"centre_gain = {trimmed.peak:.4f}")
+    for value, resonance in datasheet.items():
+        print(f"q_rsrc{value:g}meg = {resonance.q:.4f}")
 
 
 if __name__ == "__main__":

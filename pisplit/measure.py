@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# measure.py          centre frequency, Q, trim code and distortion
+# measure.py          centre frequency, Q, trim, step decay, distortion
 # ---------------------------------------------------------------------------
 
 import math
@@ -12,6 +12,14 @@ class Resonance(NamedTuple):
     f0:   float
     q:    float
     peak: float
+
+
+class Decay(NamedTuple):
+    decay: float
+    early: float
+    late:  float
+    final: float
+    dead:  bool
 
 
 class Trim(NamedTuple):
@@ -130,6 +138,81 @@ def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     if period <= 0:
         raise ValueError(f"the fit gives no positive f0 at code {code}")
     return Trim(code, code != nearest, a, b, 1 / period)
+
+
+# ---------------------------------------------------------------------------
+# Spread over the codes
+# ---------------------------------------------------------------------------
+
+def code_spread(values, reference):
+    """Return the largest deviation of values from values[reference] in percent.
+
+    values maps each code to a figure (Q at that code, for example). The
+    deviation counts both ways, so a code far below the reference is found
+    as well as one far above it.
+    """
+    if reference not in values:
+        raise ValueError(f"no value at the reference code {reference}")
+    if len(values) < 2:
+        raise ValueError("a spread needs at least two codes")
+    for code, value in values.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"the value at code {code} is not positive and finite: {value}")
+    base = values[reference]
+    return 100 * max(abs(value / base - 1) for value in values.values())
+
+
+# ---------------------------------------------------------------------------
+# Step decay
+# ---------------------------------------------------------------------------
+
+# A dead path must fail the decay row, so it reads as this ratio.
+DEAD_DECAY = 1000.0
+
+
+def _window(t, y, start, stop, name):
+    # Window edges are sums of times, so they are allowed a rounding error.
+    slack = 1e-9 * (t[-1] - t[0])
+    if not (t[0] - slack <= start < stop <= t[-1] + slack):
+        raise ValueError(f"the {name} window {start:g} to {stop:g} s is not inside "
+                         f"the record ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t >= start - slack) & (t <= stop + slack)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"the {name} window holds fewer than three points")
+    return y[inside], t[inside]
+
+
+def step_decay(t, y, step_at, expected, early=(10e-6, 40e-6),
+               late=(70e-6, 100e-6), final=(90e-6, 100e-6)):
+    """Return the decay of a step response.
+
+    The decay is the peak deviation of y from its final value in the late
+    window over the same in the early window. Windows are given in seconds
+    after the step at step_at. The final value is the time average of y over
+    the final window. expected is the size of the early deviation of a
+    working section; an early deviation under a tenth of it means a dead
+    path, and the decay then reads DEAD_DECAY.
+    """
+    t = _series(t, "t")
+    y = _series(y, "y")
+    if t.shape != y.shape:
+        raise ValueError("t and y differ in length")
+    if t.size < 10 or (np.diff(t) <= 0).any():
+        raise ValueError("time must be increasing, with at least ten points")
+    if not (math.isfinite(expected) and expected > 0):
+        raise ValueError(f"expected must be positive and finite, not {expected}")
+
+    settled, settled_t = _window(t, y, step_at + final[0], step_at + final[1], "final")
+    area = np.sum((settled[1:] + settled[:-1]) / 2 * np.diff(settled_t))
+    level = area / (settled_t[-1] - settled_t[0])
+    early_y, _ = _window(t, y, step_at + early[0], step_at + early[1], "early")
+    late_y, _ = _window(t, y, step_at + late[0], step_at + late[1], "late")
+    early_peak = float(np.max(np.abs(early_y - level)))
+    late_peak = float(np.max(np.abs(late_y - level)))
+
+    if early_peak < 0.1 * expected:
+        return Decay(DEAD_DECAY, early_peak, late_peak, level, True)
+    return Decay(late_peak / early_peak, early_peak, late_peak, level, False)
 
 
 # ---------------------------------------------------------------------------

@@ -10,16 +10,21 @@ from pathlib import Path
 # Array plan
 # ---------------------------------------------------------------------------
 
-UNIT_SIDE       = 3.75      # um, square cap_mim_m3_1 unit
+UNIT_SIDE       = 3.82      # um, square cap_mim_m3_1 unit, f0 centred at code 12
 FIXED_LSB       = 26
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um
 SWITCH_PER_UNIT = 0.5       # um of switch width per capacitor unit
 
+# Fixed C2 units that balance the capacitance at in and amp which the code
+# does not scale (source, R1, junctions, bottom plates, core gates). The
+# count flattens Q over the 32 codes at tt (qcodes bench).
+COMPENSATION_UNITS = 7
+
 ARRAYS = {
-    "pisplit_c1": {"units_per_lsb": 4, "bottom": "vss",
+    "pisplit_c1": {"units_per_lsb": 4, "bottom": "vss", "compensated": False,
                    "ports": "in vss trim4 trim3 trim2 trim1 trim0"},
-    "pisplit_c2": {"units_per_lsb": 7, "bottom": "amp",
+    "pisplit_c2": {"units_per_lsb": 7, "bottom": "amp", "compensated": True,
                    "ports": "in amp vss trim4 trim3 trim2 trim1 trim0"},
 }
 
@@ -27,26 +32,37 @@ ARRAYS = {
 # Parasitic estimates
 # ---------------------------------------------------------------------------
 
-# Nominal capacitance to substrate in aF/um2 and aF/um of edge, with the
-# capm.2a, capm.3, met3.1 and met4.1 rules, all from the sky130A Magic
-# technology (extract and drc sections).
-METAL3_AREA      = 12.37
-METAL3_PERIMETER = 40.99
-METAL4_AREA      = 8.42
-METAL4_PERIMETER = 36.68
-CAPM_SPACING     = 0.84
-CAPM_ENCLOSURE   = 0.14
-WIRE_WIDTH       = 0.30
+# Per unit, from a Magic extraction (sky130A technology, nominal) of a 10 by
+# 10 block of the kit's cap_mim_m3_1 generator cell with 3.75 um units on its
+# 6.81 um pitch. The plate-to-plate coupling outside the capm area is not in
+# the device model. The bottom-plate figure is the metal3 sheet under one
+# pitch, so it scales with the pitch area, and the other two with the edge.
+EXTRACTED_SIDE   = 3.75
+EXTRACTED_PITCH  = 6.81
+TOP_BOTTOM_FF    = 1.76
+TOP_SUBSTRATE_FF = 0.11
+BOTTOM_SHEET_FF  = 0.57
+
+# Wires, metal2 0.3 um wide at 17.5 aF/um2 and 37.76 aF/um of edge (sky130A
+# Magic technology, extract section)
+METAL2_AREA      = 17.5
+METAL2_PERIMETER = 37.76
+WIRE_WIDTH       = 0.3
+SEGMENT_LINK_UM  = 20       # segment plates to their switches
+SWITCH_BUS_UM    = 50       # switch drains along the array edge to in
 
 
-def bottom_plate_ff(side):
-    plate = side + 2 * CAPM_ENCLOSURE
-    return (plate * plate * METAL3_AREA + 4 * plate * METAL3_PERIMETER) / 1000
+def wire_ff(length):
+    return (length * WIRE_WIDTH * METAL2_AREA
+            + 2 * (length + WIRE_WIDTH) * METAL2_PERIMETER) / 1000
 
 
-def strap_ff(side, area, perimeter):
-    pitch = side + CAPM_SPACING
-    return (pitch * WIRE_WIDTH * area + 2 * pitch * perimeter) / 1000
+def unit_estimates(side):
+    edge = side / EXTRACTED_SIDE
+    pitch = side + EXTRACTED_PITCH - EXTRACTED_SIDE
+    return {"top_bottom": TOP_BOTTOM_FF * edge,
+            "top_substrate": TOP_SUBSTRATE_FF * edge,
+            "bottom_sheet": BOTTOM_SHEET_FF * (pitch / EXTRACTED_PITCH) ** 2}
 
 
 # ---------------------------------------------------------------------------
@@ -64,34 +80,21 @@ SWITCH = (
 )
 
 GROUNDED_PLATES = """\
-* Bottom plates are on vss, so their substrate capacitance is shorted and no
-* estimate is written.
+* Bottom plates on vss, so their sheet capacitance is shorted. Switches sit
+* between in and the top plates, so an off segment loads in with nothing but
+* its switch's drain.
 """
 
 FLOATING_PLATES = """\
-* Bottom plates are tied to amp on every unit, switched or not, to avoid an
-* off segment floating in series with amp.
-
-* The kit model has no bottom-plate capacitance, so each unit carries an
-* estimate to vss. The metal3 plate is {plate_side:g} um square (capm.3 enclosure
-* {enclosure:g} um) at {area} aF/um2 and {perimeter} aF/um of edge, the nominal
-* metal3 figures of the sky130A Magic technology (extract section), which
-* gives {plate:.4f} fF.
+* Bottom plates form one metal3 sheet on amp, switched units or not, so an
+* off segment never floats in series with amp and the sheet's capacitance is
+* fixed. An off segment leaves amp loaded only by its switch's source and its
+* top plates' own parasitics, in series with the unit.
 """
 
-ROUTING_IN = """\
-* Estimate for the top-plate strap, lumped at in. Each of the {units} units
-* adds one pitch ({pitch:g} um with the capm.2a spacing) of 0.3 um metal4 at
-* {area} aF/um2 and {perimeter} aF/um on both edges (sky130A Magic technology,
-* extract section), {strap:.4f} fF a unit.
-CRIN in vss {total:.2f}f
-"""
-
-ROUTING_AMP = """\
-* Estimate for the bottom-plate link, lumped at amp. Each unit adds one pitch
-* of 0.3 um metal3 at {area} aF/um2 and {perimeter} aF/um on both edges,
-* {strap:.4f} fF a unit.
-CRAMP amp vss {total:.2f}f
+ESTIMATES = """\
+* Per-unit estimates: {top_bottom:.3f} fF between the plates, {top_substrate:.3f} fF from
+* the top plate and {bottom_sheet:.3f} fF from the bottom-plate sheet to the substrate.
 """
 
 
@@ -104,60 +107,66 @@ def unit(name, top, bottom, side):
             f"W={side:g} L={side:g} MF=1 m=1")
 
 
-def group(prefix, count, top, bottom, side, plate):
+def group(prefix, count, top, bottom, side, estimate):
     lines = [unit(f"XC{prefix}{index:03d}", top, bottom, side)
              for index in range(count)]
-    if bottom != "vss":
-        lines += [f"CB{prefix}{index:03d} {bottom} vss {plate:.4f}f"
-                  for index in range(count)]
+    label = prefix.rstrip("_")
+    lines.append(f"CP{label} {top} {bottom} "
+                 f"{count * estimate['top_bottom']:.3f}f")
+    if bottom == "vss":
+        lines[-1] = (f"CP{label} {top} vss "
+                     f"{count * (estimate['top_bottom'] + estimate['top_substrate']):.3f}f")
+    else:
+        lines.append(f"CT{label} {top} vss "
+                     f"{count * estimate['top_substrate']:.3f}f")
     return lines
 
 
-def netlist(name, plan, side):
+def netlist(name, plan, side, compensation):
     per_lsb = plan["units_per_lsb"]
     bottom = plan["bottom"]
-    units = per_lsb * (FIXED_LSB + 2 ** SEGMENT_BITS - 1)
-    plate = bottom_plate_ff(side)
+    extra = compensation if plan["compensated"] else 0
+    units = per_lsb * (FIXED_LSB + 2 ** SEGMENT_BITS - 1) + extra
+    estimate = unit_estimates(side)
     banner = f"{name}.spice".ljust(26)
+    width = round(SWITCH_PER_UNIT * per_lsb, 3)
 
     lines = [RULE,
              f"* {banner}{name[-2:].upper()} trim array, generated by "
              "scripts/gen_arrays.py",
              RULE, "", f".subckt {name} {plan['ports']}", ""]
-    if bottom == "vss":
-        lines.append(GROUNDED_PLATES)
-    else:
-        lines.append(FLOATING_PLATES.format(
-            plate_side=side + 2 * CAPM_ENCLOSURE, enclosure=CAPM_ENCLOSURE,
-            area=METAL3_AREA, perimeter=METAL3_PERIMETER, plate=plate))
+    lines.append(GROUNDED_PLATES if bottom == "vss" else FLOATING_PLATES)
+    lines.append(ESTIMATES.format(**estimate))
 
     lines += title(f"Fixed part, {FIXED_LSB} LSB")
-    lines += group("F", FIXED_LSB * per_lsb, "in", bottom, side, plate)
+    lines += group("F", FIXED_LSB * per_lsb, "in", bottom, side, estimate)
     lines.append("")
+
+    if extra:
+        lines += title(f"Compensation, {extra} units")
+        lines += group("K", extra, "in", bottom, side, estimate)
+        lines.append("")
 
     for bit in range(SEGMENT_BITS):
         lsb = 2 ** bit
         lines += title(f"Segment {bit}, {lsb} LSB on trim{bit}")
         lines += group(f"S{bit}_", lsb * per_lsb, f"segment{bit}", bottom,
-                       side, plate)
+                       side, estimate)
+        lines.append(f"CL{bit} segment{bit} vss {wire_ff(SEGMENT_LINK_UM):.3f}f")
+        lines.append(f"* W {width:g} um per LSB, R_on C under 3 ns with in at 0.82 V and "
+                     "vdd at 1.62 V")
         lines += [SWITCH.format(name=f"XMS{bit}_{index:02d}", bit=bit,
-                                length=SWITCH_LENGTH,
-                                width=round(SWITCH_PER_UNIT * per_lsb, 3))
+                                length=SWITCH_LENGTH, width=width)
                   for index in range(lsb)]
         lines.append("")
 
-    lines += title("Routing estimates")
-    strap = strap_ff(side, METAL4_AREA, METAL4_PERIMETER)
-    lines.append(ROUTING_IN.format(
-        pitch=side + CAPM_SPACING, units=units, area=METAL4_AREA,
-        perimeter=METAL4_PERIMETER, strap=strap, total=units * strap))
+    lines += title("Wiring estimates")
+    lines.append(f"* switch drain bus, {SWITCH_BUS_UM} um of metal2")
+    lines.append(f"CBUS in vss {wire_ff(SWITCH_BUS_UM):.3f}f")
     if bottom != "vss":
-        strap = strap_ff(side, METAL3_AREA, METAL3_PERIMETER)
-        lines.append(ROUTING_AMP.format(
-            area=METAL3_AREA, perimeter=METAL3_PERIMETER, strap=strap,
-            total=units * strap))
-
-    lines += [f".ends {name}", ""]
+        lines.append(f"* bottom-plate sheet, {units} units")
+        lines.append(f"CSHEET amp vss {units * estimate['bottom_sheet']:.3f}f")
+    lines += ["", f".ends {name}", ""]
     return "\n".join(lines), units
 
 
@@ -170,16 +179,21 @@ def main():
         description="Write the C1 and C2 trim array netlists.")
     parser.add_argument("--side", type=float, default=UNIT_SIDE,
                         help="unit capacitor side in um (default %(default)s)")
+    parser.add_argument("--compensation", type=int, default=COMPENSATION_UNITS,
+                        help="fixed C2 units that balance the fixed "
+                        "capacitance (default %(default)s)")
     parser.add_argument("--out", type=Path,
                         default=Path(__file__).resolve().parent.parent / "spice",
                         help="output folder (default: the spice folder)")
     args = parser.parse_args()
     if args.side < 1.0:
         parser.error("--side is below the capm.1 minimum width of 1 um")
+    if args.compensation < 0:
+        parser.error("--compensation must not be negative")
 
     args.out.mkdir(parents=True, exist_ok=True)
     for name, plan in ARRAYS.items():
-        text, units = netlist(name, plan, args.side)
+        text, units = netlist(name, plan, args.side, args.compensation)
         path = args.out / f"{name}.spice"
         path.write_text(text)
         print(f"{path}: {units} capacitor units, "

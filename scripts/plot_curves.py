@@ -49,7 +49,7 @@ vsig   sig 0 dc 0.6 ac 1
 .control
 set num_threads=1
 ac dec 100 10k 1meg
-let input = (v(sig) - v(in)) / 10e6
+let input = v(sig) / 10e6
 let outpa_gain = mag(i(vpa) / input)
 let outm_gain = mag(i(vm) / input)
 wrdata {data} outpa_gain outm_gain

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_measure.py     centre frequency, Q, trim fit and THD
+# test_measure.py     centre frequency, Q, trim, spread, decay, THD
 # ---------------------------------------------------------------------------
 
 import math
@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pisplit.measure import fit_trim, peak_and_q, thd
+from pisplit.measure import DEAD_DECAY, code_spread, fit_trim, peak_and_q, step_decay, thd
 
 
 def bandpass(freq, f0, q):
@@ -147,6 +147,117 @@ def test_trim_code_count():
 def test_trim_rejects(arguments, message):
     with pytest.raises(ValueError, match=message):
         fit_trim(*arguments)
+
+
+# ---------------------------------------------------------------------------
+# code_spread
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, spread", [
+    ({0: 3.8, 12: 4.0, 31: 4.1}, 5.0),
+    ({0: 4.1, 12: 4.0, 31: 3.8}, 5.0),
+    ({0: 4.2, 12: 4.0, 31: 3.9}, 5.0),
+    ({0: 3.9, 12: 4.0, 31: 4.2}, 5.0),
+    ({0: 4.0, 12: 4.0}, 0.0),
+])
+def test_code_spread(values, spread):
+    assert code_spread(values, 12) == pytest.approx(spread, abs=1e-9)
+
+
+def test_code_spread_reference():
+    assert code_spread({0: 2.0, 12: 4.0}, 0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({0: 4.0, 31: 4.1}, "reference"),
+    ({12: 4.0}, "two codes"),
+    ({0: math.nan, 12: 4.0}, "code 0"),
+    ({0: 4.0, 12: 4.0, 31: -1.0}, "code 31"),
+    ({0: 4.0, 12: 0.0}, "code 12"),
+])
+def test_code_spread_rejects(values, message):
+    with pytest.raises(ValueError, match=message):
+        code_spread(values, 12)
+
+
+# ---------------------------------------------------------------------------
+# step_decay
+# ---------------------------------------------------------------------------
+
+STEP_AT = 20e-6
+RATE = 2 * math.pi * 100e3 / 8          # Q of 4 at 100 kHz
+TIME = np.arange(0, 120e-6 + 1e-12, 50e-9)
+
+
+def ringing(rate=RATE, size=80e-9, final=1.5e-6, start=STEP_AT):
+    """Step response whose peaks fall on every 10 us after the step."""
+    after = np.clip(TIME - start, 0, None)
+    swing = size * np.exp(-rate * after) * np.cos(2 * math.pi * 100e3 * after)
+    return np.where(TIME >= start, final + swing, final - size)
+
+
+def test_decay_known():
+    result = step_decay(TIME, ringing(), STEP_AT, 80e-9)
+    assert not result.dead
+    assert result.decay == pytest.approx(math.exp(-RATE * 60e-6), rel=0.02)
+    assert result.early == pytest.approx(80e-9 * math.exp(-RATE * 10e-6), rel=0.01)
+    assert result.final == pytest.approx(1.5e-6, abs=1e-10)
+
+
+def test_decay_sign_and_offset():
+    flipped = step_decay(TIME, 3e-6 - ringing(), STEP_AT, 80e-9)
+    assert flipped.decay == pytest.approx(math.exp(-RATE * 60e-6), rel=0.02)
+    assert flipped.final == pytest.approx(1.5e-6, abs=1e-10)
+
+
+def test_decay_growing():
+    result = step_decay(TIME, ringing(rate=-RATE / 4, size=20e-9), STEP_AT, 80e-9)
+    assert result.decay == pytest.approx(math.exp(RATE / 4 * 60e-6), rel=0.05)
+    assert result.decay > 1
+
+
+def test_decay_windows_follow_the_step():
+    y = ringing()
+    spike = (TIME > 24e-6) & (TIME < 26e-6)
+    y[spike] += 1e-6
+    assert step_decay(TIME, y, STEP_AT, 80e-9).decay == pytest.approx(
+        math.exp(-RATE * 60e-6), rel=0.02)
+    assert step_decay(TIME, y, 10e-6, 80e-9).early > 0.9e-6
+
+
+def test_decay_swapped_windows():
+    result = step_decay(TIME, ringing(), STEP_AT, 1e-10,
+                        early=(70e-6, 100e-6), late=(10e-6, 40e-6))
+    assert result.decay == pytest.approx(math.exp(RATE * 60e-6), rel=0.02)
+
+
+def test_decay_dead_path():
+    flat = np.full_like(TIME, 1.5e-6) + 1e-15 * np.sin(TIME * 1e7)
+    result = step_decay(TIME, flat, STEP_AT, 80e-9)
+    assert result.dead
+    assert result.decay == DEAD_DECAY
+    assert result.decay > 0.9
+
+
+def test_decay_weak_path():
+    result = step_decay(TIME, ringing(size=5e-9), STEP_AT, 80e-9)
+    assert result.dead and result.decay == DEAD_DECAY
+    result = step_decay(TIME, ringing(size=20e-9), STEP_AT, 80e-9)
+    assert not result.dead
+
+
+def test_decay_rejects():
+    y = ringing()
+    with pytest.raises(ValueError, match="window"):
+        step_decay(TIME[TIME < 100e-6], y[TIME < 100e-6], STEP_AT, 80e-9)
+    with pytest.raises(ValueError, match="NaN"):
+        step_decay(TIME, np.where(TIME > 50e-6, np.nan, y), STEP_AT, 80e-9)
+    with pytest.raises(ValueError, match="increasing"):
+        step_decay(TIME[::-1], y, STEP_AT, 80e-9)
+    with pytest.raises(ValueError, match="length"):
+        step_decay(TIME, y[:-1], STEP_AT, 80e-9)
+    with pytest.raises(ValueError, match="expected"):
+        step_decay(TIME, y, STEP_AT, 0.0)
 
 
 # ---------------------------------------------------------------------------
