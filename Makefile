@@ -14,7 +14,7 @@ NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
             build/gen/pisplit_r1.sch
 
-.PHONY: all netlists generated section plots test check clean
+.PHONY: all netlists generated section plots test check crossings clean
 
 # ---------------------------------------------------------------------------
 # Build and typical run
@@ -57,6 +57,14 @@ test:
 
 check: netlists generated test
 	$(SIGNOFF) run $(CONFIG)
+
+# Trim and start-up at the 60 corner crossings, outside CI
+crossings: netlists generated build/gen/crossings.toml
+	$(SIGNOFF) run signoff/crossings.toml
+
+build/gen/crossings.toml: scripts/gen_crossings.py
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_crossings.py --out $@
 
 clean:
 	rm -rf build

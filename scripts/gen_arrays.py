@@ -14,7 +14,7 @@ UNIT_SIDE       = 3.82      # um, square cap_mim_m3_1 unit, f0 centred at code 1
 FIXED_LSB       = 26
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um
-SWITCH_PER_UNIT = 0.5       # um of switch width per capacitor unit
+SWITCH_PER_UNIT = 0.55      # um of switch width per capacitor unit
 
 # Fixed C2 units that balance the capacitance at in and amp which the code
 # does not scale (source, R1, junctions, bottom plates, core gates). The
@@ -92,9 +92,16 @@ FLOATING_PLATES = """\
 * top plates' own parasitics, in series with the unit.
 """
 
-ESTIMATES = """\
-* Per-unit estimates: {top_bottom:.3f} fF between the plates, {top_substrate:.3f} fF from
-* the top plate and {bottom_sheet:.3f} fF from the bottom-plate sheet to the substrate.
+UNIT_NOTE = """\
+* Unit cap_mim_m3_1 {side:g} um square, sized so that tt trims to code 12.
+* Estimates per unit, from a Magic extraction of the kit's MIM generator
+* cell: {top_bottom:.3f} fF between the plates outside the capm area and
+* {top_substrate:.3f} fF from the top plate to the substrate{sheet}.
+"""
+
+COMPENSATION = """\
+* Fixed capacitance at in and amp that the code does not scale would make Q
+* move with the code. These units hold Q over the 32 codes.
 """
 
 
@@ -111,12 +118,13 @@ def group(prefix, count, top, bottom, side, estimate):
     lines = [unit(f"XC{prefix}{index:03d}", top, bottom, side)
              for index in range(count)]
     label = prefix.rstrip("_")
-    lines.append(f"CP{label} {top} {bottom} "
-                 f"{count * estimate['top_bottom']:.3f}f")
+    lines.append("* plate estimates")
     if bottom == "vss":
-        lines[-1] = (f"CP{label} {top} vss "
-                     f"{count * (estimate['top_bottom'] + estimate['top_substrate']):.3f}f")
+        plates = estimate["top_bottom"] + estimate["top_substrate"]
+        lines.append(f"CP{label} {top} vss {count * plates:.3f}f")
     else:
+        lines.append(f"CP{label} {top} {bottom} "
+                     f"{count * estimate['top_bottom']:.3f}f")
         lines.append(f"CT{label} {top} vss "
                      f"{count * estimate['top_substrate']:.3f}f")
     return lines
@@ -136,7 +144,10 @@ def netlist(name, plan, side, compensation):
              "scripts/gen_arrays.py",
              RULE, "", f".subckt {name} {plan['ports']}", ""]
     lines.append(GROUNDED_PLATES if bottom == "vss" else FLOATING_PLATES)
-    lines.append(ESTIMATES.format(**estimate))
+    sheet = ("" if bottom == "vss" else
+             f",\n* and {estimate['bottom_sheet']:.3f} fF from the bottom-plate "
+             "sheet to the substrate")
+    lines.append(UNIT_NOTE.format(side=side, sheet=sheet, **estimate))
 
     lines += title(f"Fixed part, {FIXED_LSB} LSB")
     lines += group("F", FIXED_LSB * per_lsb, "in", bottom, side, estimate)
@@ -144,6 +155,7 @@ def netlist(name, plan, side, compensation):
 
     if extra:
         lines += title(f"Compensation, {extra} units")
+        lines.append(COMPENSATION)
         lines += group("K", extra, "in", bottom, side, estimate)
         lines.append("")
 
@@ -152,9 +164,10 @@ def netlist(name, plan, side, compensation):
         lines += title(f"Segment {bit}, {lsb} LSB on trim{bit}")
         lines += group(f"S{bit}_", lsb * per_lsb, f"segment{bit}", bottom,
                        side, estimate)
+        lines.append(f"* link to the switches, {SEGMENT_LINK_UM} um of metal2")
         lines.append(f"CL{bit} segment{bit} vss {wire_ff(SEGMENT_LINK_UM):.3f}f")
-        lines.append(f"* W {width:g} um per LSB, R_on C under 3 ns with in at 0.82 V and "
-                     "vdd at 1.62 V")
+        lines.append(f"* switches, W {width:g} um each for R_on C under 3 ns at ss_hot "
+                     "(in at 0.82 V, vdd 1.62 V)")
         lines += [SWITCH.format(name=f"XMS{bit}_{index:02d}", bit=bit,
                                 length=SWITCH_LENGTH, width=width)
                   for index in range(lsb)]
