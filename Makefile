@@ -21,7 +21,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 DRAWN     = pisplit_core
 LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists generated layout layout-png section plots test check clean
+.PHONY: all netlists generated layout layout-png section plots test check crossings clean
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -93,6 +93,14 @@ check: netlists generated layout test
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Trim and start-up at the 60 corner crossings, outside CI
+crossings: netlists generated build/gen/crossings.toml
+	$(SIGNOFF) run signoff/crossings.toml
+
+build/gen/crossings.toml: scripts/gen_crossings.py
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_crossings.py --out $@
 
 clean:
 	rm -rf build
