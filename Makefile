@@ -13,7 +13,7 @@ XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 LEAVES    = pisplit_bias pisplit_sources pisplit_core pisplit_r1
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
-            build/gen/pisplit_r1.sch
+            build/gen/pisplit_r1.sch build/gen/crossings.toml
 
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -94,8 +94,8 @@ check: netlists generated layout test
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Trim and start-up at the 60 corner crossings, outside CI
-crossings: netlists generated build/gen/crossings.toml
+# Trim and start-up at the 60 corner crossings alone (check runs them too)
+crossings: netlists generated layout
 	$(SIGNOFF) run signoff/crossings.toml
 
 build/gen/crossings.toml: scripts/gen_crossings.py

@@ -47,6 +47,7 @@ reason    = "an analog source block with no logic, judged by the section's rows"
 
 [[cell]]
 name      = "pisplit_core"
+layout    = "build/layout/pisplit_core.gds"
 schematic = "build/netlist/pisplit_core.spice"
 bench     = "trim"
 reason    = "the analog current amplifier, with no logic, judged by the section's rows"
