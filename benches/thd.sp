@@ -29,9 +29,10 @@ meas tran ibias avg i(vpa) from=150u to=200u
 let ibias_ua = ibias * 1e6
 set ibias_ua = "$&ibias_ua"
 
-* Centre frequency and gain at the typical code
+* Centre frequency and gain at the typical code, over the source's
+* short-circuit current, so the source shunts R1 as in use
 ac dec 100 20k 500k
-let gain = mag(i(vpa) / ((v(sig) - v(in)) / 10e6))
+let gain = mag(i(vpa) / (v(sig) / 10e6))
 meas ac peak max gain
 let edge = peak / sqrt(2)
 meas ac f_low  when gain = edge rise=1
