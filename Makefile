@@ -12,7 +12,8 @@ XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 LEAVES    = pisplit_bias pisplit_sources pisplit_core pisplit_r1
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
-            build/gen/pisplit_r1.sch
+            build/gen/pisplit_r1.sch build/gen/pisplit_bias.sch \
+            build/gen/pisplit_sources.sch
 
 .PHONY: all netlists generated section plots test check clean
 
@@ -40,6 +41,10 @@ build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice: scripts/gen_arrays.py
 build/gen/pisplit_r1.sch: scripts/gen_r1.py
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_r1.py --out $@
+
+build/gen/pisplit_bias.sch build/gen/pisplit_sources.sch: scripts/gen_bias.py
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_bias.py --out build/gen
 
 section: netlists
 	$(SIGNOFF) sim $(CONFIG) section --corner tt
