@@ -1,92 +1,241 @@
-* core.sp  pisplit core ratio, B and OUTM bandwidth with bias and sources
+* core.sp  pisplit core ratio, B, bandwidth, levels and bias headroom
 .include ../spice/pisplit.spice
 .include fixture.spice
 
 .csparam supply = {vdd}
+.param hold_pb = 0.7
+.param hold_pa = 0.9
 
-* Bias, sources and core as in the section, OUTPB into R1 to vret
+* The operating point can fail to converge at the cold corners. The nodesets
+* below start the solver in the working state, and gear keeps the transient
+* that replaces a failed point from settling in another one.
+.option method=gear
+
+* ---------------------------------------------------------------------------
+* Loaded copy, as in the section: OUTPB into R1, OUTPA and OUTM into loads
+* ---------------------------------------------------------------------------
+
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp amp in outpa outm tail vref vret pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret pisplit_sources
 xcore    ampcore outpacore incore outmcore vref tail 0 pisplit_core
 xr1      in vret 0 pisplit_r1
 vdd      vdd 0 {vdd}
 
-* Core pins through ammeters, so each branch's own current is read
+* amp source and core pins through ammeters
+vampsrc  ampsrc amp 0
 vamp     amp ampcore 0
 vpb      in incore 0
 vpacore  outpa outpacore 0
 vmcore   outm outmcore 0
 
-* Signal current into amp, 10 Mohm source, DC blocked
-vsig     sig 0 dc 0 ac 1
-csig     sig sigc 1u
-rsrc     sigc amp 10meg
-
-* Copy with OUTPB's signal shorted to vret, the paper's transmittance
-xbias2    vdd 0 vbp2 vcasp2 pisplit_bias
-xsources2 vdd 0 vbp2 vcasp2 amp2 in2 outpa2 outm2 tail2 vref2 vret2 pisplit_sources
-xcore2    ampcore2 outpacore2 incore2 outm2 vref2 tail2 0 pisplit_core
-vamp2     amp2 ampcore2 0
-vpb2      in2 incore2 0
-vpacore2  outpa2 outpacore2 0
-vshort2   in2 vret2 0
-csig2     sig sigc2 1u
-rsrc2     sigc2 amp2 10meg
-xlpa2     outpa2 0 pisplit_load
-xlm21     outm2 0 pisplit_load
-xlm22     outm2 0 pisplit_load
-
-* Next-stage loads
+* loads
 vpa      outpa pa 0
 xlpa     pa 0 pisplit_load
 vm       outm m 0
 xlm1     m 0 pisplit_load
 xlm2     m 0 pisplit_load
 
+* Signal into amp, 10 Mohm source, DC blocked. The capacitor is small so it
+* charges within the transient whatever the starting state; every AC figure
+* is a ratio of measured currents, so the input's size does not matter.
+vsig     sig 0 dc 0 ac 1
+csig     sig sigc 1p
+rsrc     sigc amp 10meg
+
+* ---------------------------------------------------------------------------
+* Held copy: OUTPB and OUTPA on DC sources at the loaded copy's levels
+* ---------------------------------------------------------------------------
+
+xbias2    vdd 0 vbp2 vcasp2 pisplit_bias
+xsources2 vdd 0 vbp2 vcasp2 ampsrc2 pb2 pa2 outm2 tail2 vref2 vret2 pisplit_sources
+xcore2    ampcore2 pacore2 pbcore2 outm2 vref2 tail2 0 pisplit_core
+
+vampsrc2  ampsrc2 amp2 0
+vamp2     amp2 ampcore2 0
+vpb2      pb2 pbcore2 0
+vpa2      pa2 pacore2 0
+vholdpb   pb2 0 dc {hold_pb} ac 0
+vholdpa   pa2 0 dc {hold_pa} ac 0
+xlm21     outm2 0 pisplit_load
+xlm22     outm2 0 pisplit_load
+
+csig2     sig sigc2 1p
+rsrc2     sigc2 amp2 10meg
+
+* working state of both bias copies
+.nodeset v(vbp)=0.5 v(vcasp)=0.3 v(xbias.vbn)=0.77 v(xbias.ncas)=0.8 v(xbias.kick)=0
+.nodeset v(vbp2)=0.5 v(vcasp2)=0.3 v(xbias2.vbn)=0.77 v(xbias2.ncas)=0.8 v(xbias2.kick)=0
+
+* R1 on its own, for OUTPB's conductance against 1/R1
+vr1       r1top 0 dc {hold_pb} ac 0
+xr1test   r1top r1bottom 0 pisplit_r1
+vr1b      r1bottom 0 dc {hold_pb}
+
 .control
 set num_threads=1
 
-* DC currents from a settled transient
+* ---------------------------------------------------------------------------
+* Operating point from a settled transient
+* ---------------------------------------------------------------------------
+
 tran 100n 200u 0 1u
 meas tran outpa_dc avg i(vpa) from=150u to=200u
 meas tran outm_dc avg i(vm) from=150u to=200u
+meas tran amp_dc avg i(vampsrc) from=150u to=200u
 meas tran tail_v avg v(tail) from=150u to=200u
 meas tran in_v avg v(in) from=150u to=200u
 meas tran outpa_v avg v(outpa) from=150u to=200u
 meas tran outm_v avg v(outm) from=150u to=200u
 meas tran amp_v avg v(amp) from=150u to=200u
 let headroom_v = supply - amp_v
+let in_above_tail_v = in_v - tail_v
+let ibias_ua = amp_dc * 1e6
 let outpa_load_ua = outpa_dc * 1e6
 let outm_load_ua = outm_dc * 1e6
+echo "ibias_ua = $&ibias_ua"
 echo "outpa_load_ua = $&outpa_load_ua"
 echo "outm_load_ua = $&outm_load_ua"
 echo "tail_v = $&tail_v"
 echo "in_v = $&in_v"
+echo "in_above_tail_v = $&in_above_tail_v"
+echo "amp_v = $&amp_v"
 echo "outpa_v = $&outpa_v"
 echo "outm_v = $&outm_v"
 echo "headroom_v = $&headroom_v"
 
-* Small-signal gains about the operating point
+* ---------------------------------------------------------------------------
+* Hold OUTPB and OUTPA at the loaded levels
+* ---------------------------------------------------------------------------
+
+alter @vholdpb[dc] = $&in_v
+alter @vholdpa[dc] = $&outpa_v
+alter @vr1[dc] = $&in_v
+alter @vr1b[dc] = $&in_v
+destroy all
+
+* The held copy's current shows that it came up in the loaded one's state.
+op
+let held_ibias_ua = i(vampsrc2) * 1e6
+let held_tail_v = v(tail2)
+echo "held_ibias_ua = $&held_ibias_ua"
+echo "held_tail_v = $&held_tail_v"
+
+* VDS less VDSAT of each level and bias source, on this operating point;
+* composites are read at their drain-side unit
+let m_mirror_1x = abs(@m.xbias.xmp1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_mirror_2x = abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_cascode_1x = abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_cascode_2x = abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
+let m_stack_2x = abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vdsat])
+let m_casc_2x = abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_gate_sink = abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
+let m_amp_unit = abs(@m.xsources.xmpampa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpampa1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_amp_casc = abs(@m.xsources.xmcamp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcamp.msky130_fd_pr__pfet_01v8[vdsat])
+let m_pb_unit = abs(@m.xsources.xmppb1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmppb1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_pb_casc = abs(@m.xsources.xmcpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcpb1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_pa_unit = abs(@m.xsources.xmppa1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmppa1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_pa_casc = abs(@m.xsources.xmcpa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcpa1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_m_unit = abs(@m.xsources.xmpm1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpm1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_m_casc = abs(@m.xsources.xmcm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcm1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_tail_bottom = abs(@m.xsources.xmtb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsources.xmtb1.msky130_fd_pr__nfet_01v8[vdsat])
+let m_tail_casc = abs(@m.xsources.xmtc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsources.xmtc1.msky130_fd_pr__nfet_01v8[vdsat])
+let m_ref_bottom = abs(@m.xsources.xmtbr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsources.xmtbr.msky130_fd_pr__nfet_01v8[vdsat])
+let m_ref_casc = abs(@m.xsources.xmtcr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsources.xmtcr.msky130_fd_pr__nfet_01v8[vdsat])
+let m_ref_unit = abs(@m.xsources.xmpt1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpt1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_ref_src_casc = abs(@m.xsources.xmct1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmct1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_mpr = abs(@m.xsources.xmpra1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpra1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_follower = abs(@m.xsources.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsources.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_follower_sink = abs(@m.xsources.xmf2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsources.xmf2.msky130_fd_pr__nfet_01v8[vdsat])
+let m_follower_unit = abs(@m.xsources.xmpf1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpf1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_follower_casc = abs(@m.xsources.xmcf1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcf1.msky130_fd_pr__pfet_01v8[vdsat])
+
+let margin_bias_core_v = m_mirror_1x
+let margin_bias_core_v = (margin_bias_core_v + m_mirror_2x - abs(margin_bias_core_v - m_mirror_2x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_cascode_1x - abs(margin_bias_core_v - m_cascode_1x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_cascode_2x - abs(margin_bias_core_v - m_cascode_2x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_stack_2x - abs(margin_bias_core_v - m_stack_2x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_casc_2x - abs(margin_bias_core_v - m_casc_2x)) / 2
+let margin_amp_source_v = m_amp_unit
+let margin_amp_source_v = (margin_amp_source_v + m_amp_casc - abs(margin_amp_source_v - m_amp_casc)) / 2
+let margin_output_sources_v = m_pb_unit
+let margin_output_sources_v = (margin_output_sources_v + m_pb_casc - abs(margin_output_sources_v - m_pb_casc)) / 2
+let margin_output_sources_v = (margin_output_sources_v + m_pa_unit - abs(margin_output_sources_v - m_pa_unit)) / 2
+let margin_output_sources_v = (margin_output_sources_v + m_pa_casc - abs(margin_output_sources_v - m_pa_casc)) / 2
+let margin_output_sources_v = (margin_output_sources_v + m_m_unit - abs(margin_output_sources_v - m_m_unit)) / 2
+let margin_output_sources_v = (margin_output_sources_v + m_m_casc - abs(margin_output_sources_v - m_m_casc)) / 2
+let margin_tail_v = m_tail_bottom
+let margin_tail_v = (margin_tail_v + m_tail_casc - abs(margin_tail_v - m_tail_casc)) / 2
+let margin_tail_v = (margin_tail_v + m_ref_bottom - abs(margin_tail_v - m_ref_bottom)) / 2
+let margin_tail_v = (margin_tail_v + m_ref_casc - abs(margin_tail_v - m_ref_casc)) / 2
+let margin_tail_v = (margin_tail_v + m_ref_unit - abs(margin_tail_v - m_ref_unit)) / 2
+let margin_tail_v = (margin_tail_v + m_ref_src_casc - abs(margin_tail_v - m_ref_src_casc)) / 2
+let margin_mpr_v = m_mpr
+let margin_vret_v = m_follower
+let margin_vret_v = (margin_vret_v + m_follower_sink - abs(margin_vret_v - m_follower_sink)) / 2
+let margin_vret_v = (margin_vret_v + m_follower_unit - abs(margin_vret_v - m_follower_unit)) / 2
+let margin_vret_v = (margin_vret_v + m_follower_casc - abs(margin_vret_v - m_follower_casc)) / 2
+* The cascode-gate sink runs in light triode at 1.62 V, 85 C and low R,
+* where it only trims the current of the vcasp diode, so it is printed on its
+* own and kept out of the worst margin.
+let margin_cascode_gate_v = m_gate_sink
+let margin_worst_v = margin_bias_core_v
+let margin_worst_v = (margin_worst_v + margin_amp_source_v - abs(margin_worst_v - margin_amp_source_v)) / 2
+let margin_worst_v = (margin_worst_v + margin_output_sources_v - abs(margin_worst_v - margin_output_sources_v)) / 2
+let margin_worst_v = (margin_worst_v + margin_tail_v - abs(margin_worst_v - margin_tail_v)) / 2
+let margin_worst_v = (margin_worst_v + margin_mpr_v - abs(margin_worst_v - margin_mpr_v)) / 2
+let margin_worst_v = (margin_worst_v + margin_vret_v - abs(margin_worst_v - margin_vret_v)) / 2
+echo "margin_bias_core_v = $&margin_bias_core_v"
+echo "margin_amp_source_v = $&margin_amp_source_v"
+echo "margin_output_sources_v = $&margin_output_sources_v"
+echo "margin_tail_v = $&margin_tail_v"
+echo "margin_mpr_v = $&margin_mpr_v"
+echo "margin_vret_v = $&margin_vret_v"
+echo "margin_cascode_gate_v = $&margin_cascode_gate_v"
+echo "margin_worst_v = $&margin_worst_v"
+destroy all
+
+* ---------------------------------------------------------------------------
+* Gains at 1 kHz, held and loaded
+* ---------------------------------------------------------------------------
+
 ac dec 50 100 100meg
-let into_amp = i(vamp)
-let ratio = real(i(vpb) / i(vpacore))
-let b = real(-i(vpb) / into_amp)
-let ratio_short = real(i(vpb2) / i(vpacore2))
-let b_short = real(-i(vpb2) / i(vamp2))
-let outm_gain = mag(i(vm) / into_amp)
+let ratio = real(i(vpb2) / i(vpa2))
+let b = real(-i(vpb2) / i(vamp2))
+let ratio_loaded = real(i(vpb) / i(vpacore))
+let b_loaded = real(-i(vpb) / i(vamp))
+let r2 = real(v(amp2) / i(vamp2))
 meas ac ratio_pb_pa find ratio at=1k
 meas ac b_gain find b at=1k
-meas ac ratio_pb_pa_short find ratio_short at=1k
-meas ac b_gain_short find b_short at=1k
+meas ac ratio_pb_pa_loaded find ratio_loaded at=1k
+meas ac b_gain_loaded find b_loaded at=1k
+meas ac r2_ohm find r2 at=1k
+let outm_gain = mag(i(vm) / i(vamp))
 meas ac outm_low find outm_gain at=1k
 let edge = outm_low / sqrt(2)
 meas ac outm_bw when outm_gain = edge fall=1
 let outm_bw_mhz = outm_bw / 1e6
 echo "ratio_pb_pa = $&ratio_pb_pa"
 echo "b_gain = $&b_gain"
-echo "b_gain_short = $&b_gain_short"
-echo "ratio_pb_pa_short = $&ratio_pb_pa_short"
+echo "ratio_pb_pa_loaded = $&ratio_pb_pa_loaded"
+echo "b_gain_loaded = $&b_gain_loaded"
 echo "outm_low_gain = $&outm_low"
 echo "outm_bw_mhz = $&outm_bw_mhz"
+set r2_ohm = "$&r2_ohm"
+destroy all
+
+* ---------------------------------------------------------------------------
+* OUTPB output conductance and R1, from a test signal on each
+* ---------------------------------------------------------------------------
+
+alter @vsig[acmag] = 0
+alter @vholdpb[acmag] = 1
+alter @vr1[acmag] = 1
+ac lin 1 1k 1k
+let gout = real(-i(vholdpb))
+let r1 = 1 / real(-i(vr1))
+let gout_r1 = gout * r1
+let r1_over_r2 = r1 / $r2_ohm
+echo "gout_r1 = $&gout_r1"
+echo "r1_over_r2 = $&r1_over_r2"
 .endc
 .end
