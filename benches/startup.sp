@@ -51,16 +51,25 @@ let deviation = abs(-i(vdd) - $idd_on) / $idd_on
 let last = length(deviation) - 1
 let v90 = 0.9 * vdd_full
 meas tran t90 when v(vdd) = $&v90 rise=1
-if deviation[last] > 0.05
-  echo "start-up: supply current is off the forced-on value at the end of the run"
+
+* A forced-on point under 1 uA means the solver found no working state, and
+* the nodesets only hold one that exists, so it reads as a dead bias.
+let forced_on = $idd_on
+if forced_on < 1e-6
+  echo "start-up: the forced-on operating point carries no current"
   let startup_us = tstop * 1e6
 else
-  meas tran t_settled when deviation = 0.05 cross=last
-  * A slow ramp can bring the current within 5% before the supply reaches
-  * 90%, which counts as no delay.
-  let startup_us = (t_settled - t90) * 1e6
-  if startup_us < 0
-    let startup_us = 0
+  if deviation[last] > 0.05
+    echo "start-up: supply current is off the forced-on value at the end of the run"
+    let startup_us = tstop * 1e6
+  else
+    meas tran t_settled when deviation = 0.05 cross=last
+    * A slow ramp can bring the current within 5% before the supply reaches
+    * 90%, which counts as no delay.
+    let startup_us = (t_settled - t90) * 1e6
+    if startup_us < 0
+      let startup_us = 0
+    end
   end
 end
 echo "startup_us = $&startup_us"
