@@ -15,7 +15,7 @@ GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
             build/gen/pisplit_r1.sch build/gen/pisplit_bias.sch \
             build/gen/pisplit_sources.sch
 
-.PHONY: all netlists generated section plots test check clean
+.PHONY: all netlists generated section plots mismatch test check clean
 
 # ---------------------------------------------------------------------------
 # Build and typical run
@@ -52,6 +52,10 @@ section: netlists
 # Datasheet curves in doc/, written by the script
 plots: netlists
 	$(PYTHON) scripts/plot_curves.py
+
+# Sigma of Q at codes 0 and 31 by block, a design tool outside CI
+mismatch: netlists
+	$(PYTHON) scripts/q_mismatch.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
