@@ -13,7 +13,8 @@ XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 LEAVES    = pisplit_bias pisplit_sources pisplit_core pisplit_r1
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
-            build/gen/pisplit_r1.sch build/gen/crossings.toml
+            build/gen/pisplit_r1.sch build/gen/crossings.toml \
+            build/gen/pisplit_bias.sch build/gen/pisplit_sources.sch
 
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -21,7 +22,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 DRAWN     = pisplit_core
 LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists generated layout layout-png section plots test check crossings clean
+.PHONY: all netlists generated layout layout-png section plots mismatch test check crossings clean
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -47,6 +48,10 @@ build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice: scripts/gen_arrays.py
 build/gen/pisplit_r1.sch: scripts/gen_r1.py
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_r1.py --out $@
+
+build/gen/pisplit_bias.sch build/gen/pisplit_sources.sch: scripts/gen_bias.py
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_bias.py --out build/gen
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -78,6 +83,10 @@ section: netlists
 # Datasheet curves in doc/, written by the script
 plots: netlists
 	$(PYTHON) scripts/plot_curves.py
+
+# Sigma of Q at codes 0 and 31 by block, a design tool outside CI
+mismatch: netlists
+	$(PYTHON) scripts/q_mismatch.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
