@@ -10,7 +10,7 @@ from pathlib import Path
 # Array plan
 # ---------------------------------------------------------------------------
 
-UNIT_SIDE       = 3.82      # um, square cap_mim_m3_1 unit, f0 centred at code 12
+UNIT_SIDE       = 3.52      # um, square cap_mim_m3_1 unit, f0 centred at code 12
 FIXED_LSB       = 26
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um

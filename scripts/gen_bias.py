@@ -20,10 +20,10 @@ RES_UNIT     = (0.69, 4.7)
 # Bias core, each side at 2 IBIAS, composites two units deep
 BIAS_SERIES  = 2
 P_SIDE_PAR   = 4        # pMOS strings per side
-N_1X_PAR     = 4        # nMOS 1x strings
-N_2X_PAR     = 8        # nMOS 2x strings, K = 2
+N_1X_PAR     = 3        # nMOS 1x strings
+N_2X_PAR     = 6        # nMOS 2x strings, K = 2
 RB_STRINGS   = 3
-RB_UNITS     = 20.5     # per string, the half as two units in parallel
+RB_UNITS     = 25.5     # per string, the half as two units in parallel
 RC_UNITS     = 2
 CASC_2X      = 5        # low-VT cascodes of the 2x side
 
@@ -31,7 +31,7 @@ CASC_2X      = 5        # low-VT cascodes of the 2x side
 SRC_SERIES   = 2
 SRC_PAR      = 2
 RX_UNITS     = 30
-RS_UNITS     = 103
+RS_UNITS     = 112
 RM_UNITS     = 10
 
 # Schematic grid
@@ -160,10 +160,13 @@ def bias_sheet():
     sheet = Sheet("pisplit_bias.sch", "constant-gm bias, K = 2",
                   ["vdd", "vss", "vbp", "vcasp"])
     sheet.text(0, -330, "Edit scripts/gen_bias.py and rerun it rather than this file.\n"
-               "Each side runs at 2 IBIAS at the core's current density, in "
-               "composites of\nfour times the area of two parallel units, for "
-               "matching. Every pMOS composite,\nhere and in the sources, is two "
-               "units deep, so the mirror gain to the sources\nis exact.", 0.25)
+               "Each side runs at 2 IBIAS in composites two units deep, for "
+               "matching. The nMOS\nsides run at 4/3 of the core's current "
+               "density: gm*R_B falls as the inversion level\nrises with IBIAS, "
+               "and the core unit's gm against the denser bias unit rises, so\n"
+               "R1/R2 holds from 0.9 uA (ss, -40 C) to 2.2 uA (ss, 85 C, low R). "
+               "Every pMOS\ncomposite, here and in the sources, is two units deep, "
+               "so the mirror gain\nto the sources is exact.", 0.25)
 
     unit = PMOS_UNIT
     sheet.composite("MP1", "pfet_01v8", unit, P_SIDE_PAR, BIAS_SERIES, "mid1", "vbp",
@@ -184,8 +187,8 @@ def bias_sheet():
                  "cascode holds the 2x stack near 0.2 V of VDS")
     sheet.composite("MN1", "nfet_01v8", NMOS_UNIT, N_1X_PAR, BIAS_SERIES, "vbn", "vbn",
                     "vss", "vss", "nMOS 1x side",
-                    "2 x 4 core units: W/L of two units at 2 IBIAS, the core's "
-                    "density, four times the area")
+                    "2 x 3 core units: W/L of 1.5 units at 2 IBIAS, 4/3 of the "
+                    "core's density")
     sheet.devices("2x cascode", "low-VT W 6.6 / L 6, five in parallel: its threshold, "
                   "0.1 V under the unit's, leaves both it and the 2x stack\nVDS at "
                   "1.62 V and 85 C with low R. Without it the 2x drain follows vdd "
@@ -194,12 +197,12 @@ def bias_sheet():
                        "vbp", "ncas", "x2", "vss") for index in range(CASC_2X)])
     sheet.composite("MN2", "nfet_01v8", NMOS_UNIT, N_2X_PAR, BIAS_SERIES, "x2", "vbn",
                     "nrb", "vss", "nMOS 2x side",
-                    "2 x 8 core units: W/L of four units at 2 IBIAS (K = 2)")
+                    "2 x 6 core units: W/L of three units at 2 IBIAS (K = 2)")
     for string in range(RB_STRINGS):
         letter = chr(ord("A") + string)
         sheet.string(f"RB{letter}", RB_UNITS, "nrb", "vss", f"R_B, string {letter}",
-                     "three strings of 20.5 units in parallel (6.83 units) set IBIAS "
-                     "near 1.5 uA, the R1 unit so R1/R2 holds")
+                     "three strings of 25.5 units in parallel (8.5 units) set IBIAS "
+                     "near 1.3 uA, the R1 unit so R1/R2 holds")
 
     sheet.devices("cascode gate", "MW1 W 1.3 / L 4 diode at IBIAS: the mirror VDS "
                   "clears VDSAT at -40 C. MNW one core unit at vbn,\nIBIAS into MW1. At "
@@ -280,7 +283,7 @@ def sources_sheet():
                       ("MR", "nfet_01v8", NMOS_UNIT, "vref", "vref", "level", "vss"),
                       ("MR2", "nfet_01v8", NMOS_UNIT, "vref", "vref", "level", "vss")])
     sheet.string("RS", RS_UNITS, "level", "vss", "level",
-                 "103 units set the tail near 0.28 V at -40 C")
+                 "112 units set the tail near 0.26 V at -40 C")
     sheet.devices("level clamp", "low-VT W 40 / L 0.5 diode: takes the level over at "
                   "85 C, where IBIAS times R doubles,\nand holds the tail near 0.26 V", [
                       ("MCL", "nfet_01v8_lvt", (40, 0.5, 1), "level", "level", "vss",
