@@ -1,6 +1,7 @@
 * noise.sp  pisplit input-referred current noise at 100 kHz
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param vin0 = 0.6
 .param csrc_ff = 30

@@ -1,6 +1,7 @@
 * qcodes.sp  pisplit Q and f0 at each of the 32 trim codes
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param code    = 0
 .param vin0    = 0.6

@@ -1,6 +1,7 @@
 * startup.sp  pisplit start-up from a supply ramp
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param ramp_us = 1
 .param settle_us = 200
@@ -28,19 +29,21 @@ vm     outm m 0
 xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
 
-* Working state of the bias, for the forced-on operating point only
-.nodeset v(xdut.xbias.vbn)=0.78 v(xdut.vbp)=0.6 v(xdut.vcasp)=0.35
-+ v(xdut.xbias.kick)=0
 
 .control
 set num_threads=1
 
-* Forced-on supply current, at the full supply
+* Forced-on supply current, at the full supply. Where the solver falls back
+* on a transient for the operating point, that transient follows the
+* supply's ramp, so the ramp is held flat at the full supply for this point.
+let ramp_end = ramp_us * 1u
+alter @vdd[pwl] = [ 0 $&vdd_full 1 $&vdd_full ]
 op
 let idd_on = -i(vdd)
 let idd_on_ua = idd_on * 1e6
 echo "idd_on_ua = $&idd_on_ua"
 set idd_on = "$&idd_on"
+alter @vdd[pwl] = [ 0 0 $&ramp_end $&vdd_full ]
 destroy all
 
 * Supply ramp, then the settling time against the forced-on current

@@ -1,6 +1,7 @@
 * step.sp  pisplit OUTPA step response at every trim code
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param code    = 0
 .param vin0    = 0.6

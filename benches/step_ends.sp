@@ -1,6 +1,7 @@
 * step_ends.sp  pisplit step response and Q at the end codes
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param code    = 0
 .param vin0    = 0.6

@@ -1,6 +1,7 @@
 * supply.sp  pisplit settled supply current
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param vin0 = 0.6
 .param csrc_ff = 30

@@ -1,6 +1,7 @@
 * switches.sp  pisplit trim switch on-resistance times its capacitance
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param vin0    = 0.6
 .param csrc_ff = 30

@@ -1,6 +1,7 @@
 * thd.sp  pisplit OUTPA distortion at f0, 0.4 IBIAS output peak
 .include ../spice/pisplit.spice
 .include fixture.spice
+.include section_state.spice
 
 .param vin0  = 0.6
 .param csrc_ff = 30

@@ -26,6 +26,7 @@ DECK = """* trim run at code {code}
 .include {netlist}
 .include {root}/spice/pisplit.spice
 .include {root}/benches/fixture.spice
+.include {root}/benches/section_state.spice
 
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}

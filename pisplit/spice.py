@@ -98,6 +98,7 @@ ERROR_LINES = [
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
+optran 1 1 1 100n 100u 10u
 """
 
 
