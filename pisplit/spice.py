@@ -94,7 +94,12 @@ ERROR_LINES = [
 ]
 
 
-# The sign-off's own ngspice settings, for decks that a script runs itself
+# The sign-off's own ngspice settings, for decks that a script runs itself.
+# The trim's AC runs have no transient before them, and at -40 C and 1.62 V
+# Newton, gmin and source stepping all fail there. ngspice then takes the
+# operating point from a transient, 10 us long with every supply on at once
+# by default, which can end before the bias has started, so the transient
+# runs 100 us with a 10 us supply ramp instead.
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1

@@ -25,13 +25,9 @@ kit  = "sky130"
 [models]
 no_liberty = "an analog filter section with no logic cells, judged by its rows on transistors"
 
-# Where Newton, gmin and source stepping all fail (-40 C and 1.62 V), ngspice
-# falls back on a short transient for the operating point, which by default
-# runs 10 us with the supplies on at once and can stop before the bias has
-# started. 100 us with a 10 us supply ramp lets the start-up act as at power-up.
 [spice]
 options = "reltol=1e-4"
-init    = ["set num_threads=1", "optran 1 1 1 100n 100u 10u"]
+init    = ["set num_threads=1"]
 
 {RULE}
 # Leaf cells
