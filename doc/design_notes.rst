@@ -107,3 +107,102 @@ alternated between 17.7 and 19.9 uA from one time point to the next, about
 the 18.8 uA of the forced-on operating point. Cause: trapezoidal integration
 ringing on the current of the ideal supply source. Fix: the startup bench
 integrates with gear, and reads 1.1 us there.
+
+9 Q read without the source's shunt
+===================================
+
+The AC benches divided OUTPA by the current that enters `in`, which leaves
+out the 10 Mohm source's shunt on R1, so they read Q as for an ideal current
+source (4.02 where the section gave 3.69, trim, tt). Fix: every AC bench
+divides by the source's short-circuit current, and R1 was centred again. The
+thd bench found f0 the same way and measured 1.5% below it until it was
+changed too.
+
+10 Q moving with the code
+=========================
+
+Q ran from 3.53 at code 0 to 4.43 at code 31 at tt (qcodes). Cause: the
+array estimates put strap capacitance over bare substrate at `in` and
+separate bottom plates at `amp`, none of it scaled by the code. Fix: per-unit
+estimates from a Magic extraction of the kit's MIM cell, each on the node it
+loads, C2's bottom plates as one sheet on `amp`, and seven fixed C2 units
+that balance the fixed remainder. The spread is 0.42% at tt and 3.44% at
+ss_hot_lowrc.
+
+11 Switches in weak inversion when hot
+======================================
+
+The switch time constant was 2.86 ns at ss_hot (switches), against 3 ns,
+although the plan expected ss_cold to be worst. At 85 C `in` sits near
+0.8 V, so the switches run in weak inversion. Fix: 0.55 um of switch per
+unit. They cannot shrink toward the 0.42 um minimum while `in` sits that
+high.
+
+12 Bias levels built on IBIAS times R
+=====================================
+
+Once the vref source was saturated, the level under vref followed IBIAS
+times R, which doubles between corners, and the tail would have reached
+0.54 V at ss_hot_lowrc (operating points at every corner, outside the
+benches). Fix: a two-unit vref replica and a low-VT clamp that takes the
+level over where IBIAS times R is large. The tail now stays within 0.246 V
+to 0.278 V.
+
+13 Held OUTPB ratio and THD with in close to the tail
+=====================================================
+
+With `in` 0.34 V above the tail the held ratio read 1.975 to 1.980 (core,
+every corner), and with 0.42 V the THD was 1.01% (thd, tt). Cause: M2B's
+drain current bends with its VDS. Fix: a lift of 30 resistor units between
+vref and the follower's gate. A lift of 38 units gave 1.984 at ss_cold
+instead of 1.982, but took the switch time constant at ss_hot_lowrc from 1.25
+to 2.56 ns, so 30 were kept.
+
+14 Deep composites
+==================
+
+Four-deep series composites in the bias core did not converge at ff, −40 C
+and 1.62 V, and a stack of four is not the unit in the kit's models: its gm
+was 1 to 4.3% low, varying with the corner. Fix: composites two deep
+everywhere, with the same composite in the bias core and the sources, so the
+pMOS mirror gain is exact.
+
+15 R1/R2 falling at high IBIAS
+==============================
+
+With the bias core's nMOS at the core's own current density, R1/R2 fell 4.7%
+from tt to ss_hot_lowrc, where IBIAS is 2.5 uA, and the trimmed Q there was
+2.74 (core and trim, ss_hot_lowrc). Cause: gm·R_B of the beta multiplier
+falls as the inversion level rises, more than the EKV model predicts. Fix:
+the bias core's nMOS sides run at 4/3 of the core unit's density (1x side
+2 × 3 units, 2x side 2 × 6), so the core unit's gm gains against the bias
+unit's as IBIAS rises, and IBIAS was lowered to 1.3 uA to keep the 2x cascode
+saturated at ss_hot_lowrc. R1/R2 now falls 2.9% there and Q is 3.33. The
+same change cuts the bias core's nMOS area by a quarter and lowers IBIAS, which
+raises σ of Q to 9.4% and 10.0% (signoff/pending, q_sigma).
+
+16 Operating point lost at −40 C and 1.62 V
+===========================================
+
+The crossing sweep gave trimmed Q 2.11 at tt, typical R and C, −40 C and
+1.62 V, and a dead start-up at eight cold crossings. Cause: Newton, gmin and
+source stepping all fail there, and ngspice's transient fallback, 10 us with
+the supplies on at once, can end before the bias has started. In the startup
+bench the fallback also followed the supply's ramp, so the forced-on current
+read as zero. Fix: the section benches start from working-state nodesets
+(benches/section_state.spice), the trim bench's fallback runs 100 us with a
+10 us supply ramp, and the startup bench takes its forced-on point with the
+supply held flat. Setting the longer fallback for every deck broke the core
+bench at ss_cold, whose two bias copies settle differently under a ramp, so
+it is kept to the trim bench.
+
+17 Drawn core over the amp budget
+=================================
+
+The first route of the core put 46 fF of wiring on `amp` and took the OUTM
+bandwidth from 10.8 to 8.6 MHz at tt (core). Fix: M1A's drain joins the amp
+track locally and each track spans only its own devices. The generator's
+gate contact along the whole 6 um gate then still cost about 1 fF a device
+to substrate, 153 fF at `amp` at ss_hot against the 150 fF budget, so each
+gate is contacted by a small poly tab instead (12 fF of wiring, 149 fF in
+all).

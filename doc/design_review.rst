@@ -10,6 +10,12 @@ failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. "Pending" marks a part that is not built yet; each such
 part is listed in signoff/pending.
 
+The landed first section was then read and run, which gave the findings R11
+to R16, and the revised plan was read again, which gave R17 to R21. The
+figures in the rows R1 to S3 are those of the first section. The rows R11 to
+R21 give the figures of `signoff run` on commit c5fd05c (signoff/pisplit.toml
+and signoff/crossings.toml), except where a row names another run.
+
 1 Findings
 ==========
 
@@ -124,3 +130,100 @@ part is listed in signoff/pending.
      - Not built. The model's Q budget must carry bias-core and mirror
        mismatch; more parallel units per branch are the likely fix.
      - pending (model in signoff/pending)
+   * - R11
+     - serious
+     - tt. core_ratio read 1.902 with OUTPB into R1 and 2.009 with OUTPB
+       shorted. OUTPB's output conductance sits beside R1, so it is an R1
+       term, not a B term, and the bench, not the core, was wrong.
+     - The core bench holds OUTPB and OUTPA at their operating levels
+       through ammeters (the reference's short-circuit transmittance) and
+       prints the loaded ratio, B and gout_r1 beside it. The held ratio is
+       1.982 to 1.989 over the five corners on the extracted core; gout_r1 is
+       0.017 to 0.019.
+     - core bench; core_ratio in signoff/pisplit.toml and
+       signoff/pisplit_core.toml
+   * - R12
+     - serious
+     - ff, 85 C, low R, high C. Trimmed Q 3.77 at 1.62 V and 4.88 at 1.98 V,
+       because the beta multiplier's 2x drain and the level-shift source
+       followed the supply.
+     - Low-VT cascodes on the 2x side, every IBIAS source a cascoded
+       composite, the vref source saturated at 1.62 V and 85 C. IBIAS moves
+       0.11% and in 0.8 mV from 1.62 V to 1.98 V at tt (core bench). Over the
+       60 crossings trimmed Q moves 1.2% at most between the two supplies.
+       The vret follower is the one loop added; its step decays to 0.007.
+     - core bench (levels and VDS margins); crossings; vret_stability
+   * - R13
+     - serious
+     - tt. Q was 3.51 at code 0 and 4.42 at code 31, because fixed
+       capacitance at in adds to C1 and fixed capacitance at amp loads R2.
+     - Per-unit parasitics from an extracted MIM unit, each on the node it
+       loads, C2's bottom plates as one sheet on amp, and seven fixed C2
+       units that balance what the code does not scale. Q stays within
+       3.44% of its code-12 value at every code and corner.
+     - qcodes bench; q_code_spread (at most 5%)
+   * - R14
+     - serious
+     - ss, 85 C, 1.62 V, low R and C, outside CI: trimmed Q 3.18.
+     - The corner is locked as ss_hot_lowrc, every row runs there, and the
+       crossing sweep runs in CI. Trimmed Q there is 3.33 (3.20 with 100 fF
+       at in). The low end of the sweep is 3.03 (sf, low R and C, 85 C).
+     - every row at ss_hot_lowrc; signoff/crossings.toml
+   * - R15
+     - serious
+     - tt, 20 draws. σ of Q 8.4% at code 0 and 11.7% at code 31, one draw
+       under 3.0, partly from the bias core's offset on R_B.
+     - Bias core and sources in composites of the units, two deep, and the
+       σ of Q split by device group (make mismatch). Not reached: σ/mean is
+       9.4% and 10.0%, Q 3.40 to 5.01 over the draws, every draw decays.
+     - step_ends (q per draw, q_sigma_code0 and q_sigma_code31);
+       pending (q_sigma)
+   * - R16
+     - moderate
+     - Any code. A dead signal path leaves both decay windows at numerical
+       noise, and the ratio can read under 0.9.
+     - The decay is computed by pisplit.measure.step_decay, which reads an
+       early deviation under a tenth of the expected response as a failing
+       decay.
+     - pytest on the decay code (damped, growing and flat records, a
+       garbled and a missing file)
+   * - R17
+     - serious
+     - A MIM part that cancels junctions and wiring at tt moves with the
+       MIM's own corners (−15% and +17%), which the other parts do not.
+     - Switches sized to R_on·C (0.55 um per unit, 1.25 ns at ss_hot_lowrc
+       and 0.23 ns at ss_cold), per-unit plate parasitics that scale with
+       the code, and seven MIM units that balance the fixed remainder. The
+       code spread stays under 3.44% at the five corners, which include
+       both capacitor corners.
+     - qcodes at five corners; switch_time_constant
+   * - R18
+     - moderate
+     - The pair alone sets σ of Q near 7.2%, and the budget lines summed
+       at their limits fall outside 3.6 to 4.4.
+     - The pair's share is 6.8% and 7.3% of Q (make mismatch). A pair unit of
+       twice the area takes the OUTM bandwidth under 5 MHz at ss_hot, so the
+       floor stands and the 7.5% target is recorded as missed.
+     - step_ends; make mismatch; pending (q_sigma)
+   * - R19
+     - moderate
+     - A larger drop on R_B costs headroom or doubles the supply current.
+     - R_B's drop was not raised. IBIAS is 1.29 uA at tt and the supply
+       current 25.1 uA, with every new branch counted.
+     - supply_current; core bench headroom print
+   * - R20
+     - moderate
+     - signoff keeps res and cap together, so the sweep has 60 crossings,
+       and res against cap needs the model.
+     - signoff/crossings.toml runs the 60 crossings in CI, with the
+       specification's limits as rows and 3.6 to 4.4 as a stretch row (43
+       of 60 inside). Res against cap comes with the model.
+     - signoff/crossings.toml; pending (res_cap_crossings)
+   * - R21
+     - moderate
+     - A 100 Mohm source raised Q from 4.00 to 4.44 with R1 centred at
+       10 Mohm.
+     - R1 stays centred at 10 Mohm; q_source_res holds Q within 3.0 to 5.5
+       with a 1 Gohm source at every corner (3.60 to 4.92), and the trim
+       bench prints Q at 10, 100 and 1000 Mohm.
+     - q_source_res; trim bench
