@@ -25,7 +25,7 @@ xlm2   m 0 pisplit_load
 * the source resistance, which shunts R1.
 .control
 set num_threads=1
-save i(vpa) v(sig) v(in)
+save i(vpa) v(sig)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $code
   reset

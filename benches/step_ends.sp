@@ -26,7 +26,7 @@ xlm2   m 0 pisplit_load
 * OUTPA records for step_post.py, which computes Q and the decay
 .control
 set num_threads=1
-save i(vpa) v(sig) v(in)
+save i(vpa) v(sig)
 let input_step_na = vstep / 10e6 * 1e9
 echo "input_step_na = $&input_step_na"
 foreach code 0 31

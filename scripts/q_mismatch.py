@@ -130,7 +130,6 @@ xlpa   pa 0 pisplit_load
 vm     outm m 0
 xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
-.nodeset v(xdut.vbp)=0.5 v(xdut.vcasp)=0.3 v(xdut.xbias.vbn)=0.77
 """
 
 # Q from the -3 dB points of OUTPA over the input current, 400 points a decade
@@ -261,7 +260,7 @@ def main():
 
     text, devices, strings = read_leaves(args.netlists)
     for name in ("spice/pisplit_c1.spice", "spice/pisplit_c2.spice", "spice/pisplit.spice",
-                 "benches/fixture.spice"):
+                 "benches/fixture.spice", "benches/section_state.spice"):
         text += (ROOT / name).read_text() + "\n"
     deck = ("* q_mismatch: sigma of Q by block\n" + header() + text + SECTION
             + control(devices, strings, codes))
