@@ -22,7 +22,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 DRAWN     = pisplit_core
 LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists generated layout layout-png section plots mismatch test check crossings clean
+.PHONY: all netlists generated layout layout-png section plots mismatch model test check crossings clean
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -87,6 +87,11 @@ plots: netlists
 # Sigma of Q at codes 0 and 31 by block, a design tool outside CI
 mismatch: netlists
 	$(PYTHON) scripts/q_mismatch.py
+
+# Python model at the committed corner files (tests/cases/model_*.json),
+# with Q against code in doc/model_q.png
+model:
+	$(PYTHON) scripts/model_report.py
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
