@@ -25,8 +25,8 @@ KELVIN    = 273.15
 # 2000 points a decade hold f0 and Q within 1e-6 for Q of 0.7 to 12
 SWEEP_HZ = 1e3 * 10 ** (np.arange(8001) / 2000)
 
-# The lumped fit is judged where the section's centre frequencies lie
-CHECK_BAND_HZ = (50e3, 200e3)
+# The section's centre frequencies lie in this band at every code and corner
+BAND_HZ = (50e3, 200e3)
 
 GROUPS = ("core pair", "bias core 1x", "bias core 2x", "bias pMOS", "bias cascodes",
           "R_B", "start-up", "amp source", "OUTPB sources", "OUTPA sources",
@@ -177,9 +177,10 @@ def _parse(data):
     freq = _series(freq, len(freq), "freq_hz", pairs=False)
     if (freq <= 0).any() or (np.diff(freq) <= 0).any():
         raise ModelError("freq_hz is not positive and increasing")
-    if freq[0] > 10e3 or freq[-1] < CHECK_BAND_HZ[1]:
-        raise ModelError(f"freq_hz runs {freq[0]:g} to {freq[-1]:g} Hz; it must start at "
-                         f"10 kHz or below and reach {CHECK_BAND_HZ[1]:g} Hz")
+    in_band = np.count_nonzero((freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1]))
+    if freq[0] > 10e3 or in_band < 5:
+        raise ModelError(f"freq_hz must start at 10 kHz or below and hold 5 points or more "
+                         f"from {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz")
     points = len(freq)
 
     # core
@@ -258,7 +259,7 @@ def load_corner(path):
 # The response is built from the fitted lumped elements rather than from the
 # measured admittances, so that the printed parameters are exactly the ones
 # that set f0 and Q. fit_error_pct says how far the lumped core and R1 stray
-# from the block runs between 50 and 200 kHz.
+# from the block runs in BAND_HZ.
 @dataclass(frozen=True)
 class Section:
     """The section as two nodes, in and amp, with lumped elements.
@@ -434,7 +435,7 @@ def _frequencies(freq):
 # ---------------------------------------------------------------------------
 
 def _capacitance(freq, admittance):
-    """Least-squares C of Im(y) = w C over the grid."""
+    """Least-squares C of Im(y) = w C."""
     w = 2 * np.pi * freq
     return float(np.sum(w * admittance.imag) / np.sum(w * w))
 
@@ -467,23 +468,29 @@ def _line(codes, values):
 
 
 def fit(corner):
-    """Fit the lumped section to one corner's block runs."""
+    """Fit the lumped section to one corner's block runs.
+
+    Resistances come from the lowest frequency. Capacitances and the gains'
+    poles are fitted in BAND_HZ, because B drifts by about 0.1% over the grid
+    in a way that one pole does not follow, and Q moves 14 times as much.
+    """
     data = _parse(corner)
-    freq = data.freq
     w_array = 2 * np.pi * ARRAY_HZ
     codes = np.arange(CODES)
+    band = (data.freq >= BAND_HZ[0]) & (data.freq <= BAND_HZ[1])
+    freq = data.freq[band]
 
     # core
     r2 = 1 / data.y_amp[0].real
-    c_amp_fixed = _capacitance(freq, data.y_amp)
-    b0, b_pole_hz = _single_pole(freq, data.b)
-    a0, a_pole_hz = _single_pole(freq, data.a)
+    c_amp_fixed = _capacitance(freq, data.y_amp[band])
+    b0, b_pole_hz = _single_pole(freq, data.b[band])
+    a0, a_pole_hz = _single_pole(freq, data.a[band])
     g_outpb = data.y_in[0].real
-    c_in_fixed = _capacitance(freq, data.y_in)
+    c_in_fixed = _capacitance(freq, data.y_in[band])
 
     # R1 and the arrays
     r1 = (1 / data.y_r1[0]).real
-    c_r1 = _capacitance(freq, data.y_r1)
+    c_r1 = _capacitance(freq, data.y_r1[band])
     c1_offset, c1_step = _line(codes, data.y_c1.imag / w_array)
     c2_offset, c2_step = _line(codes, -data.y12.imag / w_array)
     c2_in_offset, c2_in_step = _line(codes, (data.y11 + data.y12).imag / w_array)
@@ -505,15 +512,13 @@ def fit(corner):
         c2_in_offset=c2_in_offset, c2_in_step=c2_in_step,
         c2_amp_offset=c2_amp_offset, c2_amp_step=c2_amp_step)
 
-    # lumped elements against the block runs, where the section works
-    band = (freq >= CHECK_BAND_HZ[0]) & (freq <= CHECK_BAND_HZ[1])
-    f = freq[band]
+    # lumped elements against the block runs
     node_in = data.y_in[band] + data.y_r1[band]
-    errors = [np.abs(section.y_amp(f) / data.y_amp[band] - 1),
-              np.abs(section.b(f) / data.b[band] - 1),
-              np.abs(section.a(f) / data.a[band] - 1),
-              np.abs((section.y_in(f) + section.y_r1(f)) / node_in - 1)]
-    worst = 100 * max(float(np.max(error)) for error in errors) if f.size else math.inf
+    errors = [np.abs(section.y_amp(freq) / data.y_amp[band] - 1),
+              np.abs(section.b(freq) / data.b[band] - 1),
+              np.abs(section.a(freq) / data.a[band] - 1),
+              np.abs((section.y_in(freq) + section.y_r1(freq)) / node_in - 1)]
+    worst = 100 * max(float(np.max(error)) for error in errors)
     return dataclasses.replace(section, fit_error_pct=worst)
 
 

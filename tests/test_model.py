@@ -176,6 +176,19 @@ def test_fit_recovers_lumped_values():
     assert section.fit_error_pct < 1e-4
 
 
+def test_fit_bands():
+    # resistances from the lowest frequency, gains and capacitances from the band
+    corner = make_corner(c_amp=60e-15, b_pole=9e6)
+    corner["core"]["b"][0] = [2.02, 0.0]
+    corner["core"]["y_amp"][0] = [1 / 140e3, 0.0]
+    section = fit(corner)
+    assert section.b0 == approx(2.0, rel=1e-6)
+    assert section.b_pole_hz == approx(9e6, rel=1e-4)
+    assert section.r2 == approx(140e3, rel=1e-12)
+    assert section.c_amp_fixed == approx(60e-15, rel=1e-6)
+    assert section.fit_error_pct == approx(100 * (150 / 140 - 1), rel=1e-3)
+
+
 def test_fit_rejects_negative_r2():
     corner = make_corner()
     corner["core"]["y_amp"][0][0] = -1e-6
