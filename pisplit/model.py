@@ -443,8 +443,8 @@ def _capacitance(freq, admittance):
 def _single_pole(freq, gain):
     """gain0 and pole of gain0 / (1 + jf/pole) by least squares.
 
-    The time constant is held at zero or above: a phase lead would make a
-    pole in the right half plane and a false instability.
+    The time constant is held at zero or above, because a phase lead would
+    put a pole in the right half plane and show a false instability.
     """
     top = freq[-1]
 
@@ -481,15 +481,15 @@ def fit(corner):
     freq = data.freq[band]
 
     # core
-    r2 = 1 / data.y_amp[0].real
+    r2 = float(1 / data.y_amp[0].real)
     c_amp_fixed = _capacitance(freq, data.y_amp[band])
     b0, b_pole_hz = _single_pole(freq, data.b[band])
     a0, a_pole_hz = _single_pole(freq, data.a[band])
-    g_outpb = data.y_in[0].real
+    g_outpb = float(data.y_in[0].real)
     c_in_fixed = _capacitance(freq, data.y_in[band])
 
     # R1 and the arrays
-    r1 = (1 / data.y_r1[0]).real
+    r1 = float((1 / data.y_r1[0]).real)
     c_r1 = _capacitance(freq, data.y_r1[band])
     c1_offset, c1_step = _line(codes, data.y_c1.imag / w_array)
     c2_offset, c2_step = _line(codes, -data.y12.imag / w_array)
