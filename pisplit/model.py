@@ -73,6 +73,7 @@ class Corner:
     amp_v:     np.ndarray
     noise_amp: float
     noise_in:  float
+    noise_out: float
     y_r1:      np.ndarray
     y_c1:      np.ndarray
     y11:       np.ndarray
@@ -206,7 +207,8 @@ def _parse(data):
     noise = _key(core, "noise", "core")
     noise_amp = _number(_key(noise, "amp_a2_hz", "core.noise"), "core.noise.amp_a2_hz")
     noise_in = _number(_key(noise, "in_a2_hz", "core.noise"), "core.noise.in_a2_hz")
-    if noise_amp < 0 or noise_in < 0:
+    noise_out = _number(_key(noise, "outpa_a2_hz", "core.noise"), "core.noise.outpa_a2_hz")
+    if noise_amp < 0 or noise_in < 0 or noise_out < 0:
         raise ModelError("core.noise holds a negative density")
 
     # passives
@@ -228,7 +230,7 @@ def _parse(data):
 
     return Corner(name, temp, vdd, 1 / res_ohm, cap_f, wire_in, wire_amp,
                   freq, grid["y_amp"], grid["b"], grid["a"], grid["y_in"], ibias, gm_rb,
-                  amp_i, amp_v, noise_amp, noise_in, y_r1, arrays["c1.y"],
+                  amp_i, amp_v, noise_amp, noise_in, noise_out, y_r1, arrays["c1.y"],
                   arrays["c2.y11"], arrays["c2.y12"], arrays["c2.y22"], entries)
 
 
@@ -736,7 +738,8 @@ def input_noise_a_rthz(section, corner, code, freq_hz=ARRAY_HZ):
 
     R1, the source and the core's equivalent current at in share the
     signal's path. The core's current at amp is referred through the ratio
-    of the two transfers.
+    of the two transfers, and OUTPA's own source noise through the whole
+    gain to OUTPA.
     """
     data = _parse(corner)
     _same_corner(section, data)
@@ -749,7 +752,9 @@ def input_noise_a_rthz(section, corner, code, freq_hz=ARRAY_HZ):
     at_in = four_kt * (section.g_source + 1 / section.r1) + data.noise_in
     signal = section.amplifier_current(code, freq_hz, i_in=1.0)[0]
     from_amp = section.amplifier_current(code, freq_hz, i_amp=1.0)[0]
-    return math.sqrt(at_in + data.noise_amp * abs(from_amp / signal) ** 2)
+    gain = abs(complex(section.a(freq_hz)) * signal)
+    return math.sqrt(at_in + data.noise_amp * abs(from_amp / signal) ** 2
+                     + data.noise_out / gain ** 2)
 
 
 # ---------------------------------------------------------------------------

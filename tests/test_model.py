@@ -42,7 +42,7 @@ def make_corner(name="tt", r1=R1, r2=R2, b=2.0, a=1.0, c1_offset=26 * LSB, c1_st
                 ratio=1.75, c2_offset=None, c2_step=None, res_ohm=RS, cap_f=0.0,
                 g_outpb=0.0, c_in=0.0, c_amp=0.0, c_r1=0.0, wire_in=0.0, wire_amp=0.0,
                 c2_in=(0.0, 0.0), c2_amp=(0.0, 0.0),
-                b_pole=math.inf, a_pole=math.inf, amp_v=None, noise=(0.0, 0.0),
+                b_pole=math.inf, a_pole=math.inf, amp_v=None, noise=(0.0, 0.0, 0.0),
                 mismatch=(), temp=27.0, res="typical", cap="typical"):
     """A corner file's contents from lumped values, as the bench writes them."""
     freq = np.array(GRID)
@@ -73,7 +73,8 @@ def make_corner(name="tt", r1=R1, r2=R2, b=2.0, a=1.0, c1_offset=26 * LSB, c1_st
             "gm_rb": 1.02,
             "amp_dc": {"i_a": [float(value) for value in current],
                        "v_v": [float(value) for value in voltage]},
-            "noise": {"amp_a2_hz": noise[0], "in_a2_hz": noise[1]},
+            "noise": {"amp_a2_hz": noise[0], "in_a2_hz": noise[1],
+                      "outpa_a2_hz": noise[2]},
         },
         "r1": {"y": pairs(1 / r1 + s * c_r1)},
         "c1": {"codes": list(range(CODES)), "y": pairs(s_array * c1)},
@@ -298,7 +299,8 @@ def replaced(corner, value, *keys):
 
 @pytest.mark.parametrize("keys", [("format",), ("core",), ("core", "b"), ("r1", "y"),
                                   ("c2", "y12"), ("core", "amp_dc", "v_v"),
-                                  ("core", "noise", "in_a2_hz"), ("corner", "temp"),
+                                  ("core", "noise", "in_a2_hz"), ("core", "noise", "outpa_a2_hz"),
+                                  ("corner", "temp"),
                                   ("mismatch",), ("freq_hz",)])
 def test_missing_key(tmp_path, keys):
     path = write(tmp_path / "tt.json", without(make_corner(), *keys))
@@ -502,13 +504,24 @@ def test_thd_sweep_too_coarse():
 
 def test_noise():
     noise_amp, noise_in = 4e-24, 2e-24
-    corner = make_corner(noise=(noise_amp, noise_in), temp=85.0)
+    corner = make_corner(noise=(noise_amp, noise_in, 0.0), temp=85.0)
     four_kt = 4 * BOLTZMANN * (85 + 273.15)
     c1 = 38 * LSB
     w = 2 * math.pi * 100e3
     referred = abs((1 / R1 + 1 / RS + 1j * w * 2.75 * c1) / (1j * w * 1.75 * c1)) ** 2
     expected = math.sqrt(four_kt * (1 / R1 + 1 / RS) + noise_in + noise_amp * referred)
     assert input_noise_a_rthz(fit(corner), corner, 12) == approx(expected, rel=1e-9)
+
+
+def test_noise_at_outpa_is_referred_through_the_whole_gain():
+    noise_out = 9e-24
+    corner = make_corner(noise=(0.0, 0.0, noise_out))
+    section = fit(corner)
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    gain = abs(section.response(12, np.array([100e3]))[0])
+    expected = math.sqrt(four_kt * (1 / R1 + 1 / RS) + noise_out / gain ** 2)
+    assert input_noise_a_rthz(section, corner, 12) == approx(expected, rel=1e-9)
+    assert gain > 3
 
 
 def test_noise_only_at_the_given_frequency():
