@@ -19,7 +19,7 @@ GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
-DRAWN     = pisplit_core
+DRAWN     = pisplit_core pisplit_bias
 LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists generated layout layout-png section plots mismatch test check crossings clean
@@ -69,9 +69,10 @@ build/layout/%.gds: layout/%.tcl
 	    > build/layout/$*.log 2>&1 || (cat build/layout/$*.log; exit 1)
 	@test -s $@ || (cat build/layout/$*.log; exit 1)
 
-# Layout picture in doc/, written by the script
+# Layout pictures in doc/, written by the script
 layout-png: layout
-	$(PYTHON_KLAYOUT) scripts/plot_layout.py
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py pisplit_core
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py pisplit_bias --width 1200
 
 # ---------------------------------------------------------------------------
 # Typical run and curves

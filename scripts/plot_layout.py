@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_layout.py        picture of the drawn core layout
+# plot_layout.py        picture of a drawn block layout
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -13,6 +13,7 @@ import klayout.lay as lay
 
 # Drawing layers shown (kit layer, datatype)
 SHOWN = [
+    (64, 20),   # n-well
     (65, 20),   # diffusion
     (66, 20),   # poly
     (66, 44),   # licon
@@ -21,9 +22,9 @@ SHOWN = [
     (68, 20),   # metal1
     (68, 44),   # via1
     (69, 20),   # metal2
+    (69, 44),   # via2
+    (70, 20),   # metal3
 ]
-
-NOTE = "Written by scripts/plot_layout.py from build/layout/pisplit_core.gds"
 
 
 # PNG text chunk after the header, so the file names its generator
@@ -39,10 +40,11 @@ def add_note(path, text):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default="build/layout/pisplit_core.gds")
-    parser.add_argument("--out", default="doc/pisplit_core.png")
+    parser.add_argument("cell", nargs="?", default="pisplit_core")
     parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args()
+    args.gds = f"build/layout/{args.cell}.gds"
+    args.out = f"doc/{args.cell}.png"
 
     if not os.path.isfile(args.gds):
         sys.exit(f"plot_layout: {args.gds} is missing, run make layout")
@@ -67,7 +69,7 @@ def main():
     view.zoom_box(box)
     height = int(args.width * box.height() / box.width())
     view.save_image(args.out, args.width, height)
-    add_note(args.out, NOTE)
+    add_note(args.out, f"Written by scripts/plot_layout.py from {args.gds}")
     print(f"wrote {args.out}")
 
 
