@@ -120,15 +120,9 @@ let held_tail_v = v(tail2)
 echo "held_ibias_ua = $&held_ibias_ua"
 echo "held_tail_v = $&held_tail_v"
 
-* VDS less VDSAT of each level and bias source, on this operating point;
-* composites are read at their drain-side unit
-let m_mirror_1x = abs(@m.xbias.xmp1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp1a1.msky130_fd_pr__pfet_01v8[vdsat])
-let m_mirror_2x = abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vdsat])
-let m_cascode_1x = abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
-let m_cascode_2x = abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
-let m_stack_2x = abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vdsat])
-let m_casc_2x = abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let m_gate_sink = abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
+* VDS less VDSAT of each level and source, on this operating point;
+* composites are read at their drain-side unit. The bias core's own margins
+* are read by the bias margins bench, where the bias is still a schematic.
 let m_amp_unit = abs(@m.xsources.xmpampa1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpampa1.msky130_fd_pr__pfet_01v8[vdsat])
 let m_amp_casc = abs(@m.xsources.xmcamp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcamp.msky130_fd_pr__pfet_01v8[vdsat])
 let m_pb_unit = abs(@m.xsources.xmppb1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmppb1a1.msky130_fd_pr__pfet_01v8[vdsat])
@@ -149,12 +143,6 @@ let m_follower_sink = abs(@m.xsources.xmf2.msky130_fd_pr__nfet_01v8[vds]) - abs(
 let m_follower_unit = abs(@m.xsources.xmpf1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmpf1a1.msky130_fd_pr__pfet_01v8[vdsat])
 let m_follower_casc = abs(@m.xsources.xmcf1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsources.xmcf1.msky130_fd_pr__pfet_01v8[vdsat])
 
-let margin_bias_core_v = m_mirror_1x
-let margin_bias_core_v = (margin_bias_core_v + m_mirror_2x - abs(margin_bias_core_v - m_mirror_2x)) / 2
-let margin_bias_core_v = (margin_bias_core_v + m_cascode_1x - abs(margin_bias_core_v - m_cascode_1x)) / 2
-let margin_bias_core_v = (margin_bias_core_v + m_cascode_2x - abs(margin_bias_core_v - m_cascode_2x)) / 2
-let margin_bias_core_v = (margin_bias_core_v + m_stack_2x - abs(margin_bias_core_v - m_stack_2x)) / 2
-let margin_bias_core_v = (margin_bias_core_v + m_casc_2x - abs(margin_bias_core_v - m_casc_2x)) / 2
 let margin_amp_source_v = m_amp_unit
 let margin_amp_source_v = (margin_amp_source_v + m_amp_casc - abs(margin_amp_source_v - m_amp_casc)) / 2
 let margin_output_sources_v = m_pb_unit
@@ -174,23 +162,17 @@ let margin_vret_v = m_follower
 let margin_vret_v = (margin_vret_v + m_follower_sink - abs(margin_vret_v - m_follower_sink)) / 2
 let margin_vret_v = (margin_vret_v + m_follower_unit - abs(margin_vret_v - m_follower_unit)) / 2
 let margin_vret_v = (margin_vret_v + m_follower_casc - abs(margin_vret_v - m_follower_casc)) / 2
-* The cascode-gate sink runs in light triode at 1.62 V, 85 C and low R,
-* where it only trims the current of the vcasp diode, so it is printed on its
-* own and kept out of the worst margin.
-let margin_cascode_gate_v = m_gate_sink
-let margin_worst_v = margin_bias_core_v
-let margin_worst_v = (margin_worst_v + margin_amp_source_v - abs(margin_worst_v - margin_amp_source_v)) / 2
+* worst of the levels and sources
+let margin_worst_v = margin_amp_source_v
 let margin_worst_v = (margin_worst_v + margin_output_sources_v - abs(margin_worst_v - margin_output_sources_v)) / 2
 let margin_worst_v = (margin_worst_v + margin_tail_v - abs(margin_worst_v - margin_tail_v)) / 2
 let margin_worst_v = (margin_worst_v + margin_mpr_v - abs(margin_worst_v - margin_mpr_v)) / 2
 let margin_worst_v = (margin_worst_v + margin_vret_v - abs(margin_worst_v - margin_vret_v)) / 2
-echo "margin_bias_core_v = $&margin_bias_core_v"
 echo "margin_amp_source_v = $&margin_amp_source_v"
 echo "margin_output_sources_v = $&margin_output_sources_v"
 echo "margin_tail_v = $&margin_tail_v"
 echo "margin_mpr_v = $&margin_mpr_v"
 echo "margin_vret_v = $&margin_vret_v"
-echo "margin_cascode_gate_v = $&margin_cascode_gate_v"
 echo "margin_worst_v = $&margin_worst_v"
 destroy all
 

@@ -1,0 +1,72 @@
+* bias_margins.sp  pisplit bias VDS margins and start-up leg, schematic bias
+.include ../spice/pisplit.spice
+.include fixture.spice
+
+* Device values are read by their schematic names, so this bench runs where
+* the bias is a schematic (the drawn core's configuration); an extracted bias
+* has its devices renumbered.
+
+* The operating point can fail to converge at the cold corners; gear keeps the
+* transient that replaces it from settling in another state.
+.option method=gear
+
+* Bias, sources and core as in the section, OUTPB into R1 to vret
+xbias    vdd 0 vbp vcasp pisplit_bias
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret pisplit_sources
+vampsrc  ampsrc amp 0
+xcore    amp outpa in outm vref tail 0 pisplit_core
+xr1      in vret 0 pisplit_r1
+xlpa     outpa 0 pisplit_load
+xlm1     outm 0 pisplit_load
+xlm2     outm 0 pisplit_load
+vdd      vdd 0 {vdd}
+
+* working state of the bias
+.nodeset v(vbp)=0.5 v(vcasp)=0.3 v(xbias.vbn)=0.77 v(xbias.ncas)=0.8 v(xbias.kick)=0
+
+.control
+set num_threads=1
+op
+
+* IBIAS shows that the bias is in its working state
+let ibias_ua = i(vampsrc) * 1e6
+echo "ibias_ua = $&ibias_ua"
+
+* ---------------------------------------------------------------------------
+* VDS less VDSAT; composites are read at their drain-side unit
+* ---------------------------------------------------------------------------
+
+let m_mirror_1x = abs(@m.xbias.xmp1a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp1a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_mirror_2x = abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_cascode_1x = abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+let m_cascode_2x = abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
+let m_stack_2x = abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vdsat])
+let m_casc_2x = abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_gate_sink = abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
+
+let margin_bias_core_v = m_mirror_1x
+let margin_bias_core_v = (margin_bias_core_v + m_mirror_2x - abs(margin_bias_core_v - m_mirror_2x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_cascode_1x - abs(margin_bias_core_v - m_cascode_1x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_cascode_2x - abs(margin_bias_core_v - m_cascode_2x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_stack_2x - abs(margin_bias_core_v - m_stack_2x)) / 2
+let margin_bias_core_v = (margin_bias_core_v + m_casc_2x - abs(margin_bias_core_v - m_casc_2x)) / 2
+
+* The cascode-gate sink runs in light triode at 1.62 V, 85 C and low R,
+* where it only trims the current of the vcasp diode, so it is printed on its
+* own and kept out of the worst margin.
+let margin_cascode_gate_v = m_gate_sink
+echo "margin_bias_core_v = $&margin_bias_core_v"
+echo "margin_cascode_gate_v = $&margin_cascode_gate_v"
+
+* ---------------------------------------------------------------------------
+* Start-up leg and its detector in the working state
+* ---------------------------------------------------------------------------
+
+let leg = @m.xbias.xmsk.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmskc.msky130_fd_pr__nfet_01v8[id]
+let startup_leg_na = leg * 1e9
+let detector = @m.xbias.xmsu.msky130_fd_pr__pfet_01v8[id]
+let startup_detector_na = abs(detector) * 1e9
+echo "startup_leg_na = $&startup_leg_na"
+echo "startup_detector_na = $&startup_detector_na"
+.endc
+.end
