@@ -35,6 +35,7 @@ init    = ["set num_threads=1"]
 
 [[cell]]
 name      = "pisplit_bias"
+layout    = "build/layout/pisplit_bias.gds"
 schematic = "build/netlist/pisplit_bias.spice"
 bench     = "startup"
 reason    = "an analog bias block with no logic, judged by the section's rows"
