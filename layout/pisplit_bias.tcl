@@ -263,10 +263,12 @@ track $bus_y(vbn)  [unit_x 83] $trunk_x(vbn)
 # the column's centre, so that the drains meet there. The 1x strings sit in
 # columns 1, 4 and 7 of nine, so both sides share one centroid; a dummy
 # finger closes each row.
+
 # The generator draws a 0.825 finger as 0.83, so 0.83 is given outright.
 set half_w     0.83
 set core_l     6
 set finger     7.0
+set centre     3.29
 set n_bottom   16.5
 set n_top      20.1
 set row_cy(bottom) [expr {$n_bottom + 0.545}]
@@ -284,8 +286,8 @@ set columns {MN2A MN1A MN2B MN2C MN1B MN2D MN2E MN1C MN2F}
 
 foreach row {bottom top} {
     set cy $row_cy($row)
-    transistor nfet_01v8 ND_${row}_left [expr {3.29}] $cy $half_w $core_l 0
-    transistor nfet_01v8 ND_${row}_right [expr {3.29 + $finger * 19}] $cy $half_w $core_l 1
+    transistor nfet_01v8 ND_${row}_left  $centre $cy $half_w $core_l 0
+    transistor nfet_01v8 ND_${row}_right [expr {$centre + $finger * 19}] $cy $half_w $core_l 1
     tie_dummy ND_${row}_left $n_track(vss)
     tie_dummy ND_${row}_right $n_track(vss)
 }
@@ -296,8 +298,8 @@ foreach string $columns {
     set side [expr {[string index $string 2] eq "1" ? "1x" : "2x"}]
     foreach {row position} {top 1 bottom 2} {
         set cy $row_cy($row)
-        transistor nfet_01v8 ${string}${position}_left  [expr {$x0 + 3.29}] $cy $half_w $core_l 0
-        transistor nfet_01v8 ${string}${position}_right [expr {$x0 + $finger + 3.29}] $cy $half_w $core_l 1
+        transistor nfet_01v8 ${string}${position}_left  [expr {$x0 + $centre}] $cy $half_w $core_l 0
+        transistor nfet_01v8 ${string}${position}_right [expr {$x0 + $finger + $centre}] $cy $half_w $core_l 1
     }
     foreach half {left right} {
         # upper unit: drain to vbn or x2, source to the string's inner node
@@ -312,7 +314,9 @@ foreach string $columns {
         to_track $name d $n_track(inner)
         to_track $name s [expr {$side eq "1x" ? $n_track(vss) : $n_track(nrb)}]
         to_track $name g $n_track(gate2)
-        lappend reach([expr {$side eq "1x" ? "vss" : "nrb"}]) $dev($name,s)
+        if {$side eq "2x"} {
+            lappend reach(nrb) $dev($name,s)
+        }
         lappend reach(gate) $dev($name,g)
     }
     track $n_track(inner) [expr {$dev(${string}1_left,s) - 0.13}] [expr {$dev(${string}1_right,s) + 0.13}]
@@ -357,21 +361,14 @@ array set p_track [list \
 
 set p_columns {1A 2A 2B 1B 1C 2C 2D 1D}
 
+# Dummy columns: the strips from the lowest unit up to vdd run through the
+# terminals of the two units above it
 foreach {column tag} {0 left 9 right} {
     set cx [expr {$p_first + $column * $p_pitch}]
     foreach row {cascode mirror1 mirror2} {
         transistor pfet_01v8 PD_${row}_$tag $cx $p_cy($row) 8 4 0
     }
-    foreach terminal {s d g} {
-        set x $dev(PD_cascode_$tag,$terminal)
-        set bottom [expr {$terminal eq "g" ? $dev(PD_cascode_$tag,tab) : $dev(PD_cascode_$tag,bottom)}]
-        if {$terminal eq "g"} {
-            gate_strip $x [expr {$bottom - 0.145}] $p_track(vdd)
-        } else {
-            strip $x $bottom $p_track(vdd)
-        }
-        via1 $x $p_track(vdd)
-    }
+    tie_dummy PD_cascode_$tag $p_track(vdd)
 }
 
 set column 1
@@ -481,7 +478,7 @@ set c_track(ncas) 23.5
 set c_track(vbp)  29.0
 for {set k 0} {$k < 10} {incr k} {
     set name MNC2_$k
-    transistor nfet_01v8_lvt $name [expr {$c_first + $k * $finger + 3.29}] $c_cy 3.3 6 [expr {$k % 2}]
+    transistor nfet_01v8_lvt $name [expr {$c_first + $k * $finger + $centre}] $c_cy 3.3 6 [expr {$k % 2}]
     to_track $name s $n_track(x2)
     to_track $name d $c_track(vbp)
     to_track $name g $c_track(ncas)
@@ -490,7 +487,7 @@ for {set k 0} {$k < 10} {incr k} {
 set x2_right [expr {[lindex [lsort -real $reach(x2)] end] + 0.3}]
 track $n_track(x2)    $x2_left $x2_right
 track $c_track(ncas)  $trunk_x(ncas) [expr {$dev(MNC2_9,g) + 0.3}]
-track $c_track(vbp)   $trunk_x(vbp) [expr {$x2_right}]
+track $c_track(vbp)   $trunk_x(vbp) $x2_right
 
 # ---------------------------------------------------------------------------
 # Start-up and cascode gate sink
@@ -501,8 +498,8 @@ track $c_track(vbp)   $trunk_x(vbp) [expr {$x2_right}]
 set s_cy 32.4
 array set s_track {vbp 29.0 kick_gate 29.8 vbn 30.6 vss 33.8 vcasp 34.6 kick 35.4}
 
-transistor nfet_01v8 MNW_left  [expr {$c_first + 3.29}] $s_cy $half_w $core_l 0
-transistor nfet_01v8 MNW_right [expr {$c_first + $finger + 3.29}] $s_cy $half_w $core_l 1
+transistor nfet_01v8 MNW_left  [expr {$c_first + $centre}] $s_cy $half_w $core_l 0
+transistor nfet_01v8 MNW_right [expr {$c_first + $finger + $centre}] $s_cy $half_w $core_l 1
 transistor nfet_01v8 MSD  89.0 $s_cy 1 1 0
 transistor nfet_01v8 MSK  92.5 $s_cy 1 1 0
 transistor nfet_01v8 MSKC 96.0 $s_cy 1 1 0
