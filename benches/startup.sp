@@ -77,13 +77,11 @@ else
 end
 echo "startup_us = $&startup_us"
 
-* Start-up leg and its detector at the end of the run (device values are the
-* last time point)
-let leg = @m.xdut.xbias.xmsk.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbias.xmskc.msky130_fd_pr__nfet_01v8[id]
-let startup_leg_na = leg * 1e9
-let detector = @m.xdut.xbias.xmsu.msky130_fd_pr__pfet_01v8[id]
-let startup_detector_na = abs(detector) * 1e9
-echo "startup_leg_na = $&startup_leg_na"
-echo "startup_detector_na = $&startup_detector_na"
+* Start-up leg's gate at the end of the run, which must sit near vss once
+* the bias is up; its current is printed by the bias_margins bench, where
+* the bias is still a schematic
+let kick = v(xdut.xbias.kick)
+let last_kick = kick[length(kick) - 1]
+echo "startup_kick_v = $&last_kick"
 .endc
 .end
