@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PYTHON   ?= python3
+comma    := ,
 SIGNOFF  ?= signoff
 CONFIG    = signoff/pisplit.toml
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,7 +23,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 DRAWN     = pisplit_core
 LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists generated layout layout-png section plots mismatch test check crossings clean
+.PHONY: all netlists generated layout layout-png section plots mismatch corner-files test check crossings clean
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -87,6 +88,21 @@ plots: netlists
 # Sigma of Q at codes 0 and 31 by block, a design tool outside CI
 mismatch: netlists
 	$(PYTHON) scripts/q_mismatch.py
+
+# Corner files for the model's own tests, one per sign-off corner, written by
+# the model bench. A bench that fails after writing its corner file (the
+# model check) still leaves the file copied, and the target fails.
+CORNERS   = tt ss_cold ss_hot ff_cold ss_hot_lowrc
+CORNER_RUN = build/signoff/corner-files
+
+corner-files: netlists generated layout
+	@status=0; $(SIGNOFF) sim $(CONFIG) model -j 2 --out $(CORNER_RUN) \
+	    --corner $(subst $(eval) ,$(comma),$(CORNERS)) || status=1; \
+	for corner in $(CORNERS); do \
+	    file=$(CORNER_RUN)/spec/model/$$corner/corner.json; \
+	    if test -s $$file; then cp $$file tests/cases/model_$$corner.json; \
+	    else echo "no corner file at $$corner"; status=1; fi; \
+	done; exit $$status
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
