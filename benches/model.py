@@ -37,8 +37,9 @@ THD_PEAK = 0.4              # OUTPA peak for the distortion figure, in IBIAS
 # Matching of cap_mim_m3_1, relative, um (models_global.spice, sw_mm_cmim)
 MM_CMIM = 4.7e-3
 
-# One AC grid for every frequency-dependent entry
-FREQ_HZ = [1e3] + [20e3 * 25 ** (k / 60) for k in range(61)]
+# One AC grid for every frequency-dependent entry, swept in one run for
+# each drive so that the operating point is solved once for each
+GRID_SWEEP = "ac dec 40 1k 500k"
 
 # Leaf blocks of the core and R1, and the instance that holds each
 BLOCKS = [("pisplit_bias", "xbias"), ("pisplit_sources", "xsources"),
@@ -66,7 +67,7 @@ GROUPS = [
 
 # An extracted block has flat devices (X0, X1, ...) with no schematic name,
 # so its devices are grouped by block alone.
-EXTRACTED_GROUPS = {"xcore": "core pair", "xr1": "R1"}
+EXTRACTED_GROUPS = {"xcore": "core pair", "xbias": "bias", "xr1": "R1"}
 
 MOS_MODELS = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
 LEVEL_NAMES = ("in_v", "outpa_v", "outm_v", "amp_v", "ibias")
@@ -146,6 +147,10 @@ def read_blocks(netlist_text):
             model = next((m for m in MOS_MODELS
                           if re.search(rf"\bsky130_fd_pr__{m}\b", line)), None)
             if model is not None:
+                # a dummy, with drain, gate and source on one net, carries
+                # no current and moves nothing
+                if len(set(net.lower() for net in words[1:4])) == 1:
+                    continue
                 length, width = _size(line, "l"), _size(line, "w")
                 devices.append({
                     "path": path, "name": name, "model": model,
@@ -153,9 +158,15 @@ def read_blocks(netlist_text):
                     "sigma": vth_sigma(model, length, width),
                     "group": group_of(path, instance, schematic[instance])})
             elif "sky130_fd_pr__res_high_po" in line:
+                # an extracted unit is the kit's fixed-width wrapper
+                # (res_high_po_0p69), with its width in the name and the
+                # resistor one level down
+                sized = re.search(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)\b", line)
+                width = (float(f"{sized.group(1)}.{sized.group(2)}") if sized
+                         else _size(line, "w"))
                 group = group_of(path, instance, schematic[instance])
                 resistors.setdefault(group, []).append(
-                    {"path": path, "width": _size(line, "w"),
+                    {"path": f"{path}.x0" if sized else path, "width": width,
                      "length": _size(line, "l")})
     if not devices:
         raise BenchError("no MOS device found in the block netlists")
@@ -390,6 +401,37 @@ def spot_runs(stem, freq):
     return lines
 
 
+def grid_runs(tag):
+    """Three AC sweeps over the grid, one for each drive, into wrdata files."""
+    lines = drive("vsig") + [GRID_SWEEP,
+                             "let grid_y_amp = i(vtest) / v(amp)",
+                             "let grid_b = i(vholdin) / i(vtest)",
+                             "let grid_a = i(vholdpa) / i(vtest)",
+                             f"wrdata grid_amp_{tag}.txt grid_y_amp grid_b grid_a",
+                             "destroy all"]
+    lines += drive("vholdin") + [GRID_SWEEP, "let grid_y_in = -i(vholdin)",
+                                 f"wrdata grid_in_{tag}.txt grid_y_in", "destroy all"]
+    lines += drive("vr1") + [GRID_SWEEP, "let grid_y_r1 = -i(vr1)",
+                             f"wrdata grid_r1_{tag}.txt grid_y_r1", "destroy all"]
+    return lines
+
+
+def read_grid(workdir, tag):
+    """The grid's frequencies and the five admittances and gains on it."""
+    freq, y_amp, b, a = read_wrdata(Path(workdir) / f"grid_amp_{tag}.txt", 3,
+                                    complex_data=True)
+    grid = {"y_amp": y_amp, "b": b, "a": a}
+    for key, name in (("y_in", "in"), ("y_r1", "r1")):
+        other, grid[key] = read_wrdata(Path(workdir) / f"grid_{name}_{tag}.txt", 1,
+                                       complex_data=True)
+        if not np.array_equal(other, freq):
+            raise BenchError(f"the {name} sweep's grid differs from the amp sweep's")
+    freq = freq.real
+    if freq.size < 50 or not math.isclose(freq[0], 1e3, rel_tol=1e-9):
+        raise BenchError(f"the grid has {freq.size} points from {freq[0]:g} Hz")
+    return freq, grid
+
+
 def spot_names(stem):
     return [f"{stem}_{key}_{part}" for key in DELTA_KEYS for part in "ri"]
 
@@ -478,7 +520,7 @@ def resistor_handles(units):
     return [f"@r.{unit['path']}.rbody[resistance]" for unit in units]
 
 
-def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file):
+def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag):
     """The control section of the held deck, and the names it must print.
 
     Values that must outlive a destroyed plot are kept in the const plot,
@@ -496,9 +538,7 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file):
     lines += ["destroy all"]
 
     # Grid
-    for index, freq in enumerate(FREQ_HZ):
-        lines += spot_runs(f"mb_g{index}", freq)
-        names += spot_names(f"mb_g{index}")
+    lines += grid_runs(tag)
 
     # Noise at 100 kHz. The third output subtracts OUTPA's current times
     # B over A from OUTPB's, which cancels the noise common to both.
@@ -549,13 +589,12 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file):
 
 
 def noise_split(values, spot):
-    """Equivalent noise currents at amp and at in, in A^2/Hz.
+    """Equivalent noise densities at amp, at in and at OUTPA, in A^2/Hz.
 
     OUTPA and OUTPB carry a common noise current n entering at amp (as A n
     and B n) and each its own. The three densities measured (OUTPA, OUTPB,
-    and OUTPB less B/A times OUTPA) give the common part and OUTPB's own,
-    which is the noise at in. OUTPA's own noise is referred to amp with the
-    common part.
+    and OUTPB less B/A times OUTPA) give the common part, OUTPB's own,
+    which is the noise at in, and OUTPA's own, which reaches OUTPA alone.
     """
     outpa, outpb, difference = ((values[f"mb_noise_{stem}"] / 1e6) ** 2
                                 for stem in ("outpa", "outpb", "difference"))
@@ -563,29 +602,30 @@ def noise_split(values, spot):
     ratio = (b / a) ** 2
     common = (outpb + ratio * outpa - difference) / (2 * b ** 2)
     own_in = outpb - b ** 2 * common
-    if not (common > 0 and own_in > 0):
+    own_outpa = outpa - a ** 2 * common
+    if not (common > 0 and own_in > 0 and own_outpa > 0):
         raise BenchError(f"the noise does not split: common {common:.3g}, "
-                         f"OUTPB's own {own_in:.3g} A^2/Hz")
-    return outpa / a ** 2, own_in
+                         f"OUTPB's own {own_in:.3g}, OUTPA's own {own_outpa:.3g} A^2/Hz")
+    return common, own_in, own_outpa
 
 
 def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, mismatch):
     """Simulate the held core block and R1; return (core, r1, spot results)."""
     amp_dc_file = f"amp_dc_{tag}.txt"
-    control, names = held_control(levels, devices, resistors, plan, mismatch, amp_dc_file)
+    control, names = held_control(levels, devices, resistors, plan, mismatch, amp_dc_file,
+                                  tag)
     deck = HELD.format(header=header, netlist=netlist, root=ROOT, control=control,
                        test_res=TEST_RES, **levels)
     log = run_ngspice(deck, Path(workdir), f"core_{tag}")
     values = printed(log, names)
 
-    grid = {key: [complex_pair(values, f"mb_g{index}_{key}") for index in range(len(FREQ_HZ))]
-            for key in DELTA_KEYS}
+    freq, grid = read_grid(workdir, tag)
     current, amp = read_wrdata(Path(workdir) / amp_dc_file, 2)[1:]
     if current.size != DC_POINTS:
         raise BenchError(f"the amp_dc sweep has {current.size} points, not {DC_POINTS}")
 
     spot = {key: complex_pair(values, f"mb_n_{key}") for key in DELTA_KEYS}
-    amp_noise, in_noise = noise_split(values, spot)
+    amp_noise, in_noise, outpa_noise = noise_split(values, spot)
 
     gm_rb = None if plan is None else gm_rb_value(plan, values)
     core = {
@@ -598,10 +638,11 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
         "amp_v": values["mb_amp_op"],
         "gm_rb": gm_rb,
         "amp_dc": {"i_a": [float(x) for x in current], "v_v": [float(x) for x in amp]},
-        "noise": {"amp_a2_hz": amp_noise, "in_a2_hz": in_noise},
+        "noise": {"amp_a2_hz": amp_noise, "in_a2_hz": in_noise,
+                  "outpa_a2_hz": outpa_noise},
     }
     r1 = {"y": [as_pair(value) for value in grid["y_r1"]]}
-    return core, r1, values
+    return core, r1, values, [float(value) for value in freq]
 
 
 # ---------------------------------------------------------------------------
@@ -738,14 +779,14 @@ def block_mismatch(devices, resistors, values):
 # Corner file
 # ---------------------------------------------------------------------------
 
-def corner_file(meta, core, r1, c1, c2, mismatch, wires, note):
+def corner_file(meta, freq, core, r1, c1, c2, mismatch, wires, note):
     return {
         "format": FORMAT,
         "note": note,
         "corner": meta,
         "source": {"res_ohm": SOURCE_RES_MOHM * 1e6, "cap_f": SOURCE_CAP_FF * 1e-15},
         "wiring": wires,
-        "freq_hz": list(FREQ_HZ),
+        "freq_hz": freq,
         "core": core,
         "r1": r1,
         "c1": c1,
@@ -759,11 +800,11 @@ def simulate_corner(header, netlist, vdd, workdir, tag, blocks, mismatch):
     devices, resistors, schematic = blocks
     levels = settle(header, netlist, workdir, tag)
     plan = gm_rb_plan(devices) if schematic["xbias"] else None
-    core, r1, values = core_block(header, netlist, levels, devices, resistors, plan,
-                                  workdir, tag, mismatch)
+    core, r1, values, freq = core_block(header, netlist, levels, devices, resistors, plan,
+                                        workdir, tag, mismatch)
     c1, c2 = capacitor_arrays(header, netlist, levels, vdd, workdir, tag)
     entries = block_mismatch(devices, resistors, values) if mismatch else []
-    return levels, core, r1, c1, c2, entries
+    return levels, freq, core, r1, c1, c2, entries
 
 
 # ---------------------------------------------------------------------------
@@ -852,13 +893,14 @@ def crossings(model, base, header_text, netlist, workdir, blocks):
                 levels = settle(str(res_header), netlist, workdir, label)
                 devices, resistors, schematic = blocks
                 plan = gm_rb_plan(devices) if schematic["xbias"] else None
-                core, r1, _ = core_block(str(res_header), netlist, levels, devices,
-                                         resistors, plan, workdir, label, mismatch=False)
+                core, r1, _, freq = core_block(str(res_header), netlist, levels, devices,
+                                               resistors, plan, workdir, label,
+                                               mismatch=False)
                 c1, c2 = capacitor_arrays(str(cap_header), netlist, levels, vdd,
                                           workdir, f"{label}_cap")
 
                 meta = dict(base["corner"], vdd=vdd, temp=temp)
-                res_part = dict(base, core=core, r1=r1,
+                res_part = dict(base, core=core, r1=r1, freq_hz=freq,
                                 corner=dict(meta, name=f"{label}_res", res=res, cap=res))
                 cap_part = dict(base, c1=c1, c2=c2,
                                 corner=dict(meta, name=f"{label}_cap", res=cap, cap=cap))
@@ -900,12 +942,12 @@ def run():
 
     # Block simulations and the corner file
     blocks = read_blocks(netlist_text)
-    levels, core, r1, c1, c2, entries = simulate_corner(
+    levels, freq, core, r1, c1, c2, entries = simulate_corner(
         header, netlist, meta["vdd"], workdir, meta["name"], blocks, mismatch=True)
     entries += array_mismatch(array_units(netlist_text))
     note = (f"written by benches/model.py (signoff command bench model) at corner "
             f"{meta['name']}; regenerate with make corner-files")
-    corner = corner_file(meta, core, r1, c1, c2, entries,
+    corner = corner_file(meta, freq, core, r1, c1, c2, entries,
                          wiring((ROOT / "spice" / "pisplit.spice").read_text()), note)
     path = workdir / "corner.json"
     path.write_text(json.dumps(corner, indent=1) + "\n")

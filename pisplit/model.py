@@ -29,7 +29,7 @@ SWEEP_HZ = 1e3 * 10 ** (np.arange(8001) / 2000)
 BAND_HZ = (50e3, 200e3)
 
 GROUPS = ("core pair", "bias core 1x", "bias core 2x", "bias pMOS", "bias cascodes",
-          "R_B", "start-up", "amp source", "OUTPB sources", "OUTPA sources",
+          "R_B", "start-up", "bias", "amp source", "OUTPB sources", "OUTPA sources",
           "OUTM sources", "tail", "vref and vret", "level resistors", "R1",
           "C1 units", "C2 units", "other")
 

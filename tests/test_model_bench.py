@@ -39,17 +39,22 @@ def densities(common, own_a, own_b, a, b):
 def test_noise_split_known_answer():
     a, b = 0.99 - 0.02j, 1.97 - 0.04j
     values = densities(common=4e-24, own_a=1e-24, own_b=2e-24, a=a, b=b)
-    amp, at_in = bench.noise_split(values, {"a": a, "b": b})
+    amp, at_in, at_outpa = bench.noise_split(values, {"a": a, "b": b})
     assert at_in == pytest.approx(2e-24, rel=1e-6)
-    assert amp == pytest.approx(4e-24 + 1e-24 / abs(a) ** 2, rel=1e-6)
+    assert amp == pytest.approx(4e-24, rel=1e-6)
+    assert at_outpa == pytest.approx(1e-24, rel=1e-6)
 
 
 def test_noise_split_own_parts_in_both_orders():
     a, b = 1.0, 2.0
-    low_in = bench.noise_split(densities(4e-24, 3e-24, 1e-24, a, b), {"a": a, "b": b})[1]
-    high_in = bench.noise_split(densities(4e-24, 1e-24, 3e-24, a, b), {"a": a, "b": b})[1]
+    _, low_in, high_outpa = bench.noise_split(densities(4e-24, 3e-24, 1e-24, a, b),
+                                              {"a": a, "b": b})
+    _, high_in, low_outpa = bench.noise_split(densities(4e-24, 1e-24, 3e-24, a, b),
+                                              {"a": a, "b": b})
     assert low_in == pytest.approx(1e-24, rel=1e-6)
     assert high_in == pytest.approx(3e-24, rel=1e-6)
+    assert high_outpa == pytest.approx(3e-24, rel=1e-6)
+    assert low_outpa == pytest.approx(1e-24, rel=1e-6)
 
 
 def test_noise_split_rejects_inconsistent_densities():
