@@ -33,6 +33,26 @@ let ibias_ua = i(vampsrc) * 1e6
 echo "ibias_ua = $&ibias_ua"
 
 * ---------------------------------------------------------------------------
+* gm of the 1x side times R_B
+* ---------------------------------------------------------------------------
+
+* Each 1x stack is an upper unit over a lower one; the lower unit's drain
+* conductance degenerates the upper one's source.
+let gm_1x = 0
+let upper = @m.xbias.xmn1a1.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmn1a1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xbias.xmn1a1.msky130_fd_pr__nfet_01v8[gds]
+let gm_1x = gm_1x + (@m.xbias.xmn1a1.msky130_fd_pr__nfet_01v8[gm] * @m.xbias.xmn1a2.msky130_fd_pr__nfet_01v8[gds] + upper * @m.xbias.xmn1a2.msky130_fd_pr__nfet_01v8[gm]) / (@m.xbias.xmn1a2.msky130_fd_pr__nfet_01v8[gds] + upper)
+let upper = @m.xbias.xmn1b1.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmn1b1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xbias.xmn1b1.msky130_fd_pr__nfet_01v8[gds]
+let gm_1x = gm_1x + (@m.xbias.xmn1b1.msky130_fd_pr__nfet_01v8[gm] * @m.xbias.xmn1b2.msky130_fd_pr__nfet_01v8[gds] + upper * @m.xbias.xmn1b2.msky130_fd_pr__nfet_01v8[gm]) / (@m.xbias.xmn1b2.msky130_fd_pr__nfet_01v8[gds] + upper)
+let upper = @m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gds]
+let gm_1x = gm_1x + (@m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gm] * @m.xbias.xmn1c2.msky130_fd_pr__nfet_01v8[gds] + upper * @m.xbias.xmn1c2.msky130_fd_pr__nfet_01v8[gm]) / (@m.xbias.xmn1c2.msky130_fd_pr__nfet_01v8[gds] + upper)
+let rb_current = @m.xbias.xmn2a2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2b2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2c2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2d2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2e2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2f2.msky130_fd_pr__nfet_01v8[id]
+let rb_ohm = v(xbias.nrb) / rb_current
+let gm_rb = gm_1x * rb_ohm
+let rb_kohm = rb_ohm / 1000
+echo "rb_kohm = $&rb_kohm"
+echo "gm_rb = $&gm_rb"
+
+* ---------------------------------------------------------------------------
 * VDS less VDSAT; composites are read at their drain-side unit
 * ---------------------------------------------------------------------------
 

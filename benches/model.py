@@ -292,8 +292,9 @@ xlm2     m 0 pisplit_load
 .control
 set num_threads=1
 set numdgt=15
-save v(in) v(outpa) v(outm) v(amp) i(vampsrc)
+save v(in) v(outpa) v(outm) v(amp) i(vampsrc) {node_saves}
 tran 100n 200u 0 1u
+{node_meas}
 meas tran mb_ibias avg i(vampsrc) from=150u to=200u
 meas tran mb_in_v avg v(in) from=150u to=200u
 meas tran mb_outpa_v avg v(outpa) from=150u to=200u
@@ -305,11 +306,30 @@ print mb_in_v mb_outpa_v mb_outm_v mb_amp_v mb_ibias
 """
 
 
+# Bias and level nodes whose settled voltages start the held deck's Newton
+# iterations. From the fixed working-state guess alone, each operating point
+# at ss_cold fell back to gmin stepping and took about ten times as long.
+STATE_NODES = ("xbias.vbn", "vbp", "vcasp", "xbias.ncas", "xbias.kick", "tail", "vref", "vret",
+               "amp")
+
+
+def state_name(node):
+    return "mb_node_" + node.replace(".", "_")
+
+
 def settle(header, netlist, workdir, tag):
-    deck = LEVELS.format(header=header, netlist=netlist, root=ROOT)
+    node_saves = " ".join(f"v({node})" for node in STATE_NODES)
+    node_meas = "\n".join(f"meas tran {state_name(node)} avg v({node}) from=150u to=200u\n"
+                          f"print {state_name(node)}" for node in STATE_NODES)
+    deck = LEVELS.format(header=header, netlist=netlist, root=ROOT,
+                         node_saves=node_saves, node_meas=node_meas)
     log = run_ngspice(deck, workdir, f"levels_{tag}")
-    values = printed(log, [f"mb_{name}" for name in LEVEL_NAMES])
-    return {name: values[f"mb_{name}"] for name in LEVEL_NAMES}
+    names = [f"mb_{name}" for name in LEVEL_NAMES] + [state_name(node) for node in STATE_NODES]
+    values = printed(log, names)
+    levels = {name: values[f"mb_{name}"] for name in LEVEL_NAMES}
+    levels["nodesets"] = " ".join(f"v({node})={values[state_name(node)]:.6f}"
+                                  for node in STATE_NODES)
+    return levels
 
 
 # ---------------------------------------------------------------------------
@@ -362,7 +382,7 @@ hpo      npo 0 vholdin 1e6
 hpb      npb nsum vholdin 1e6
 hpk      nsum 0 vholdpa -2e6
 
-.nodeset v(xbias.vbn)=0.8 v(vbp)=0.45 v(vcasp)=0.25 v(xbias.ncas)=0.85 v(xbias.kick)=0
+.nodeset {nodesets}
 
 .control
 set num_threads=1
