@@ -206,3 +206,103 @@ gate contact along the whole 6 um gate then still cost about 1 fF a device
 to substrate, 153 fF at `amp` at ss_hot against the 150 fF budget, so each
 gate is contacted by a small poly tab instead (12 fF of wiring, 149 fF in
 all).
+
+18 Model Q read low from a wide fit
+===================================
+
+The first fit of the model took B's single pole and the capacitance at `amp`
+over the whole grid, 1 kHz to 500 kHz. B strayed from the single pole by 0.03
+to 0.12% in the band, and the `amp` capacitance came out 114 fF against
+86 fF at 100 kHz, so the model's Q was 1.7% low at tt and 2.6% low at ss_hot
+against the trim bench. Fix: resistances are fitted at the lowest grid
+frequency and capacitances and poles between 50 and 200 kHz. The model's Q
+is now within 0.1% of the transistors at tt (model bench).
+
+19 Model tests that could not fail
+==================================
+
+pytest's approx allows an absolute error of 1e-12 by default, which is larger
+than every capacitance and noise density in the model, so those comparisons
+passed whatever the value. Fix: the model's tests give abs=0. Planted
+mutations of the model (27) were then all caught by the tests.
+
+20 Model bench slow at −40 C
+============================
+
+Every AC run solves its own operating point. From the fixed working-state
+guess, Newton needed more than 100 iterations at ss_cold and every run fell
+back to gmin stepping, so the block simulations took 598 s there and the
+bench 12.8 minutes against its 15-minute limit. Fix: one AC sweep per drive
+over the whole grid, and the held deck starts from the bias, level and `amp`
+voltages of the settled loaded copy. Without `amp` among them the runs still
+fell back to gmin stepping. The bench now takes 3.4 minutes at ss_cold
+(model bench).
+
+21 Bias layout against the rules
+================================
+
+Two rule sets failed on the first drawn bias. The gate strips stopped at the
+centre of each gate tab, so the contact had no metal 1 on one side (KLayout
+m1.4 and m1.5, Magic met1.4); the strips now run 0.145 um past the centre.
+The middle pMOS row was more than 15 um from an n-tap and the nMOS core, the
+low-VT cascodes and the start-up too far from a p-tap (Magic LU.2 and LU.3);
+tap strips on local interconnect now run between the mirror rows, below the
+nMOS core and above the start-up row.
+
+22 Bias devices read by name
+============================
+
+The core bench read VDS and VDSAT of the bias devices, and the startup bench
+the start-up leg's and detector's currents, by their schematic names. The
+extracted bias numbers its devices X0 to X171, so both benches stopped on a
+missing device once the section simulated the drawn bias. Fix: those reads
+moved to the bias_margins bench, which runs in the core's own configuration,
+where the bias is still a schematic. The startup bench prints the leg's gate
+level, which survives extraction because the net is labelled.
+
+23 Start-up fault hidden by the drawn bias
+==========================================
+
+The planted start-up fault edited the bias generator alone. Once the section
+simulated the extracted bias, the fault no longer reached the netlist that
+bias_startup runs, and it could not be caught. Fix: the fault plants the
+same slip in the layout script as well and rebuilds the layout.
+
+24 Lowest crossing Q with the bias drawn
+========================================
+
+The drawn core's unit extracts at W 1.66 um (the generator's grid), and on a
+schematic bias it had about 0.3% more gm than the bias core, which R1's
+centring had absorbed. With both blocks drawn alike the cancellation went,
+and the lowest trimmed Q of the crossings (sf, low R and C, 85 C, 1.98 V) fell
+from 3.030 to 3.005. Fix: R1 136 units, which gives 3.047 there (trim,
+outside the full sweep) and 4.13 at tt (model bench).
+
+25 Core noise referred through the wrong path
+=============================================
+
+The first model bench wrote OUTPA's whole output noise over A² as the noise
+at `amp`. That includes OUTPA's own source noise, which reaches OUTPA
+directly, and the model then referred it through the loop, reading 4.35
+pA/√Hz at tt against 3.12 from the noise bench. Fix: three `.noise` outputs
+(OUTPA, OUTPB, and OUTPB less B/A times OUTPA) are solved for the common
+noise at `amp`, OUTPB's own at `in` and OUTPA's own at the output, and the
+model refers each through its own path (2.90 pA/√Hz at tt).
+
+26 Extracted resistors
+======================
+
+Magic writes each res_high_po unit as the kit's fixed-width wrapper
+(res_high_po_0p69) with no w, and the resistor itself one level down, so the
+model bench's mismatch step found no width and no body. Fix: the width is
+read from the name and the body addressed through the wrapper.
+
+27 A C2 slip that Q over the code does not see
+==============================================
+
+A C2 array generated with six units per LSB in place of seven keeps its
+ratio to C1 at every code, because the fixed part scales with the LSB too.
+Q then falls at every code alike (Q over the 32 codes moves by 1.9%, qcodes at
+tt), while the trimmed Q drops to 2.62 (trim, tt). The planted fault
+c2_lsb_short is therefore caught by q_trimmed, and the model's fitted C2
+step over C1 step shows the slip.

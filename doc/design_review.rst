@@ -14,7 +14,10 @@ The landed first section was then read and run, which gave the findings R11
 to R16, and the revised plan was read again, which gave R17 to R21. The
 figures in the rows R1 to S3 are those of the first section. The rows R11 to
 R21 give the figures of `signoff run` on commit c5fd05c (signoff/pisplit.toml
-and signoff/crossings.toml), except where a row names another run.
+and signoff/crossings.toml), except where a row names another run. Figures
+that name the model bench or the bias_margins bench come from
+`signoff sim` of that bench on the revision that draws the bias and carries
+the model, with the core and the bias extracted.
 
 1 Findings
 ==========
@@ -61,9 +64,11 @@ and signoff/crossings.toml), except where a row names another run.
    * - R5
      - serious
      - ss_cold, K = 4. gm·R_B drifts 3% over the corners, which moves Q 10%.
-     - K = 2. The drift is still visible (Q 3.65 at ss_hot against 3.98 at
-       tt); the model's per-corner record is pending.
-     - q_trimmed; the model is pending
+     - K = 2, and the bias nMOS at 4/3 of the core unit's density. gm·R_B
+       of the schematic bias reads 0.472 at tt (bias_margins bench), and the
+       model fits R2 and R1/R2 at every corner from the extracted core and
+       bias (R1/R2 2.234 at tt, 2.175 at ss_hot_lowrc, model bench).
+     - q_trimmed; model bench (r1_over_r2, r2); bias_margins (gm_rb)
    * - R6
      - serious
      - A beta multiplier stuck at zero current settles to its own leakage,
@@ -77,7 +82,8 @@ and signoff/crossings.toml), except where a row names another run.
      - Every CI run. Kind models runs no DRC, LVS or extraction, so rows that
        name the extracted core are judged on schematics.
      - Each drawn block gets its own analog configuration and its layout key.
-     - pending (R7 in signoff/pending)
+       The core and the bias are drawn; the sources are not (drawn_sources).
+     - signoff/pisplit_core.toml, signoff/pisplit_bias.toml; pending (R7)
    * - R8
      - serious
      - ss_hot, low codes. MIM bottom plates, off units and wiring put
@@ -88,7 +94,8 @@ and signoff/crossings.toml), except where a row names another run.
        still runs from 3.51 at code 0 to 4.42 at code 31, partly because
        f0 itself moves with the code; at the trimmed codes Q spans 3.65 to
        4.21.
-     - trim bench q at every corner; the model's parasitic terms are pending
+     - trim bench q at every corner; the model's fitted C2 bottom-plate
+       terms at in and amp and its fixed capacitances (model bench)
    * - R9
      - minor
      - Budget arithmetic. A 5 ns switch time constant moves Q by 2.4%, not
@@ -100,9 +107,10 @@ and signoff/crossings.toml), except where a row names another run.
      - minor
      - Mismatch. The ±15% Q spread row needs sigma of B near 0.36%, a unit
        whose gates would cut the OUTM bandwidth.
-     - None; the row is expected to stay unmet. The 20-draw run gives Q from
-       2.90 to 5.13 at codes 0 and 31.
-     - step_ends (q per draw); the model is pending
+     - None; the row stays unmet. The model's Q budget gives a 3-sigma
+       spread of 25.4% at tt (model bench), against 15%.
+     - step_ends (q per draw); model bench (q_spread_3sigma, stretch);
+       pending (q_spread_3sigma)
    * - S1
      - serious
      - ff, 85 C, 1.62 V with a W 5 um, L 0.5 um next-stage diode. Its low
@@ -176,8 +184,8 @@ and signoff/crossings.toml), except where a row names another run.
      - Bias core and sources in composites of the units, two deep, and the
        σ of Q split by device group (make mismatch). Not reached: σ/mean is
        9.4% and 10.0%, Q 3.40 to 5.01 over the draws, every draw decays.
-     - step_ends (q per draw, q_sigma_code0 and q_sigma_code31);
-       pending (q_sigma)
+     - step_ends (q per draw, q_sigma_code0 and q_sigma_code31); the
+       model's Q budget by group; pending (q_sigma)
    * - R16
      - moderate
      - Any code. A dead signal path leaves both decay windows at numerical
@@ -201,10 +209,11 @@ and signoff/crossings.toml), except where a row names another run.
      - moderate
      - The pair alone sets σ of Q near 7.2%, and the budget lines summed
        at their limits fall outside 3.6 to 4.4.
-     - The pair's share is 6.8% and 7.3% of Q (make mismatch). A pair unit of
-       twice the area takes the OUTM bandwidth under 5 MHz at ss_hot, so the
-       floor stands and the 7.5% target is recorded as missed.
-     - step_ends; make mismatch; pending (q_sigma)
+     - The pair's share is 6.6% and 7.1% of Q at codes 0 and 31 (model
+       bench, tt). A pair unit of twice the area takes the OUTM bandwidth
+       under 5 MHz at ss_hot, so the floor stands and the 7.5% target is
+       recorded as missed.
+     - step_ends; the model's Q budget; pending (q_sigma)
    * - R19
      - moderate
      - A larger drop on R_B costs headroom or doubles the supply current.
@@ -216,9 +225,12 @@ and signoff/crossings.toml), except where a row names another run.
      - signoff keeps res and cap together, so the sweep has 60 crossings,
        and res against cap needs the model.
      - signoff/crossings.toml runs the 60 crossings in CI, with the
-       specification's limits as rows and 3.6 to 4.4 as a stretch row (43
-       of 60 inside). Res against cap comes with the model.
-     - signoff/crossings.toml; pending (res_cap_crossings)
+       specification's limits as rows and 3.6 to 4.4 as a stretch row. The
+       model bench predicts res against cap (res high with cap low and the
+       reverse, at −40 and 85 C and 1.62 and 1.98 V) at each corner's
+       process; trimmed Q there runs 3.62 to 4.53 (model bench).
+     - signoff/crossings.toml; model bench (q_crossing_worst_low and
+       q_crossing_worst_high)
    * - R21
      - moderate
      - A 100 Mohm source raised Q from 4.00 to 4.44 with R1 centred at

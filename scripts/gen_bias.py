@@ -211,7 +211,7 @@ def bias_sheet():
                       ("MW1", "pfet_01v8", (1.3, 4, 1), "vcasp", "vcasp", "vdd", "vdd"),
                       ("MNW", "nfet_01v8", NMOS_UNIT, "vcasp", "vbn", "vss", "vss")])
 
-    sheet.devices("start-up", "MSU W 0.42 / L 8: weak pull-up, under 1 nA once vbn "
+    sheet.devices("start-up", "MSU W 0.42 / L 8: weak pull-up, tens of nA once vbn "
                   "is up. MSD, MSK, MSKC W 1 / L 1 switches.\nMSKC also pulls vcasp "
                   "down, because a high vcasp holds the cascodes off at zero current.", [
                       ("MSU", "pfet_01v8", (0.42, 8, 1), "kick", "vbn", "vdd", "vdd"),
