@@ -17,12 +17,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
 
 from pisplit.measure import code_spread  # noqa: E402
+from pisplit.mismatch import mim_sigma, resistor_sigma, vth_sigma  # noqa: E402
 from pisplit.section import SOURCE_CAP_FF, SOURCE_RES_MOHM, centre  # noqa: E402
 from pisplit.spice import SPICEINIT, SpiceError, read_wrdata, run_ngspice  # noqa: E402
-from q_mismatch import resistor_sigma, vth_sigma  # noqa: E402
 
 FORMAT = "pisplit-corner-1"
 CODES = range(32)
@@ -34,8 +33,6 @@ DC_POINTS = 33
 DC_SPAN = 0.8               # amp_dc sweep, in IBIAS either way
 THD_PEAK = 0.4              # OUTPA peak for the distortion figure, in IBIAS
 
-# Matching of cap_mim_m3_1, relative, um (models_global.spice, sw_mm_cmim)
-MM_CMIM = 4.7e-3
 
 # One AC grid for every frequency-dependent entry, swept in one run for
 # each drive so that the operating point is solved once for each
@@ -765,7 +762,7 @@ def array_mismatch(plan):
     for cell, group, key in (("pisplit_c2", "C2 units", "c2_rel"),
                              ("pisplit_c1", "C1 units", "c1_rel")):
         width, length = plan[cell]["size"]
-        unit = MM_CMIM / math.sqrt(width * length)
+        unit = mim_sigma(width, length)
         for code in MISMATCH_CODES:
             count = plan[cell]["fixed"] + plan[cell]["lsb"] * code
             entries.append({"group": group, "element": cell, "code": code,

@@ -14,16 +14,10 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
-# Matching constants of the kit (V um and um), models_global.spice
-MM_NFET      = 3.356e-3
-MM_NFET_LVT  = 5.456e-3
-MM_PFET      = 5.856e-3
-MM_RES_BODY  = 2.060e-2
-MM_RES_HEAD  = 6.300e-2
-BODY_SHEET   = 325.0       # ohm per square of the body at tt
-HEAD_SHEET   = 345.8       # ohm per square of a head
+from pisplit.mismatch import resistor_sigma, vth_sigma  # noqa: E402
 
 # Leaf netlists and the instance that holds each in the section
 LEAVES = [("pisplit_bias", "xbias"), ("pisplit_sources", "xsources"),
@@ -61,34 +55,6 @@ GROUPS = [
 MOS = re.compile(r"^(XM\w+)\s.*sky130_fd_pr__((?:n|p)fet_01v8(?:_lvt)?)\s.*?"
                  r"\bL=([0-9.]+)\s+W=([0-9.]+)", re.I)
 RES = re.compile(r"^(XR\w+)\s.*sky130_fd_pr__res_high_po\s+W=([0-9.]+)\s+L=([0-9.]+)", re.I)
-
-
-# ---------------------------------------------------------------------------
-# Mismatch of one device
-# ---------------------------------------------------------------------------
-
-def vth_sigma(model, length, width):
-    """One sigma of the threshold offset, as the kit's delvto expressions."""
-    area = length * width
-    if model == "nfet_01v8":
-        shape = ((0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965)
-                 * (0.001 * 56 / area + 0.999))
-        return MM_NFET / math.sqrt(area) * shape
-    if model == "nfet_01v8_lvt":
-        return MM_NFET_LVT / math.sqrt(area)
-    return MM_PFET / math.sqrt(area)
-
-
-def resistor_sigma(width, length):
-    """Relative sigma of one res_high_po unit (body and one head) and the
-    body's share of its resistance, as the kit's rbody and rhead models."""
-    body_width, body_length = width - 0.001, length + 0.247
-    head_width = body_width + 0.1558
-    body = BODY_SHEET * body_length / body_width
-    head = HEAD_SHEET / head_width
-    sigma = math.hypot(body * MM_RES_BODY / math.sqrt(body_width * body_length),
-                       head * MM_RES_HEAD / math.sqrt(head_width))
-    return sigma / (body + head), body / (body + head)
 
 
 def group_of(path):
