@@ -82,8 +82,10 @@ the model, with the core and the bias extracted.
      - Every CI run. Kind models runs no DRC, LVS or extraction, so rows that
        name the extracted core are judged on schematics.
      - Each drawn block gets its own analog configuration and its layout key.
-       The core and the bias are drawn; the sources are not (drawn_sources).
-     - signoff/pisplit_core.toml, signoff/pisplit_bias.toml; pending (R7)
+       The core and the bias are drawn, and every row that names the
+       extracted core runs on it; the sources are not drawn, which is beyond
+       the specification (drawn_sources in signoff/pending).
+     - signoff/pisplit_core.toml, signoff/pisplit_bias.toml
    * - R8
      - serious
      - ss_hot, low codes. MIM bottom plates, off units and wiring put
