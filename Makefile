@@ -95,9 +95,9 @@ mismatch: netlists
 model:
 	$(PYTHON) scripts/model_report.py
 
-# Corner files for the model's own tests, one per sign-off corner, written by
-# the model bench. A bench that fails after writing its corner file (the
-# model check) still leaves the file copied, and the target fails.
+# Corner files for `make model`, one per sign-off corner, written by the model
+# bench. A bench that fails after writing its corner file (the model check)
+# still leaves the file copied, and the target fails.
 CORNERS   = tt ss_cold ss_hot ff_cold ss_hot_lowrc
 CORNER_RUN = build/signoff/corner-files
 
