@@ -79,15 +79,15 @@ layout-png: layout
 # Typical run and curves
 # ---------------------------------------------------------------------------
 
-section: netlists
+section: netlists generated layout
 	$(SIGNOFF) sim $(CONFIG) section --corner tt
 
 # Datasheet curves in doc/, written by the script
-plots: netlists
+plots: netlists generated layout
 	$(PYTHON) scripts/plot_curves.py
 
 # Sigma of Q at codes 0 and 31 by block, a design tool outside CI
-mismatch: netlists
+mismatch: netlists generated layout
 	$(PYTHON) scripts/q_mismatch.py
 
 # Python model at the committed corner files (tests/cases/model_*.json),

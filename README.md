@@ -82,6 +82,20 @@ listed in signoff/pending). The commands are listed in the table below.
 
 CI runs `bash .ci/run`, which installs what it uses and then runs `make check`.
 
+A deck of the user's own that simulates the section in plain ngspice loads
+the kit's models with the line below, with the corner in place of `tt`, and
+includes the leaf netlists from build/netlist/ and spice/ before
+spice/pisplit.spice.
+
+```
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+```
+
+ngspice must then run with `set ngbehavior=hsa` in a `.spiceinit` beside the
+deck. Without it, the kit's nfet_01v8_lvt, which the bias and the sources
+use, stops the run with "Pclm ... is not positive". `signoff` sets it for
+its own runs.
+
 ## 3 Blocks
 
 Each leaf is an xschem schematic or a netlist typed out by a committed script,
