@@ -10,8 +10,8 @@ from pathlib import Path
 # Array plan
 # ---------------------------------------------------------------------------
 
-UNIT_SIDE       = 3.52      # um, square cap_mim_m3_1 unit, f0 centred at code 12
-FIXED_LSB       = 26
+UNIT_SIDE       = 3.52      # um, square cap_mim_m3_1 unit, f0 centred at code 14
+FIXED_LSB       = 24
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um
 SWITCH_PER_UNIT = 0.55      # um of switch width per capacitor unit
