@@ -19,3 +19,12 @@ vtrim2 trim2 vss {level*(floor(code/4)  - 2*floor(code/8))}
 vtrim1 trim1 vss {level*(floor(code/2)  - 2*floor(code/4))}
 vtrim0 trim0 vss {level*(code           - 2*floor(code/2))}
 .ends pisplit_word
+
+* Static Q word from the parameter code
+.subckt pisplit_qword qtrim3 qtrim2 qtrim1 qtrim0 vss
++ code=8 level=1.8
+vqtrim3 qtrim3 vss {level*(floor(code/8) - 2*floor(code/16))}
+vqtrim2 qtrim2 vss {level*(floor(code/4) - 2*floor(code/8))}
+vqtrim1 qtrim1 vss {level*(floor(code/2) - 2*floor(code/4))}
+vqtrim0 qtrim0 vss {level*(code          - 2*floor(code/2))}
+.ends pisplit_qword

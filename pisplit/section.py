@@ -22,8 +22,9 @@ DECK = """* section run at code {code}
 .include {root}/benches/fixture.spice
 .include {root}/benches/section_state.spice
 
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
+xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={{vdd}}
 vdd    vdd 0 {{vdd}}
 vsig   sig 0 dc 0.6 ac 1
 rsrc   sig in {source_res}meg

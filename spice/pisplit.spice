@@ -6,6 +6,7 @@
 * the sign-off or the deck that uses this file supplies.
 
 .subckt pisplit vdd vss in outpa outm trim4 trim3 trim2 trim1 trim0
++ qtrim3 qtrim2 qtrim1 qtrim0
 
 * Bias and sources
 xbias    vdd vss vbp vcasp pisplit_bias

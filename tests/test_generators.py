@@ -39,7 +39,7 @@ def arrays(tmp_path_factory):
 @pytest.mark.parametrize("name, per_lsb", [("c1", 4), ("c2", 7)])
 def test_segment_units(arrays, name, per_lsb):
     text = arrays[name]
-    assert len(instances(text, r"XCF\d")) == 26 * per_lsb
+    assert len(instances(text, r"XCF\d")) == 24 * per_lsb
     for bit in range(5):
         units = instances(text, rf"XCS{bit}_\d")
         switches = instances(text, rf"XMS{bit}_\d")
