@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# trim.py             production trim of the section on transistors
+# trim.py             production trims of f0 and Q on transistors
 # ---------------------------------------------------------------------------
 import os
 import pathlib
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pisplit.measure import fit_trim  # noqa: E402
-from pisplit.section import SOURCE_CAP_FF, SOURCE_RES_MOHM, centre  # noqa: E402
-from pisplit.spice import SPICEINIT  # noqa: E402
+from pisplit.measure import trim_both  # noqa: E402
+from pisplit.section import SOURCE_CAP_FF, SOURCE_RES_MOHM, SectionRuns  # noqa: E402
+from pisplit.spice import SPICEINIT, SpiceError  # noqa: E402
 
-PROBE_CODES = (8, 24)
+F0_CODES = (8, 24)
+Q_CODES = (4, 12)
 TARGET_HZ = 100e3
-DATASHEET_RES_MOHM = (10, 100, 1000)
+TARGET_Q = 4.0
+DATASHEET_RES_MOHM = (100, 1000)
 
 
 def environment(name):
@@ -25,42 +28,68 @@ def environment(name):
     return value
 
 
+def trimmed(runs):
+    """Both trims on the section, with the figures to print."""
+    result = trim_both(runs.centre, f0_codes=F0_CODES, q_codes=Q_CODES,
+                       target_hz=TARGET_HZ, target_q=TARGET_Q)
+    first = result.first
+    figures = {}
+    for code in F0_CODES:
+        figures[f"f0_code{code}_khz"] = result.probes[(code, 8)].f0 / 1e3
+    for qcode in Q_CODES:
+        probe = result.probes[(first.code, qcode)]
+        figures[f"q_qcode{qcode}"] = probe.q
+        figures[f"f0_qcode{qcode}_khz"] = probe.f0 / 1e3
+    figures.update({
+        "code_first": first.code,
+        "clamped_first": int(first.clamped),
+        "f0_fit_khz": first.f0 / 1e3,
+        "q_fit": result.q_fit.q,
+        "f0_step_khz": result.step_hz / 1e3,
+        "f0_moved_khz": result.moved_hz / 1e3,
+        "retrimmed": int(result.retrimmed),
+        "code": result.code,
+        "clamped": int(result.clamped),
+        "qcode": result.qcode,
+        "qclamped": int(result.qclamped),
+        "f0_khz": result.final.f0 / 1e3,
+        "q": result.final.q,
+        "centre_gain": result.final.peak,
+        "probe_runs": len(result.probes),
+    })
+    return result, figures
+
+
 def main():
+    started = time.monotonic()
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     workdir = pathlib.Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
     (workdir / ".spiceinit").write_text(SPICEINIT)
     source_cap = float(os.environ.get("SIGNOFF_CSRC_FF", SOURCE_CAP_FF))
     source_res = float(os.environ.get("SIGNOFF_RSRC_MOHM", SOURCE_RES_MOHM))
     if not source_res > 0:
         sys.exit(f"trim: source resistance {source_res} Mohm is not positive")
-    front = (header, netlist, workdir, source_cap)
 
-    # Two probe codes, then the fit
-    code_a, code_b = PROBE_CODES
-    probe_a = centre(code_a, *front, source_res)
-    probe_b = centre(code_b, *front, source_res)
-    pick = fit_trim(code_a, probe_a.f0, code_b, probe_b.f0,
-                    target_hz=TARGET_HZ)
-    trimmed = centre(pick.code, *front, source_res)
+    try:
+        with SectionRuns(header, netlist, workdir, vdd, source_cap, source_res) as runs:
+            result, figures = trimmed(runs)
 
-    # Q against source resistance at the trimmed code, for the datasheet, from
-    # the nominal front end only
-    datasheet = {}
-    if source_res == SOURCE_RES_MOHM and source_cap == SOURCE_CAP_FF:
-        datasheet = {value: (trimmed if value == source_res else
-                             centre(pick.code, *front, value))
-                     for value in DATASHEET_RES_MOHM}
+            # Q against source resistance at the trimmed codes, for the
+            # datasheet, from the nominal front end of the nominal draw only
+            if (source_res == SOURCE_RES_MOHM and source_cap == SOURCE_CAP_FF
+                    and not os.environ.get("SIGNOFF_SEED", "")):
+                figures[f"q_rsrc{source_res:g}meg"] = result.final.q
+                for value in DATASHEET_RES_MOHM:
+                    figures[f"q_rsrc{value:g}meg"] = runs.centre(
+                        result.code, result.qcode, source_res=value).q
+    except (ValueError, SpiceError) as error:
+        sys.exit(f"trim: no trim at this corner: {error}")
 
-    print(f"f0_code{code_a}_khz = {probe_a.f0 / 1e3:.4f}")
-    print(f"f0_code{code_b}_khz = {probe_b.f0 / 1e3:.4f}")
-    print(f"code = {pick.code}")
-    print(f"clamped = {int(pick.clamped)}")
-    print(f"f0_khz = {trimmed.f0 / 1e3:.4f}")
-    print(f"q = {trimmed.q:.4f}")
-    print(f"centre_gain = {trimmed.peak:.4f}")
-    for value, resonance in datasheet.items():
-        print(f"q_rsrc{value:g}meg = {resonance.q:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"trim_s = {time.monotonic() - started:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# measure.py          centre frequency, Q, trim, step decay, distortion
+# measure.py          centre frequency, Q, trims, step decay, distortion
 # ---------------------------------------------------------------------------
 
 import math
@@ -28,6 +28,28 @@ class Trim(NamedTuple):
     a:       float
     b:       float
     f0:      float
+
+
+class QTrim(NamedTuple):
+    code:    int
+    clamped: bool
+    a:       float
+    b:       float
+    q:       float
+
+
+class BothTrims(NamedTuple):
+    code:      int              # f0 code after both trims
+    clamped:   bool
+    qcode:     int
+    qclamped:  bool
+    first:     Trim             # f0 fit at the reference Q code
+    q_fit:     QTrim
+    retrimmed: bool
+    step_hz:   float            # f0 step at the first f0 code, from the fit
+    moved_hz:  float            # f0 after the Q trim less the fit's f0
+    final:     Resonance
+    probes:    dict             # (code, qcode): Resonance
 
 
 def _series(values, name):
@@ -138,6 +160,101 @@ def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     if period <= 0:
         raise ValueError(f"the fit gives no positive f0 at code {code}")
     return Trim(code, code != nearest, a, b, 1 / period)
+
+
+def fit_q_trim(code_a, q_a, code_b, q_b, target_q=4.0, codes=16, least_step=0.01):
+    """Pick the Q code from Q measured at two Q codes.
+
+    The damping is linear in B and the Q word steps B evenly, so
+    1/Q = a + b*code. A higher code gives a higher Q, so b must be negative,
+    and the fit must move Q by at least least_step of Q per code (the design
+    step is about 4%); anything less means that the word does not reach the
+    circuit, and no code is picked. The code returned is the integer nearest
+    to (1/target_q - a)/b, clamped to 0..codes-1, a tie going up.
+    """
+    for label, value in (("q_a", q_a), ("q_b", q_b), ("target_q", target_q)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{label} must be positive and finite, not {value!r}")
+    if code_a == code_b:
+        raise ValueError("the two Q probes share one code")
+    if codes < 1:
+        raise ValueError("there must be at least one code")
+
+    b = (1 / q_b - 1 / q_a) / (code_b - code_a)
+    a = 1 / q_a - b * code_a
+    mean = (1 / q_a + 1 / q_b) / 2
+    if not -b / mean >= least_step:
+        raise ValueError(f"Q does not rise with the Q code (Q {q_a:.4g} at code {code_a}, "
+                         f"{q_b:.4g} at code {code_b}, {-100 * b / mean:.3g}% a code "
+                         f"against at least {100 * least_step:g}%)")
+
+    ideal = (1 / target_q - a) / b
+    nearest = math.floor(ideal + 0.5 + 1e-9)
+    code = min(max(nearest, 0), codes - 1)
+    damping = a + b * code
+    if damping <= 0:
+        raise ValueError(f"the Q fit gives no positive damping at Q code {code}")
+    return QTrim(code, code != nearest, a, b, 1 / damping)
+
+
+def _checked(resonance, code, qcode):
+    for label in ("f0", "q"):
+        value = getattr(resonance, label, None)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not (math.isfinite(value) and value > 0):
+            raise ValueError(f"no {label} figure at code {code}, Q code {qcode}: {value!r}")
+    return resonance
+
+
+def trim_both(centre, f0_codes=(8, 24), q_codes=(4, 12), reference_qcode=8,
+              target_hz=100e3, target_q=4.0, codes=32, qcodes=16):
+    """The production trim of f0 and then of Q, on any section.
+
+    centre(code, qcode) returns the Resonance of the section at one f0 code
+    and one Q code, from transistors or from the model. f0 is trimmed at
+    the reference Q code by fit_trim, Q at that f0 code by fit_q_trim, and
+    the section is then measured at both codes.
+
+    The Q word may move f0 a little. The fit's f0 at the f0 code stands for
+    f0 before the Q trim, and when the measured f0 lies more than half an
+    f0 step from it, f0 is trimmed again: both f0 probes are scaled by the
+    measured over the fitted f0 (the Q word moves f0 by one ratio at every
+    code), fit_trim picks the code from the scaled probes, and the section
+    is measured there. The step is the fit's f0 at the f0 code less half a
+    code over that at the code plus half a code.
+    """
+    probes = {}
+
+    def at(code, qcode):
+        if (code, qcode) not in probes:
+            probes[(code, qcode)] = _checked(centre(code, qcode), code, qcode)
+        return probes[(code, qcode)]
+
+    # f0
+    code_a, code_b = f0_codes
+    f0_a, f0_b = at(code_a, reference_qcode).f0, at(code_b, reference_qcode).f0
+    first = fit_trim(code_a, f0_a, code_b, f0_b, target_hz=target_hz, codes=codes)
+
+    # Q at that f0 code
+    qcode_a, qcode_b = q_codes
+    q_fit = fit_q_trim(qcode_a, at(first.code, qcode_a).q, qcode_b,
+                       at(first.code, qcode_b).q, target_q=target_q, codes=qcodes)
+    final = at(first.code, q_fit.code)
+
+    # f0 again if the Q word moved it
+    step = abs(1 / (first.a + first.b * (first.code - 0.5))
+               - 1 / (first.a + first.b * (first.code + 0.5)))
+    moved = final.f0 - first.f0
+    trim, retrimmed = first, abs(moved) > step / 2
+    if retrimmed:
+        ratio = final.f0 / first.f0
+        trim = fit_trim(code_a, f0_a * ratio, code_b, f0_b * ratio, target_hz=target_hz,
+                        codes=codes)
+        final = at(trim.code, q_fit.code)
+
+    return BothTrims(trim.code, trim.clamped, q_fit.code, q_fit.clamped, first, q_fit,
+                     retrimmed, step, moved, final, probes)
 
 
 # ---------------------------------------------------------------------------

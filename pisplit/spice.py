@@ -2,9 +2,12 @@
 # spice.py            ngspice runs, wrdata files and printed figures
 # ---------------------------------------------------------------------------
 
+import queue
 import re
 import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -147,6 +150,114 @@ def run_ngspice(deck_text, workdir, name, timeout=None):
         raise SpiceError(f"{deck}: ngspice exit status {result.returncode}, "
                          f"see {log}\n{lines}")
     return text
+
+
+# ---------------------------------------------------------------------------
+# Interactive runs
+# ---------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, fed command by command.
+
+    The circuit and the kit are read once, which saves about 1.5 s on every
+    further analysis, and a search (the trims) can choose each run from the
+    last one's result. Every run keeps the process's one mismatch draw.
+    The deck is written as NAME.sp in workdir and every line that ngspice
+    prints is appended to NAME.log. Use it as a context manager.
+    """
+
+    def __init__(self, deck_text, workdir, name, timeout=120):
+        self.workdir = Path(workdir)
+        self.workdir.mkdir(parents=True, exist_ok=True)
+        self.deck = self.workdir / f"{name}.sp"
+        self.log = self.workdir / f"{name}.log"
+        self.timeout = timeout
+        self.count = 0
+        self.deck.write_text(deck_text)
+        self.log.write_text("")
+
+        executable = shutil.which("ngspice")
+        if executable is None:
+            raise SpiceError("ngspice is not on PATH")
+        try:
+            self.process = subprocess.Popen(
+                [executable, "-p", self.deck.name], cwd=self.workdir, text=True,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                errors="replace", bufsize=1)
+        except OSError as error:
+            raise SpiceError(f"{self.deck}: ngspice could not be started: {error}") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.run([])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands):
+        """Send commands, wait until ngspice has done them, and return what
+        it printed meanwhile. SpiceError on an error line, an exit or a
+        time-out."""
+        self.count += 1
+        marker = f"session_done_{self.count}"
+        try:
+            for command in commands:
+                self.process.stdin.write(command + "\n")
+            self.process.stdin.write(f"echo {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise SpiceError(f"{self.deck}: ngspice has exited, see {self.log}") from None
+
+        deadline = time.monotonic() + self.timeout
+        printed = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0))
+            except queue.Empty:
+                self._keep(printed)
+                self.close()
+                raise SpiceError(f"{self.deck}: ngspice ran past {self.timeout} s") from None
+            if line is None:
+                lines = log_errors(self._keep(printed))
+                raise SpiceError(f"{self.deck}: ngspice has exited, see {self.log}\n"
+                                 + "\n".join(lines or ["(no error line in the log)"]))
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        text = self._keep(printed)
+
+        problems = log_errors(text)
+        if problems:
+            raise SpiceError(f"{self.deck}: error in the run, see {self.log}\n"
+                             + "\n".join(problems))
+        return text
+
+    def _keep(self, printed):
+        text = "".join(printed)
+        with self.log.open("a") as stream:
+            stream.write(text)
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.process.wait(timeout=10)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
 
 
 # ---------------------------------------------------------------------------

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from pisplit.measure import peak_and_q
-from pisplit.spice import SpiceError, log_errors, parse_figures, read_wrdata, run_ngspice
+from pisplit.spice import (Session, SpiceError, log_errors, parse_figures, read_wrdata,
+                            run_ngspice)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -230,3 +231,54 @@ def test_parse_figures_by_name():
     assert parse_figures(text, names=("thd_f0_khz",)) == {"thd_f0_khz": 100.5}
     with pytest.raises(SpiceError, match="twice"):
         parse_figures(text, names=("peak",))
+
+
+# ---------------------------------------------------------------------------
+# Session
+# ---------------------------------------------------------------------------
+
+RLC_CIRCUIT = RLC_DECK.split(".control")[0] + ".end\n"
+
+
+def test_session_runs_in_turn(tmp_path):
+    with Session(RLC_CIRCUIT, tmp_path, "rlc") as session:
+        for name, resistance in (("first", R), ("second", 2 * R)):
+            session.run([f"alter r1 = {resistance:g}", "ac dec 200 10k 1meg",
+                         f"wrdata {name}.txt vm(out)", "destroy all"])
+    f0 = 1 / (2 * math.pi * math.sqrt(L * C))
+    for name, resistance in (("first", R), ("second", 2 * R)):
+        resonance = peak_and_q(*read_wrdata(tmp_path / f"{name}.txt", 1))
+        assert resonance.f0 == pytest.approx(f0, rel=1e-3)
+        assert resonance.q == pytest.approx(resistance * math.sqrt(C / L), rel=5e-3)
+    assert "wrdata second.txt" in (tmp_path / "rlc.log").read_text()
+
+
+def test_session_error_line(tmp_path):
+    with Session(RLC_CIRCUIT, tmp_path, "rlc") as session:
+        session.run(["ac dec 20 10k 1meg"])
+        with pytest.raises(SpiceError, match="never.*failed"):
+            session.run(["meas ac never when vm(out)=5k"])
+
+
+def test_session_missing_include(tmp_path):
+    circuit = RLC_CIRCUIT.replace("i1 0", f".include {tmp_path}/absent.spice\ni1 0")
+    with pytest.raises(SpiceError, match="Could not find include"):
+        Session(circuit, tmp_path, "rlc")
+
+
+def test_session_exit(tmp_path):
+    with Session(RLC_CIRCUIT, tmp_path, "rlc") as session:
+        with pytest.raises(SpiceError, match="exited"):
+            session.run(["quit 3"])
+
+
+def test_session_time_out(tmp_path):
+    with Session(RLC_CIRCUIT, tmp_path, "rlc", timeout=0.5) as session:
+        with pytest.raises(SpiceError, match="ran past"):
+            session.run(["tran 1n 100m"])
+
+
+def test_session_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="not on PATH"):
+        Session(RLC_CIRCUIT, tmp_path, "rlc")
