@@ -26,8 +26,12 @@ from pisplit.spice import SPICEINIT, SpiceError, read_wrdata, run_ngspice  # noq
 FORMAT = "pisplit-corner-1"
 CODES = range(32)
 MISMATCH_CODES = (0, 31)
+QCODES = range(16)
+Q_REFERENCE = 8
 SPOT_HZ = 100e3
 TARGET_HZ = 100e3
+TARGET_Q = 4.0
+SPREAD_DRAWS = 200
 TEST_RES = 10e6             # test source at amp, and the amp_dc sweep source
 DC_POINTS = 33
 DC_SPAN = 0.8               # amp_dc sweep, in IBIAS either way
@@ -356,6 +360,9 @@ vholdpa  outpa 0 dc {outpa_v} ac 0
 xlm1     outm 0 pisplit_load
 xlm2     outm 0 pisplit_load
 
+* Q word at the grid's code; each Q code is set in place for the spot runs
+xqword   qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={{vdd}}
+
 * R1 on a held node of its own, far end on the follower's vret
 vr1      r1 0 dc {in_v} ac 0
 xr1      r1 vret 0 pisplit_r1
@@ -537,7 +544,36 @@ def resistor_handles(units):
     return [f"@r.{unit['path']}.rbody[resistance]" for unit in units]
 
 
-def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag):
+def qword_lines(qcode, vdd):
+    return [f"alter @v.xqword.vqtrim{bit}[dc] = {vdd if qcode >> bit & 1 else 0:g}"
+            for bit in range(4)]
+
+
+def qword_runs(vdd):
+    """B and OUTPB's admittance at in at every Q code, at SPOT_HZ, the word
+    left at the reference code after."""
+    lines, names = [], []
+    for qcode in QCODES:
+        stem = f"mb_q{qcode}"
+        lines += qword_lines(qcode, vdd) + drive("vsig")
+        lines += [f"ac lin 1 {SPOT_HZ:g} {SPOT_HZ:g}"]
+        lines += complex_print(f"{stem}_b", "i(vholdin) / i(vtest)")
+        lines += ["destroy all"] + drive("vholdin")
+        lines += [f"ac lin 1 {SPOT_HZ:g} {SPOT_HZ:g}"]
+        lines += complex_print(f"{stem}_y_in", "-i(vholdin)")
+        lines += ["destroy all"]
+        names += [f"{stem}_{key}_{part}" for key in ("b", "y_in") for part in "ri"]
+    lines += qword_lines(Q_REFERENCE, vdd)
+    return lines, names
+
+
+def qword_entry(values):
+    return {"freq_hz": SPOT_HZ, "codes": list(QCODES),
+            "b": [as_pair(complex_pair(values, f"mb_q{qcode}_b")) for qcode in QCODES],
+            "y_in": [as_pair(complex_pair(values, f"mb_q{qcode}_y_in")) for qcode in QCODES]}
+
+
+def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, vdd):
     """The control section of the held deck, and the names it must print.
 
     Values that must outlive a destroyed plot are kept in the const plot,
@@ -595,6 +631,11 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag):
     lines += spot_runs("mb_n", SPOT_HZ)
     names += spot_names("mb_n")
 
+    # B against the Q code
+    extra, extra_names = qword_runs(vdd)
+    lines += extra
+    names += extra_names
+
     # amp against an extra DC current, outputs held
     step = round(2 * DC_SPAN * levels["ibias"] * TEST_RES / (DC_POINTS - 1), 4)
     low = round(levels["amp_v"], 4) - step * (DC_POINTS - 1) / 2
@@ -626,11 +667,12 @@ def noise_split(values, spot):
     return common, own_in, own_outpa
 
 
-def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, mismatch):
+def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, mismatch,
+               vdd):
     """Simulate the held core block and R1; return (core, r1, spot results)."""
     amp_dc_file = f"amp_dc_{tag}.txt"
     control, names = held_control(levels, devices, resistors, plan, mismatch, amp_dc_file,
-                                  tag)
+                                  tag, vdd)
     deck = HELD.format(header=header, netlist=netlist, root=ROOT, control=control,
                        test_res=TEST_RES, **levels)
     log = run_ngspice(deck, Path(workdir), f"core_{tag}")
@@ -657,6 +699,7 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
         "amp_dc": {"i_a": [float(x) for x in current], "v_v": [float(x) for x in amp]},
         "noise": {"amp_a2_hz": amp_noise, "in_a2_hz": in_noise,
                   "outpa_a2_hz": outpa_noise},
+        "qword": qword_entry(values),
     }
     r1 = {"y": [as_pair(value) for value in grid["y_r1"]]}
     return core, r1, values, [float(value) for value in freq]
@@ -818,7 +861,7 @@ def simulate_corner(header, netlist, vdd, workdir, tag, blocks, mismatch):
     levels = settle(header, netlist, workdir, tag)
     plan = gm_rb_plan(devices) if schematic["xbias"] else None
     core, r1, values, freq = core_block(header, netlist, levels, devices, resistors, plan,
-                                        workdir, tag, mismatch)
+                                        workdir, tag, mismatch, vdd)
     c1, c2 = capacitor_arrays(header, netlist, levels, vdd, workdir, tag)
     entries = block_mismatch(devices, resistors, values) if mismatch else []
     return levels, freq, core, r1, c1, c2, entries
@@ -833,13 +876,15 @@ def figure_name(text):
 
 
 def check_model(model, corner, header, netlist, workdir):
-    """Fit, predict, trim on the model, and compare with the transistors."""
+    """Fit, predict, run both trims on the model, and compare with the
+    transistors at the model's codes."""
     section = model.fit(corner)
     f0_by_code, q_by_code = model.predict(section, codes=CODES)
-    trim = model.production_trim(section, target_hz=TARGET_HZ)
-    code = trim.code
-    predicted = section.centre(code)
-    transistors = centre(code, header, netlist, workdir, prefix="section")
+    trims = model.production_trims(section, target_hz=TARGET_HZ, target_q=TARGET_Q)
+    code, qcode = trims.code, trims.qcode
+    trimmed = model.at_qcode(section, qcode)
+    predicted = trims.final
+    transistors = centre(code, header, netlist, workdir, prefix="section", qcode=qcode)
 
     figures = {
         "f0_error_pct": 100 * abs(predicted.f0 - transistors.f0) / transistors.f0,
@@ -847,17 +892,27 @@ def check_model(model, corner, header, netlist, workdir):
         "q_transistors": transistors.q,
         "q_error_pct": 100 * abs(predicted.q - transistors.q) / transistors.q,
         "code": code,
-        "clamped": int(trim.clamped),
+        "clamped": int(trims.clamped),
+        "qcode": qcode,
+        "qclamped": int(trims.qclamped),
+        "retrimmed": int(trims.retrimmed),
+        "code_first": trims.first.code,
+        "q_model_f0_trim_only": section.centre(trims.first.code).q,
         "f0_model_khz": predicted.f0 / 1e3,
         "f0_transistors_khz": transistors.f0 / 1e3,
+        "q_per_b": model.q_per_b(trimmed, code),
         "q_spread_3sigma_pct": model.q_spread_3sigma_pct(section, corner,
                                                          codes=MISMATCH_CODES),
+        "q_spread_trimmed_3sigma_pct": model.q_spread_trimmed_3sigma_pct(
+            section, corner, draws=SPREAD_DRAWS, target_hz=TARGET_HZ, target_q=TARGET_Q),
         "f0_model_code0_khz": f0_by_code[0] / 1e3,
         "f0_model_code31_khz": f0_by_code[-1] / 1e3,
         "q_model_code0": q_by_code[0],
         "q_model_code31": q_by_code[-1],
         "q_model_code_spread_pct": code_spread(dict(zip(CODES, q_by_code)), 12),
     }
+    for qcode_end in (0, 15):
+        figures[f"q_model_qcode{qcode_end}"] = model.at_qcode(section, qcode_end).centre(code).q
 
     # Fitted parameters
     for field in fields(section):
@@ -866,18 +921,18 @@ def check_model(model, corner, header, netlist, workdir):
             continue
         if field.name == "ibias":
             figures["ibias_ua"] = value * 1e6
-        else:
+        elif field.name != "qcode":
             figures[field.name] = value
 
-    # Q budget at the trimmed code and at the ends
+    # Q budget at the trimmed code and at the ends, Q word at the reference
     for label, at in (("trim", code), ("code0", 0), ("code31", 31)):
         budget = model.q_budget(section, corner, at)
         for group, sigma in budget.items():
             figures[f"q_sigma_{label}_{figure_name(group)}_pct"] = sigma
 
-    figures["thd_pct"] = model.thd_pct(section, corner, code,
-                                       THD_PEAK * section.ibias)
-    figures["in_pa_rthz"] = model.input_noise_a_rthz(section, corner, code) * 1e12
+    # The model's distortion covers the amp input curve alone (see thd_pct)
+    figures["thd_amp_pct"] = model.thd_pct(trimmed, corner, code, THD_PEAK * section.ibias)
+    figures["in_pa_rthz"] = model.input_noise_a_rthz(trimmed, corner, code) * 1e12
     return figures
 
 
@@ -891,11 +946,11 @@ CROSSING_VDDS = (1.62, 1.98)
 
 
 def crossings(model, base, header_text, netlist, workdir, blocks):
-    """Trimmed Q on the model with res and cap at opposite corners.
+    """Q after both trims on the model with res and cap at opposite corners.
 
     The core and R1 run under the res corner's header and the arrays under
     the cap corner's, at this corner's process. Returns a list of
-    (label, code, q).
+    (label, code, qcode, q).
     """
     results = []
     for res, cap in OPPOSITE:
@@ -912,7 +967,7 @@ def crossings(model, base, header_text, netlist, workdir, blocks):
                 plan = gm_rb_plan(devices) if schematic["xbias"] else None
                 core, r1, _, freq = core_block(str(res_header), netlist, levels, devices,
                                                resistors, plan, workdir, label,
-                                               mismatch=False)
+                                               mismatch=False, vdd=vdd)
                 c1, c2 = capacitor_arrays(str(cap_header), netlist, levels, vdd,
                                           workdir, f"{label}_cap")
 
@@ -922,8 +977,9 @@ def crossings(model, base, header_text, netlist, workdir, blocks):
                 cap_part = dict(base, c1=c1, c2=c2,
                                 corner=dict(meta, name=f"{label}_cap", res=cap, cap=cap))
                 section = model.fit(model.crossing(res_part, cap_part))
-                trim = model.production_trim(section, target_hz=TARGET_HZ)
-                results.append((label, trim.code, section.centre(trim.code).q))
+                trims = model.production_trims(section, target_hz=TARGET_HZ,
+                                               target_q=TARGET_Q)
+                results.append((label, trims.code, trims.qcode, trims.final.q))
     return results
 
 
@@ -979,17 +1035,17 @@ def run():
 
     # Res against cap
     results = crossings(model, loaded, header_text, netlist, workdir, blocks)
-    low = min(results, key=lambda item: item[2])
-    high = max(results, key=lambda item: item[2])
-    figures["q_crossing_worst_low"] = low[2]
-    figures["q_crossing_worst_high"] = high[2]
+    low = min(results, key=lambda item: item[3])
+    high = max(results, key=lambda item: item[3])
+    figures["q_crossing_worst_low"] = low[3]
+    figures["q_crossing_worst_high"] = high[3]
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for label, code, q in results:
-        print(f"crossing {label}: code {code}, Q {q:.4f}")
-    print(f"lowest trimmed Q at the crossing {low[0]} (code {low[1]})")
-    print(f"highest trimmed Q at the crossing {high[0]} (code {high[1]})")
+    for label, code, qcode, q in results:
+        print(f"crossing {label}: code {code}, Q code {qcode}, Q {q:.4f}")
+    print(f"lowest trimmed Q at the crossing {low[0]} (code {low[1]}, Q code {low[2]})")
+    print(f"highest trimmed Q at the crossing {high[0]} (code {high[1]}, Q code {high[2]})")
     print(f"run_s = {time.monotonic() - started:.1f}")
 
 

@@ -186,7 +186,7 @@ def fit_q_trim(code_a, q_a, code_b, q_b, target_q=4.0, codes=16, least_step=0.01
     mean = (1 / q_a + 1 / q_b) / 2
     if not -b / mean >= least_step:
         raise ValueError(f"Q does not rise with the Q code (Q {q_a:.4g} at code {code_a}, "
-                         f"{q_b:.4g} at code {code_b}, {-100 * b / mean:.3g}% a code "
+                         f"{q_b:.4g} at code {code_b}, {-100 * b / mean:.2f}% a code "
                          f"against at least {100 * least_step:g}%)")
 
     ideal = (1 / target_q - a) / b

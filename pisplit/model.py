@@ -14,10 +14,12 @@ import numpy as np
 from numpy.polynomial import Polynomial
 from scipy.optimize import least_squares
 
-from pisplit.measure import Resonance, Trim, fit_trim, peak_and_q
+from pisplit.measure import BothTrims, Resonance, Trim, fit_trim, peak_and_q, trim_both
 
 FORMAT    = "pisplit-corner-1"
 CODES     = 32
+QCODES    = 16
+Q_REFERENCE = 8             # Q code of the core runs on the grid
 ARRAY_HZ  = 100e3           # arrays, mismatch deltas and noise are given here
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
@@ -80,6 +82,7 @@ class Corner:
     y12:       np.ndarray
     y22:       np.ndarray
     mismatch:  tuple
+    qword:     tuple | None
 
 
 def _reject_constant(name):
@@ -147,6 +150,32 @@ def _entry(item, index):
     return Entry(group, element, code, values)
 
 
+def _qword(table):
+    """B and OUTPB's admittance at in against the Q code, as (codes,
+    B over B at the reference code, and the change of conductance and of
+    capacitance at in from the reference code)."""
+    where = "core.qword"
+    freq = _number(_key(table, "freq_hz", where), f"{where}.freq_hz")
+    if not math.isclose(freq, ARRAY_HZ, rel_tol=1e-9):
+        raise ModelError(f"{where}.freq_hz is {freq:g}, not {ARRAY_HZ:g}")
+    codes = _key(table, "codes", where)
+    if (not isinstance(codes, list) or len(codes) < 2
+            or any(isinstance(code, bool) or not isinstance(code, int) for code in codes)
+            or codes != sorted(set(codes)) or not 0 <= codes[0] <= codes[-1] < QCODES
+            or Q_REFERENCE not in codes):
+        raise ModelError(f"{where}.codes is not two or more rising Q codes 0 to "
+                         f"{QCODES - 1} with {Q_REFERENCE} among them: {codes!r}")
+    b = _series(_key(table, "b", where), len(codes), f"{where}.b")
+    y_in = _series(_key(table, "y_in", where), len(codes), f"{where}.y_in")
+    reference = codes.index(Q_REFERENCE)
+    if not b[reference].real > 0:
+        raise ModelError(f"{where}.b at Q code {Q_REFERENCE} is not positive")
+    w = 2 * np.pi * ARRAY_HZ
+    change = y_in - y_in[reference]
+    return (tuple(codes), tuple((b / b[reference]).real), tuple(change.real),
+            tuple(change.imag / w))
+
+
 def _parse(data):
     """Check a corner file's contents and return them as arrays."""
     if _key(data, "format", "corner file") != FORMAT:
@@ -211,6 +240,8 @@ def _parse(data):
     if noise_amp < 0 or noise_in < 0 or noise_out < 0:
         raise ModelError("core.noise holds a negative density")
 
+    qword = _qword(core["qword"]) if "qword" in core else None
+
     # passives
     y_r1 = _series(_key(_key(data, "r1", "corner file"), "y", "r1"), points, "r1.y")
     arrays = {}
@@ -231,7 +262,7 @@ def _parse(data):
     return Corner(name, temp, vdd, 1 / res_ohm, cap_f, wire_in, wire_amp,
                   freq, grid["y_amp"], grid["b"], grid["a"], grid["y_in"], ibias, gm_rb,
                   amp_i, amp_v, noise_amp, noise_in, noise_out, y_r1, arrays["c1.y"],
-                  arrays["c2.y11"], arrays["c2.y12"], arrays["c2.y22"], entries)
+                  arrays["c2.y11"], arrays["c2.y12"], arrays["c2.y22"], entries, qword)
 
 
 def load_corner(path):
@@ -309,6 +340,8 @@ class Section:
     c2_amp_offset: float            # C2 bottom plate at amp, y22 + y12
     c2_amp_step:   float
     fit_error_pct: float = 0.0
+    qcode:         int = Q_REFERENCE
+    qword:         tuple | None = None   # from the corner file, see _qword
     c2_c1_step:    float = field(init=False)
     r1_over_r2:    float = field(init=False)
 
@@ -512,7 +545,7 @@ def fit(corner):
         b0=b0, b_pole_hz=b_pole_hz, a0=a0, a_pole_hz=a_pole_hz,
         c1_offset=c1_offset, c1_step=c1_step, c2_offset=c2_offset, c2_step=c2_step,
         c2_in_offset=c2_in_offset, c2_in_step=c2_in_step,
-        c2_amp_offset=c2_amp_offset, c2_amp_step=c2_amp_step)
+        c2_amp_offset=c2_amp_offset, c2_amp_step=c2_amp_step, qword=data.qword)
 
     # lumped elements against the block runs
     node_in = data.y_in[band] + data.y_r1[band]
@@ -544,6 +577,65 @@ def production_trim(section, probe_codes=(8, 24), target_hz=100e3) -> Trim:
         return fit_trim(code_a, f0_a, code_b, f0_b, target_hz=target_hz, codes=CODES)
     except ValueError as error:
         raise ModelError(f"{section.name}: {error}") from None
+
+
+def _line_at(codes, values, code):
+    """Piecewise linear in the code, with the end segments extended."""
+    index = min(max(int(np.searchsorted(codes, code)), 1), len(codes) - 1)
+    left, right = index - 1, index
+    slope = (values[right] - values[left]) / (codes[right] - codes[left])
+    return values[left] + slope * (code - codes[left])
+
+
+def at_qcode(section, qcode):
+    """The section with its Q word at qcode.
+
+    B scales by the held core's B at qcode over that at the section's own
+    Q code, and OUTPB's conductance and capacitance at in move by their
+    change between the two, each taken piecewise linearly between the Q
+    codes of the corner file.
+    """
+    if isinstance(qcode, bool) or not isinstance(qcode, (int, np.integer)) \
+            or not 0 <= qcode < QCODES:
+        raise ModelError(f"qcode must be an integer from 0 to {QCODES - 1}, not {qcode!r}")
+    if section.qword is None:
+        raise ModelError(f"{section.name}: the corner file gives no B against the Q code "
+                         "(core.qword), so the model cannot trim Q")
+    codes, ratio, conductance, capacitance = section.qword
+
+    def change(values):
+        return _line_at(codes, values, qcode) - _line_at(codes, values, section.qcode)
+
+    scale = _line_at(codes, ratio, qcode) / _line_at(codes, ratio, section.qcode)
+    if not scale > 0:
+        raise ModelError(f"{section.name}: B at Q code {qcode} is not positive")
+    return dataclasses.replace(section, qcode=int(qcode), b0=section.b0 * scale,
+                               g_outpb=section.g_outpb + change(conductance),
+                               c_in_fixed=section.c_in_fixed + change(capacitance))
+
+
+def production_trims(section, f0_codes=(8, 24), q_codes=(4, 12), target_hz=100e3,
+                     target_q=4.0) -> BothTrims:
+    """Both production trims on the model, by the procedure that the trim
+    bench runs on transistors (pisplit.measure.trim_both)."""
+    def centre(code, qcode):
+        return at_qcode(section, qcode).centre(code)
+
+    try:
+        return trim_both(centre, f0_codes=f0_codes, q_codes=q_codes,
+                         reference_qcode=Q_REFERENCE, target_hz=target_hz,
+                         target_q=target_q, codes=CODES, qcodes=QCODES)
+    except ValueError as error:
+        raise ModelError(f"{section.name}: {error}") from None
+
+
+def q_per_b(section, code, step=1e-3):
+    """Relative change of Q over the relative change of B at one code, so
+    the % of Q that 1% of B moves."""
+    nominal = section.centre(code).q
+    up = dataclasses.replace(section, b0=section.b0 * (1 + step)).centre(code).q
+    down = dataclasses.replace(section, b0=section.b0 * (1 - step)).centre(code).q
+    return (up - down) / (2 * step) / nominal
 
 
 def nearest_code(f0_by_code, target_hz):
@@ -687,6 +779,54 @@ def q_spread_3sigma_pct(section, corner, codes=(0, 31)):
     if not codes:
         raise ModelError("no codes given for the Q spread")
     return 3 * max(q_budget(section, corner, code)["total"] for code in codes)
+
+
+def drawn(section, entries, code, normals):
+    """The section under one mismatch draw: every entry's one-sigma change
+    times its standard normal, the changes added. Array entries are taken
+    at code."""
+    total = {}
+    for (entry, entry_code), normal in zip(entries, normals, strict=True):
+        for key, value in entry.delta.items():
+            if key in CAP_DELTAS:
+                array = section.c1 if key == "c1_rel" else section.c2
+                given = code if entry_code is None else entry_code
+                value = value * math.sqrt(array(given) / array(code))
+            total[key] = total.get(key, 0) + normal * value
+    return _shifted(section, total, code, None)
+
+
+def q_spread_trimmed(section, corner, draws=200, seed=1, **trims):
+    """Q after both trims over fixed-seed mismatch draws of the model.
+
+    Each draw adds every mismatch entry's change times a standard normal
+    and then runs both trims on the drawn section. The arrays' entries are
+    taken at the nominal section's trimmed code: they move C2/C1 by about
+    0.1%, and a code or two either way changes that by a few per cent of
+    itself. Returns the Q of each draw.
+    """
+    data = _parse(corner)
+    _same_corner(section, data)
+    if not (isinstance(draws, int) and draws >= 2):
+        raise ModelError(f"draws must be an integer of at least 2, not {draws!r}")
+    code = production_trims(section, **trims).code
+    entries = _entries_at(data.mismatch, code)
+    if not entries:
+        raise ModelError(f"{data.name}: the corner file has no mismatch entries")
+
+    generator = np.random.default_rng(seed)
+    values = []
+    for _ in range(draws):
+        normals = generator.standard_normal(len(entries))
+        values.append(production_trims(drawn(section, entries, code, normals),
+                                       **trims).final.q)
+    return np.array(values)
+
+
+def q_spread_trimmed_3sigma_pct(section, corner, draws=200, seed=1, **trims):
+    """Three sigma of Q over its mean after both trims, in %."""
+    values = q_spread_trimmed(section, corner, draws=draws, seed=seed, **trims)
+    return 300 * float(np.std(values, ddof=1) / np.mean(values))
 
 
 # ---------------------------------------------------------------------------

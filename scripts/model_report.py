@@ -11,8 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pisplit.model import (CODES, ModelError, fit, input_noise_a_rthz,  # noqa: E402
-                           load_corner, predict, production_trim, q_budget, thd_pct)
+from pisplit.model import (CODES, ModelError, at_qcode, fit,  # noqa: E402
+                           input_noise_a_rthz, load_corner, predict, production_trims,
+                           q_budget, q_per_b, q_spread_trimmed_3sigma_pct, thd_pct)
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_lowrc")
 BUDGET_CODES = (0, 31)
@@ -57,24 +58,30 @@ def number(value, scale):
 # One corner
 # ---------------------------------------------------------------------------
 
-def report(name, path):
+def report(name, path, draws):
     corner = load_corner(path)
     section = fit(corner)
-    trim = production_trim(section)
-    trimmed = section.centre(trim.code)
+    trims = production_trims(section)
+    trimmed = at_qcode(section, trims.qcode)
     f0, q = predict(section)
     budgets = {code: q_budget(section, corner, code) for code in BUDGET_CODES}
-    thd = thd_pct(section, corner, trim.code, THD_PEAK * section.ibias)
-    noise = input_noise_a_rthz(section, corner, trim.code)
+    thd = thd_pct(trimmed, corner, trims.code, THD_PEAK * section.ibias)
+    noise = input_noise_a_rthz(trimmed, corner, trims.code)
 
     print(f"== {name} ({path})")
     for label, attribute, scale in PARAMETERS:
         print(f"   {label:<22} {number(getattr(section, attribute), scale)}")
-    clamped = "clamped" if trim.clamped else "not clamped"
-    print(f"   trimmed code           {trim.code} ({clamped})")
-    print(f"   trimmed f0_khz         {trimmed.f0 / 1e3:.3f}")
-    print(f"   trimmed q              {trimmed.q:.4f}")
-    print(f"   q at codes 0, 31       {q[0]:.4f}, {q[-1]:.4f}")
+    clamped = "clamped" if trims.clamped else "not clamped"
+    qclamped = "clamped" if trims.qclamped else "not clamped"
+    again = ", f0 trimmed again" if trims.retrimmed else ""
+    print(f"   trimmed code           {trims.code} ({clamped}{again})")
+    print(f"   trimmed Q code         {trims.qcode} ({qclamped})")
+    print(f"   trimmed f0_khz         {trims.final.f0 / 1e3:.3f}")
+    print(f"   trimmed q              {trims.final.q:.4f}")
+    print(f"   q at Q code 8          {section.centre(trims.first.code).q:.4f} "
+          f"(code {trims.first.code})")
+    print(f"   q at codes 0, 31       {q[0]:.4f}, {q[-1]:.4f} (Q code 8)")
+    print(f"   q_per_b                {q_per_b(trimmed, trims.code):.3f}")
 
     # budget
     titles = " ".join(f"{f'code {code}':>8}" for code in BUDGET_CODES)
@@ -87,12 +94,14 @@ def report(name, path):
                  for code in BUDGET_CODES]
         print(f"     {group:<20} {' '.join(cells)}")
     spread = 3 * max(budget["total"] for budget in budgets.values())
-    print(f"   q_spread_3sigma_pct    {spread:.3f}")
-    print(f"   thd_pct                {thd:.4f} (trimmed code, OUTPA peak "
-          f"{THD_PEAK} IBIAS)")
-    print(f"   in_pa_rthz             {noise * 1e12:.4f} (trimmed code, 100 kHz)")
+    print(f"   q_spread_3sigma_pct    {spread:.3f} (untrimmed)")
+    print(f"   q_spread_trimmed_3sigma_pct "
+          f"{q_spread_trimmed_3sigma_pct(section, corner, draws=draws):.3f} (after both trims, {draws} draws)")
+    print(f"   thd_amp_pct            {thd:.4f} (trimmed codes, OUTPA peak "
+          f"{THD_PEAK} IBIAS, amp input curve alone)")
+    print(f"   in_pa_rthz             {noise * 1e12:.4f} (trimmed codes, 100 kHz)")
     print()
-    return q, trim.code
+    return q, trims.first.code
 
 
 # ---------------------------------------------------------------------------
@@ -132,6 +141,8 @@ def main():
     parser = argparse.ArgumentParser(description="Run the section model at every corner file.")
     parser.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "model_q.png")
+    parser.add_argument("--draws", type=int, default=200,
+                        help="mismatch draws for the trimmed Q spread (default: 200)")
     arguments = parser.parse_args()
 
     paths = {name: arguments.cases / f"model_{name}.json" for name in CORNERS}
@@ -142,7 +153,7 @@ def main():
     curves, failed = {}, []
     for name, path in paths.items():
         try:
-            curves[name] = report(name, path)
+            curves[name] = report(name, path, arguments.draws)
         except ModelError as error:
             print(f"model_report: {name}: {error}", file=sys.stderr)
             failed.append(name)

@@ -576,14 +576,35 @@ def report(*arguments):
                            *arguments], capture_output=True, text=True)
 
 
+def with_q_word(corner):
+    corner["core"]["qword"] = {
+        "freq_hz": 100e3, "codes": [4, 8, 12],
+        "b": [[2.0 * (1 + 0.0025 * (code - 8)), 0.0] for code in (4, 8, 12)],
+        "y_in": [[0.0, 0.0]] * 3}
+    return corner
+
+
 def test_report(tmp_path):
     entries = [PAIR_ENTRY, C2_ENTRY, dict(C2_ENTRY, code=0)]
     for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_lowrc"):
-        write(tmp_path / f"model_{corner}.json", make_corner(name=corner, mismatch=entries))
-    result = report("--cases", str(tmp_path), "--plot", str(tmp_path / "q.png"))
+        write(tmp_path / f"model_{corner}.json",
+              with_q_word(make_corner(name=corner, mismatch=entries)))
+    result = report("--cases", str(tmp_path), "--plot", str(tmp_path / "q.png"),
+                    "--draws", "10")
     assert result.returncode == 0, result.stderr
     assert "code" in result.stdout and "ss_hot_lowrc" in result.stdout
+    assert "trimmed Q code         8 (not clamped)" in result.stdout
     assert (tmp_path / "q.png").stat().st_size > 0
+
+
+def test_report_without_q_word(tmp_path):
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_lowrc"):
+        write(tmp_path / f"model_{corner}.json", make_corner(name=corner,
+                                                             mismatch=[PAIR_ENTRY]))
+    result = report("--cases", str(tmp_path), "--plot", str(tmp_path / "q.png"))
+    assert result.returncode != 0
+    assert "cannot trim Q" in result.stderr
+    assert not (tmp_path / "q.png").exists()
 
 
 def test_report_missing_corner_file(tmp_path):
