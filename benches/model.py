@@ -35,6 +35,7 @@ SPREAD_DRAWS = 200
 TEST_RES = 10e6             # test source at amp, and the amp_dc sweep source
 DC_POINTS = 33
 DC_SPAN = 0.8               # amp_dc sweep, in IBIAS either way
+IN_SPAN = 0.25              # in_dc sweep, V either way of the level of in
 THD_PEAK = 0.4              # OUTPA peak for the distortion figure, in IBIAS
 
 
@@ -573,7 +574,8 @@ def qword_entry(values):
             "y_in": [as_pair(complex_pair(values, f"mb_q{qcode}_y_in")) for qcode in QCODES]}
 
 
-def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, vdd):
+def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, vdd,
+                 in_dc_file):
     """The control section of the held deck, and the names it must print.
 
     Values that must outlive a destroyed plot are kept in the const plot,
@@ -636,6 +638,14 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, v
     lines += extra
     names += extra_names
 
+    # Current into in against v(in), OUTPA held, with the amp source's path
+    # still open
+    step = 2 * IN_SPAN / (DC_POINTS - 1)
+    low = round(levels["in_v"], 4) - IN_SPAN
+    lines += ["destroy all",
+              f"dc vholdin {low:.5f} {low + step * (DC_POINTS - 1):.5f} {step:.6f}",
+              "let current_in = i(vholdin)", f"wrdata {in_dc_file} current_in"]
+
     # amp against an extra DC current, outputs held
     step = round(2 * DC_SPAN * levels["ibias"] * TEST_RES / (DC_POINTS - 1), 4)
     low = round(levels["amp_v"], 4) - step * (DC_POINTS - 1) / 2
@@ -671,8 +681,9 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
                vdd):
     """Simulate the held core block and R1; return (core, r1, spot results)."""
     amp_dc_file = f"amp_dc_{tag}.txt"
+    in_dc_file = f"in_dc_{tag}.txt"
     control, names = held_control(levels, devices, resistors, plan, mismatch, amp_dc_file,
-                                  tag, vdd)
+                                  tag, vdd, in_dc_file)
     deck = HELD.format(header=header, netlist=netlist, root=ROOT, control=control,
                        test_res=TEST_RES, **levels)
     log = run_ngspice(deck, Path(workdir), f"core_{tag}")
@@ -682,6 +693,9 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
     current, amp = read_wrdata(Path(workdir) / amp_dc_file, 2)[1:]
     if current.size != DC_POINTS:
         raise BenchError(f"the amp_dc sweep has {current.size} points, not {DC_POINTS}")
+    in_level, in_current = read_wrdata(Path(workdir) / in_dc_file, 1)
+    if in_level.size != DC_POINTS:
+        raise BenchError(f"the in_dc sweep has {in_level.size} points, not {DC_POINTS}")
 
     spot = {key: complex_pair(values, f"mb_n_{key}") for key in DELTA_KEYS}
     amp_noise, in_noise, outpa_noise = noise_split(values, spot)
@@ -697,6 +711,7 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
         "amp_v": values["mb_amp_op"],
         "gm_rb": gm_rb,
         "amp_dc": {"i_a": [float(x) for x in current], "v_v": [float(x) for x in amp]},
+        "in_dc": {"v_v": [float(x) for x in in_level], "i_a": [float(x) for x in in_current]},
         "noise": {"amp_a2_hz": amp_noise, "in_a2_hz": in_noise,
                   "outpa_a2_hz": outpa_noise},
         "qword": qword_entry(values),
@@ -930,8 +945,10 @@ def check_model(model, corner, header, netlist, workdir):
         for group, sigma in budget.items():
             figures[f"q_sigma_{label}_{figure_name(group)}_pct"] = sigma
 
-    # The model's distortion covers the amp input curve alone (see thd_pct)
-    figures["thd_amp_pct"] = model.thd_pct(trimmed, corner, code, THD_PEAK * section.ibias)
+    # Distortion from the amp curve alone and with the swing at in
+    figures["thd_amp_pct"] = model.thd_pct(trimmed, corner, code, THD_PEAK * section.ibias,
+                                           parts=("amp",))
+    figures["thd_pct"] = model.thd_pct(trimmed, corner, code, THD_PEAK * section.ibias)
     figures["in_pa_rthz"] = model.input_noise_a_rthz(trimmed, corner, code) * 1e12
     return figures
 

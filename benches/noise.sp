@@ -3,14 +3,18 @@
 .include fixture.spice
 .include section_state.spice
 
-.param vin0 = 0.6
+.param vin0    = 0.6
 .param csrc_ff = 30
+
+* Codes of the tt point; benches/trimmed.py sets the trimmed ones
+.param trim_code = 12
+.param q_code    = 8
 .option sparse
 
-* Section at the typical code, 10 Mohm source, next-stage loads
+* Section at the trimmed codes, 10 Mohm source, next-stage loads
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
-xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=12 level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={vdd}
+xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={trim_code} level={vdd}
+xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={q_code} level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 dc {vin0} ac 1
 rsrc   sig in 10meg

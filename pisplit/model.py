@@ -83,6 +83,9 @@ class Corner:
     y22:       np.ndarray
     mismatch:  tuple
     qword:     tuple | None
+    in_v:      float
+    in_dc_v:   np.ndarray | None
+    in_dc_i:   np.ndarray | None
 
 
 def _reject_constant(name):
@@ -222,6 +225,7 @@ def _parse(data):
         raise ModelError(f"core.ibias_a is not positive: {ibias}")
     for key in ("in_v", "amp_v"):
         _number(_key(core, key, "core"), f"core.{key}")
+    in_v = core["in_v"]
     gm_rb = _key(core, "gm_rb", "core")
     gm_rb = None if gm_rb is None else _number(gm_rb, "core.gm_rb")
     sweep = _key(core, "amp_dc", "core")
@@ -241,6 +245,17 @@ def _parse(data):
         raise ModelError("core.noise holds a negative density")
 
     qword = _qword(core["qword"]) if "qword" in core else None
+    in_dc_v = in_dc_i = None
+    if "in_dc" in core:
+        sweep = core["in_dc"]
+        in_dc_v = _key(sweep, "v_v", "core.in_dc")
+        if not isinstance(in_dc_v, list) or len(in_dc_v) < 7:
+            raise ModelError("core.in_dc.v_v is not a list of at least 7 voltages")
+        in_dc_v = _series(in_dc_v, len(in_dc_v), "core.in_dc.v_v", pairs=False)
+        in_dc_i = _series(_key(sweep, "i_a", "core.in_dc"), len(in_dc_v), "core.in_dc.i_a",
+                          pairs=False)
+        if (np.diff(in_dc_v) <= 0).any():
+            raise ModelError("core.in_dc.v_v is not increasing")
 
     # passives
     y_r1 = _series(_key(_key(data, "r1", "corner file"), "y", "r1"), points, "r1.y")
@@ -262,7 +277,8 @@ def _parse(data):
     return Corner(name, temp, vdd, 1 / res_ohm, cap_f, wire_in, wire_amp,
                   freq, grid["y_amp"], grid["b"], grid["a"], grid["y_in"], ibias, gm_rb,
                   amp_i, amp_v, noise_amp, noise_in, noise_out, y_r1, arrays["c1.y"],
-                  arrays["c2.y11"], arrays["c2.y12"], arrays["c2.y22"], entries, qword)
+                  arrays["c2.y11"], arrays["c2.y12"], arrays["c2.y22"], entries, qword,
+                  float(in_v), in_dc_v, in_dc_i)
 
 
 def load_corner(path):
@@ -387,6 +403,12 @@ class Section:
     def amplifier_current(self, code, freq, i_in=0.0, i_amp=0.0, v_r2=0.0):
         """Current into the amplifier for currents i_in and i_amp injected
         at in and amp and a voltage v_r2 in series with R2."""
+        freq = _frequencies(freq)
+        _, v_amp = self.node_voltages(code, freq, i_in, i_amp, v_r2)
+        return self.y_amp(freq) * v_amp - v_r2 / self.r2
+
+    def node_voltages(self, code, freq, i_in=0.0, i_amp=0.0, v_r2=0.0):
+        """v(in) and v(amp) for the same drives as amplifier_current."""
         code = _code(code)
         freq = _frequencies(freq)
         s = 2j * np.pi * freq
@@ -411,7 +433,7 @@ class Section:
         currents[:, 0, 0] = i_in - b * g2 * v_r2
         currents[:, 1, 0] = i_amp + g2 * v_r2
         voltages = np.linalg.solve(matrix, currents)[:, :, 0]
-        return ya * voltages[:, 1] - g2 * v_r2
+        return voltages[:, 0], voltages[:, 1]
 
     def response(self, code, freq):
         """OUTPA over the source's short-circuit current."""
@@ -833,38 +855,73 @@ def q_spread_trimmed_3sigma_pct(section, corner, draws=200, seed=1, **trims):
 # Distortion
 # ---------------------------------------------------------------------------
 
-def thd_pct(section, corner, code, peak_a):
+def _cubic(x, y, swing, what):
+    """Second and third order coefficients of a cubic through the points
+    of a DC curve within ±swing of x = 0."""
+    if x[0] > -swing or x[-1] < swing:
+        raise ModelError(f"{what} spans {x[0]:.4g} to {x[-1]:.4g}, short of the swing "
+                         f"of ±{swing:.4g}")
+    inside = np.abs(x) <= swing * (1 + 1e-9)
+    if np.count_nonzero(inside) < 7:
+        raise ModelError(f"{what} holds fewer than 7 points within ±{swing:.4g}")
+    k3, k2, _, _ = np.polyfit(x[inside], y[inside], 3)
+    return k2, k3
+
+
+def thd_pct(section, corner, code, peak_a, parts=("amp", "in")):
     """OUTPA THD in % at f0 for an OUTPA peak current of peak_a.
 
-    v(amp) against the current into amp is fitted by a cubic over the
-    signal's own swing. Its second and third order terms become voltages in
-    series with R2 at 2 f0 and 3 f0, which the nodal equations carry to
-    OUTPA (first order, no re-injection).
+    Each part is a DC curve of the held core, fitted by a cubic over the
+    signal's own swing at f0:
+
+    - "amp": v(amp) against the current into amp, with both outputs held.
+      It holds the pair's input curve and the compliance of the amp source
+      and of the tail. Its terms are voltages in series with R2.
+    - "in": the current that OUTPB and its source give into in against
+      v(in), OUTPA held. It holds M2B's drain and the OUTPB source's
+      compliance. Its terms are currents into in.
+
+    The second and third order terms at 2 f0 and 3 f0 (k2 X^2/2 and
+    k3 X^3/4 of the fundamental's phasor X) are carried to OUTPA by the
+    nodal equations and added as phasors (first order, no re-injection).
+    OUTPA's and OUTM's own swings, their sources and the array switches are
+    not modelled.
     """
     data = _parse(corner)
     _same_corner(section, data)
     code = _code(code)
     if not (math.isfinite(peak_a) and peak_a > 0):
         raise ModelError(f"peak_a must be positive and finite, not {peak_a}")
+    if not parts or set(parts) - {"amp", "in"}:
+        raise ModelError(f"parts must be taken from amp and in, not {parts!r}")
+    if "in" in parts and data.in_dc_v is None:
+        raise ModelError(f"{data.name}: the corner file has no core.in_dc curve, so the "
+                         "model's THD cannot include the swing at in")
 
-    # fundamental into the amplifier
+    # fundamental
     f0 = section.centre(code).f0
-    swing = peak_a / abs(complex(section.a(f0)))
-    if data.amp_i[0] > -swing or data.amp_i[-1] < swing:
-        raise ModelError(f"{data.name}: core.amp_dc spans {data.amp_i[0]:.4g} to "
-                         f"{data.amp_i[-1]:.4g} A, short of the swing of ±{swing:.4g} A")
-    inside = np.abs(data.amp_i) <= swing * (1 + 1e-9)
-    if np.count_nonzero(inside) < 7:
-        raise ModelError(f"{data.name}: core.amp_dc holds fewer than 7 points "
-                         f"within ±{swing:.4g} A")
-    k3, k2, _, _ = np.polyfit(data.amp_i[inside], data.amp_v[inside], 3)
+    i_amp = section.amplifier_current(code, f0, i_in=1.0)[0]
+    drive = peak_a / abs(complex(section.a(f0)) * i_amp)
+    i_amp = drive * i_amp
+    v_in = drive * section.node_voltages(code, f0, i_in=1.0)[0][0]
 
-    # harmonic voltages, then OUTPA
-    distortion = {2: k2 * swing ** 2 / 2, 3: k3 * swing ** 3 / 4}
+    # harmonic sources
+    voltages = {2: 0j, 3: 0j}
+    currents = {2: 0j, 3: 0j}
+    if "amp" in parts:
+        k2, k3 = _cubic(data.amp_i, data.amp_v, abs(i_amp), f"{data.name}: core.amp_dc")
+        voltages = {2: k2 * i_amp ** 2 / 2, 3: k3 * i_amp ** 3 / 4}
+    if "in" in parts:
+        k2, k3 = _cubic(data.in_dc_v - data.in_v, data.in_dc_i, abs(v_in),
+                        f"{data.name}: core.in_dc around core.in_v")
+        currents = {2: k2 * v_in ** 2 / 2, 3: k3 * v_in ** 3 / 4}
+
+    # OUTPA
     power = 0.0
-    for order, voltage in distortion.items():
+    for order in (2, 3):
         freq = order * f0
-        current = section.amplifier_current(code, freq, v_r2=voltage)[0]
+        current = section.amplifier_current(code, freq, i_in=currents[order],
+                                            v_r2=voltages[order])[0]
         power += abs(complex(section.a(freq)) * current) ** 2
     return 100 * math.sqrt(power) / peak_a
 

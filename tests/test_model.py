@@ -42,7 +42,8 @@ def make_corner(name="tt", r1=R1, r2=R2, b=2.0, a=1.0, c1_offset=26 * LSB, c1_st
                 ratio=1.75, c2_offset=None, c2_step=None, res_ohm=RS, cap_f=0.0,
                 g_outpb=0.0, c_in=0.0, c_amp=0.0, c_r1=0.0, wire_in=0.0, wire_amp=0.0,
                 c2_in=(0.0, 0.0), c2_amp=(0.0, 0.0),
-                b_pole=math.inf, a_pole=math.inf, amp_v=None, noise=(0.0, 0.0, 0.0),
+                b_pole=math.inf, a_pole=math.inf, amp_v=None, in_i=None,
+                noise=(0.0, 0.0, 0.0),
                 mismatch=(), temp=27.0, res="typical", cap="typical"):
     """A corner file's contents from lumped values, as the bench writes them."""
     freq = np.array(GRID)
@@ -55,6 +56,8 @@ def make_corner(name="tt", r1=R1, r2=R2, b=2.0, a=1.0, c1_offset=26 * LSB, c1_st
         c2 = c2_offset + codes * c2_step
     current = np.linspace(-0.8, 0.8, 33) * IBIAS
     voltage = 1.1 + r2 * current if amp_v is None else amp_v(current)
+    in_v = 0.7 + np.linspace(-0.25, 0.25, 33)
+    in_current = -g_outpb * (in_v - 0.7) if in_i is None else in_i(in_v - 0.7)
     return {
         "format": "pisplit-corner-1",
         "note": "built by tests/test_model.py from lumped values",
@@ -73,6 +76,8 @@ def make_corner(name="tt", r1=R1, r2=R2, b=2.0, a=1.0, c1_offset=26 * LSB, c1_st
             "gm_rb": 1.02,
             "amp_dc": {"i_a": [float(value) for value in current],
                        "v_v": [float(value) for value in voltage]},
+            "in_dc": {"v_v": [float(value) for value in in_v],
+                      "i_a": [float(value) for value in in_current]},
             "noise": {"amp_a2_hz": noise[0], "in_a2_hz": noise[1],
                       "outpa_a2_hz": noise[2]},
         },
@@ -499,6 +504,67 @@ def test_thd_sweep_too_coarse():
     corner["core"]["amp_dc"]["i_a"] = corner["core"]["amp_dc"]["i_a"][::4]
     corner["core"]["amp_dc"]["v_v"] = corner["core"]["amp_dc"]["v_v"][::4]
     with pytest.raises(ModelError, match="fewer than 7"):
+        thd_pct(fit(corner), corner, 12, 0.4 * IBIAS)
+
+
+def in_transfer(freq, code=12):
+    """Current into the amplifier per current into in, ideal section."""
+    r1 = 1 / (1 / R1 + 1 / RS)
+    c1 = (26 + code) * LSB
+    c2 = 1.75 * c1
+    s = 2j * math.pi * freq
+    den = s * s * r1 * R2 * c1 * c2 + s * (r1 * c1 + R2 * c2 + r1 * c2 - 2 * r1 * c2) + 1
+    return abs(s * r1 * c2 / den)
+
+
+@pytest.mark.parametrize("c2", [4e-7, -4e-7])
+def test_thd_from_the_swing_at_in(c2):
+    # i = c2 dv^2 into in; v(in) = i_amp R2 (1 + 1/(s C2 R2)) in the ideal section
+    corner = make_corner(in_i=lambda dv: c2 * dv ** 2)
+    section = fit(corner)
+    peak = 0.4 * IBIAS
+    f0 = section.centre(12).f0
+    swing = peak * R2 * abs(1 + 1 / (2j * math.pi * f0 * 1.75 * 38 * LSB * R2))
+    expected = 100 * in_transfer(2 * f0) * abs(c2) * swing ** 2 / 2 / peak
+    assert expected == pytest.approx(0.5, rel=0.5)
+    assert thd_pct(section, corner, 12, peak) == approx(expected, rel=1e-4)
+    assert thd_pct(section, corner, 12, peak, parts=("amp",)) < 1e-6
+
+
+def test_thd_parts_add_as_phasors():
+    k2, c2 = 2e10, 4e-7
+    corner = make_corner(amp_v=lambda i: 1.1 + R2 * i + k2 * i ** 2,
+                         in_i=lambda dv: c2 * dv ** 2)
+    section = fit(corner)
+    peak = 0.4 * IBIAS
+    amp = thd_pct(section, corner, 12, peak, parts=("amp",))
+    at_in = thd_pct(section, corner, 12, peak, parts=("in",))
+    both = thd_pct(section, corner, 12, peak)
+    assert abs(amp - at_in) < both < amp + at_in
+    flipped = make_corner(amp_v=lambda i: 1.1 + R2 * i + k2 * i ** 2,
+                          in_i=lambda dv: -c2 * dv ** 2)
+    assert thd_pct(fit(flipped), flipped, 12, peak) != approx(both, rel=1e-3)
+
+
+def test_thd_without_the_in_curve():
+    corner = make_corner()
+    del corner["core"]["in_dc"]
+    section = fit(corner)
+    with pytest.raises(ModelError, match="no core.in_dc"):
+        thd_pct(section, corner, 12, 0.4 * IBIAS)
+    assert thd_pct(section, corner, 12, 0.4 * IBIAS, parts=("amp",)) < 1e-6
+
+
+def test_thd_in_curve_too_short():
+    corner = make_corner()
+    for key in ("v_v", "i_a"):
+        corner["core"]["in_dc"][key] = corner["core"]["in_dc"][key][14:19]
+    with pytest.raises(ModelError, match="in_dc.v_v is not a list of at least 7"):
+        fit(corner)
+    corner = make_corner()
+    for key in ("v_v", "i_a"):
+        corner["core"]["in_dc"][key] = corner["core"]["in_dc"][key][10:23]
+    with pytest.raises(ModelError, match="short of the swing"):
         thd_pct(fit(corner), corner, 12, 0.4 * IBIAS)
 
 
