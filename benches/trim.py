@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pisplit.measure import trim_both  # noqa: E402
-from pisplit.section import SOURCE_CAP_FF, SOURCE_RES_MOHM, SectionRuns  # noqa: E402
+from pisplit.section import Q_REFERENCE, SOURCE_CAP_FF, SOURCE_RES_MOHM, SectionRuns  # noqa: E402
 from pisplit.spice import SPICEINIT, SpiceError  # noqa: E402
 
 F0_CODES = (8, 24)
@@ -31,11 +31,11 @@ def environment(name):
 def trimmed(runs):
     """Both trims on the section, with the figures to print."""
     result = trim_both(runs.centre, f0_codes=F0_CODES, q_codes=Q_CODES,
-                       target_hz=TARGET_HZ, target_q=TARGET_Q)
+                       reference_qcode=Q_REFERENCE, target_hz=TARGET_HZ, target_q=TARGET_Q)
     first = result.first
     figures = {}
     for code in F0_CODES:
-        figures[f"f0_code{code}_khz"] = result.probes[(code, 8)].f0 / 1e3
+        figures[f"f0_code{code}_khz"] = result.probes[(code, Q_REFERENCE)].f0 / 1e3
     for qcode in Q_CODES:
         probe = result.probes[(first.code, qcode)]
         figures[f"q_qcode{qcode}"] = probe.q
