@@ -65,6 +65,7 @@ def report(name, path, draws):
     trimmed = at_qcode(section, trims.qcode)
     f0, q = predict(section)
     budgets = {code: q_budget(section, corner, code) for code in BUDGET_CODES}
+    thd_amp = thd_pct(trimmed, corner, trims.code, THD_PEAK * section.ibias, parts=("amp",))
     thd = thd_pct(trimmed, corner, trims.code, THD_PEAK * section.ibias)
     noise = input_noise_a_rthz(trimmed, corner, trims.code)
 
@@ -97,8 +98,9 @@ def report(name, path, draws):
     print(f"   q_spread_3sigma_pct    {spread:.3f} (untrimmed)")
     print(f"   q_spread_trimmed_3sigma_pct "
           f"{q_spread_trimmed_3sigma_pct(section, corner, draws=draws):.3f} (after both trims, {draws} draws)")
-    print(f"   thd_amp_pct            {thd:.4f} (trimmed codes, OUTPA peak "
-          f"{THD_PEAK} IBIAS, amp input curve alone)")
+    print(f"   thd_amp_pct            {thd_amp:.4f} (trimmed codes, OUTPA peak "
+          f"{THD_PEAK} IBIAS, amp curve alone)")
+    print(f"   thd_pct                {thd:.4f} (the same, amp curve and the swing at in)")
     print(f"   in_pa_rthz             {noise * 1e12:.4f} (trimmed codes, 100 kHz)")
     print()
     return q, trims.first.code
