@@ -16,8 +16,8 @@
 * ---------------------------------------------------------------------------
 
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret pisplit_sources
-xcore    ampcore outpacore incore outmcore vref tail 0 pisplit_core
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
+xcore    ampcore outpacore incore outmcore vref tail 0 vcasn xa xb pisplit_core
 xr1      in vret 0 pisplit_r1
 vdd      vdd 0 {vdd}
 
@@ -47,8 +47,8 @@ rsrc     sigc amp 10meg
 * ---------------------------------------------------------------------------
 
 xbias2    vdd 0 vbp2 vcasp2 pisplit_bias
-xsources2 vdd 0 vbp2 vcasp2 ampsrc2 pb2 pa2 outm2 tail2 vref2 vret2 pisplit_sources
-xcore2    ampcore2 pacore2 pbcore2 outm2 vref2 tail2 0 pisplit_core
+xsources2 vdd 0 vbp2 vcasp2 ampsrc2 pb2 pa2 outm2 tail2 vref2 vret2 vcasn2 pisplit_sources
+xcore2    ampcore2 pacore2 pbcore2 outm2 vref2 tail2 0 vcasn2 xa2 xb2 pisplit_core
 
 vampsrc2  ampsrc2 amp2 0
 vamp2     amp2 ampcore2 0
@@ -87,8 +87,13 @@ meas tran in_v avg v(in) from=150u to=200u
 meas tran outpa_v avg v(outpa) from=150u to=200u
 meas tran outm_v avg v(outm) from=150u to=200u
 meas tran amp_v avg v(amp) from=150u to=200u
+meas tran vcasn_v avg v(vcasn) from=150u to=200u
+meas tran xa_v avg v(xa) from=150u to=200u
+meas tran xb_v avg v(xb) from=150u to=200u
 let headroom_v = supply - amp_v
 let in_above_tail_v = in_v - tail_v
+let pair_vds_v = xb_v - tail_v
+let in_above_inner_v = in_v - xb_v
 let ibias_ua = amp_dc * 1e6
 let outpa_load_ua = outpa_dc * 1e6
 let outm_load_ua = outm_dc * 1e6
@@ -102,6 +107,12 @@ echo "amp_v = $&amp_v"
 echo "outpa_v = $&outpa_v"
 echo "outm_v = $&outm_v"
 echo "headroom_v = $&headroom_v"
+echo "vcasn_v = $&vcasn_v"
+echo "xa_v = $&xa_v"
+echo "xb_v = $&xb_v"
+echo "pair_vds_v = $&pair_vds_v"
+echo "in_above_inner_v = $&in_above_inner_v"
+set ibias_a = "$&amp_dc"
 
 * ---------------------------------------------------------------------------
 * Hold OUTPB and OUTPA at the loaded levels
@@ -168,12 +179,25 @@ let margin_worst_v = (margin_worst_v + margin_output_sources_v - abs(margin_wors
 let margin_worst_v = (margin_worst_v + margin_tail_v - abs(margin_worst_v - margin_tail_v)) / 2
 let margin_worst_v = (margin_worst_v + margin_mpr_v - abs(margin_worst_v - margin_mpr_v)) / 2
 let margin_worst_v = (margin_worst_v + margin_vret_v - abs(margin_worst_v - margin_vret_v)) / 2
+echo "m_amp_unit = $&m_amp_unit"
+echo "m_amp_casc = $&m_amp_casc"
+echo "m_pb_unit = $&m_pb_unit"
+echo "m_pb_casc = $&m_pb_casc"
+echo "m_tail_bottom = $&m_tail_bottom"
+echo "m_tail_casc = $&m_tail_casc"
+echo "m_ref_bottom = $&m_ref_bottom"
+echo "m_ref_casc = $&m_ref_casc"
+echo "m_ref_unit = $&m_ref_unit"
+echo "m_ref_src_casc = $&m_ref_src_casc"
 echo "margin_amp_source_v = $&margin_amp_source_v"
 echo "margin_output_sources_v = $&margin_output_sources_v"
 echo "margin_tail_v = $&margin_tail_v"
 echo "margin_mpr_v = $&margin_mpr_v"
 echo "margin_vret_v = $&margin_vret_v"
 echo "margin_worst_v = $&margin_worst_v"
+set margin_amp = "$&margin_amp_source_v"
+set margin_outputs = "$&margin_output_sources_v"
+set margin_tail = "$&margin_tail_v"
 destroy all
 
 * ---------------------------------------------------------------------------
@@ -203,6 +227,31 @@ echo "b_gain_loaded = $&b_gain_loaded"
 echo "outm_low_gain = $&outm_low"
 echo "outm_bw_mhz = $&outm_bw_mhz"
 set r2_ohm = "$&r2_ohm"
+
+* Margins less the signal swing at a 0.4 IBIAS OUTPA peak: amp swings by
+* the peak times R2, the tail by half of that, and in at f0 by sqrt(2)
+* times that, since C2's reactance there equals R2.
+let load_pa = mag(v(outpa) / i(vpa))
+let load_m = mag(v(outm) / i(vm))
+meas ac r_load_pa find load_pa at=1k
+meas ac r_load_m find load_m at=1k
+let swing_amp_v = 0.4 * $ibias_a * $r2_ohm
+let swing_in_v = sqrt(2) * swing_amp_v
+let swing_outpa_v = 0.4 * $ibias_a * r_load_pa
+let swing_outm_v = 0.8 * $ibias_a * r_load_m
+let swing_outputs_v = swing_in_v
+let swing_outputs_v = (swing_outputs_v + swing_outpa_v + abs(swing_outputs_v - swing_outpa_v)) / 2
+let swing_outputs_v = (swing_outputs_v + swing_outm_v + abs(swing_outputs_v - swing_outm_v)) / 2
+let amp_source_less_swing_v = $margin_amp - swing_amp_v
+let output_sources_less_swing_v = $margin_outputs - swing_outputs_v
+let tail_less_swing_v = $margin_tail - swing_amp_v / 2
+echo "swing_amp_v = $&swing_amp_v"
+echo "swing_in_v = $&swing_in_v"
+echo "swing_outpa_v = $&swing_outpa_v"
+echo "swing_outm_v = $&swing_outm_v"
+echo "amp_source_less_swing_v = $&amp_source_less_swing_v"
+echo "output_sources_less_swing_v = $&output_sources_less_swing_v"
+echo "tail_less_swing_v = $&tail_less_swing_v"
 destroy all
 
 * ---------------------------------------------------------------------------

@@ -273,8 +273,8 @@ LEVELS = """* model bench, loaded core levels
 
 * Loaded copy, as in the section: OUTPB into R1, OUTPA and OUTM into loads
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret pisplit_sources
-xcore    amp outpa in outm vref tail 0 pisplit_core
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
+xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
 xr1      in vret 0 pisplit_r1
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
@@ -347,8 +347,8 @@ HELD = """* model bench, core block with OUTPB and OUTPA held
 * Bias, sources and core, OUTPB (in) and OUTPA on DC sources at the loaded
 * copy's levels, OUTM on its two loads
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret pisplit_sources
-xcore    amp outpa in outm vref tail 0 pisplit_core
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
+xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
 vholdin  in 0 dc {in_v} ac 0

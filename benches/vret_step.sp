@@ -10,8 +10,8 @@
 
 * Bias, sources and core as in the section, OUTPB into R1 to vret
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp amp in outpa outm tail vref vret pisplit_sources
-xcore    amp outpa in outm vref tail 0 pisplit_core
+xsources vdd 0 vbp vcasp amp in outpa outm tail vref vret vcasn pisplit_sources
+xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
 xr1      in vret 0 pisplit_r1
 xlpa     outpa 0 pisplit_load
 xlm1     outm 0 pisplit_load

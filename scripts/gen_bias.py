@@ -33,6 +33,10 @@ SRC_PAR      = 2
 RX_UNITS     = 30
 RS_UNITS     = 112
 RM_UNITS     = 10
+TAIL_UNITS   = 7        # 6 IBIAS for the core, one for the vcasn replica
+TAIL_UNIT    = (16, 4, 1)   # tail and tail reference unit
+RCN_UNITS    = 78       # lift of the vcasn replica above the tail
+CASC_N       = (20, 1, 2)   # the core's cascode
 
 # Schematic grid
 PITCH_X      = 120
@@ -238,7 +242,7 @@ def source(sheet, name, out, cascode_width=16, note=""):
 def sources_sheet():
     sheet = Sheet("pisplit_sources.sch", "core current sources and levels",
                   ["vdd", "vss", "vbp", "vcasp", "amp", "outpb", "outpa", "outm", "tail",
-                   "vref", "vret"])
+                   "vref", "vret", "vcasn"])
     sheet.text(0, -330, "Edit scripts/gen_bias.py and rerun it rather than this file.",
                0.25)
 
@@ -256,19 +260,36 @@ def sources_sheet():
                  "10 units at 3 IBIAS hold the tail cascode gate above tailref")
     rows = []
     for suffix in ("", "2", "3"):
-        rows += [(f"MTCR{suffix}", "nfet_01v8", (16, 4, 1), "tailref", "tailgate",
+        rows += [(f"MTCR{suffix}", "nfet_01v8", TAIL_UNIT, "tailref", "tailgate",
                   "tailmidr", "vss"),
-                 (f"MTBR{suffix}", "nfet_01v8", (16, 4, 1), "tailmidr", "tailref", "vss",
+                 (f"MTBR{suffix}", "nfet_01v8", TAIL_UNIT, "tailmidr", "tailref", "vss",
                   "vss")]
     sheet.devices("tail reference, 3 units", "W 16 / L 4, low VDSAT and long for "
                   "matching; three units at IBIAS for input noise", rows)
     rows = []
-    for index in range(1, 7):
-        rows += [(f"MTC{index}", "nfet_01v8", (16, 4, 1), "tail", "tailgate", "tailmid",
+    for index in range(1, TAIL_UNITS + 1):
+        rows += [(f"MTC{index}", "nfet_01v8", TAIL_UNIT, "tail", "tailgate", "tailmid",
                   "vss"),
-                 (f"MTB{index}", "nfet_01v8", (16, 4, 1), "tailmid", "tailref", "vss",
+                 (f"MTB{index}", "nfet_01v8", TAIL_UNIT, "tailmid", "tailref", "vss",
                   "vss")]
-    sheet.devices("tail, 6 units", "6 cascoded units sink 6 IBIAS", rows)
+    sheet.devices(f"tail, {TAIL_UNITS} units", f"{TAIL_UNITS} cascoded units: 6 IBIAS for "
+                  "the core and one IBIAS that the vcasn replica returns to the tail", rows)
+
+    # core cascode gate
+    sheet.composite("MPCN", "pfet_01v8", PMOS_UNIT, 4, 4, "vcasn", "vbp", "vdd", "vdd",
+                    "vcasn source",
+                    "4 x 4 composite at IBIAS with no cascode: vcasn reaches 1.32 V at 1.62 V, "
+                    "85 C and low R, where a cascode\nfalls into triode. Its conductance, "
+                    "seen from the tail, lowers B, so the composite is four units deep.")
+    sheet.devices("vcasn replica", "diode copy of one core cascode at IBIAS, so vcasn "
+                  "less the cascodes' VGS puts every pair drain\nRCN times IBIAS above "
+                  "the tail. It hangs from the tail, so the pair's VDS holds while the "
+                  "tail swings\nwith amp (a fixed vcasn doubles THD at tt).", [
+                      ("MCNR", "nfet_01v8", CASC_N, "vcasn", "vcasn", "cnlift", "vss")])
+    sheet.string("RCN", RCN_UNITS, "cnlift", "tail", "pair drain lift",
+                 f"{RCN_UNITS} units at IBIAS, about 0.27 V at tt: the pair's gm/ID is within "
+                 "2% of its saturated value,\nand in keeps room for the OUTPB cascode and "
+                 "its swing")
 
     # vref and level
     sheet.composite("MPR", "pfet_01v8", PMOS_UNIT, SRC_PAR, SRC_SERIES, "shift", "vbp",

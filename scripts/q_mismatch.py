@@ -25,6 +25,7 @@ LEAVES = [("pisplit_bias", "xbias"), ("pisplit_sources", "xsources"),
 
 # Device groups, first match wins
 GROUPS = [
+    (r"xcore\.xmc", "core cascodes"),
     (r"xcore\.", "core pair"),
     (r"xbias\.xmp1", "bias pMOS, 1x side"),
     (r"xbias\.xmp2", "bias pMOS, 2x side"),
@@ -49,6 +50,8 @@ GROUPS = [
     (r"xsources\.xrs", "RS, level"),
     (r"xsources\.xrx", "RX, vret lift"),
     (r"xsources\.xrm", "RM, tail cascode gate"),
+    (r"xsources\.(xm[pc]cn|xmcnr)", "vcasn source and replica"),
+    (r"xsources\.xrcn", "RCN, pair drain lift"),
     (r"xr1\.", "R1"),
 ]
 

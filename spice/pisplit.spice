@@ -10,10 +10,10 @@
 
 * Bias and sources
 xbias    vdd vss vbp vcasp pisplit_bias
-xsources vdd vss vbp vcasp amp in outpa outm tail vref vret pisplit_sources
+xsources vdd vss vbp vcasp amp in outpa outm tail vref vret vcasn pisplit_sources
 
 * Split-pair core, OUTPB fed back into in
-xcore    amp outpa in outm vref tail vss pisplit_core
+xcore    amp outpa in outm vref tail vss vcasn xa xb pisplit_core
 
 * Biquad passives
 xr1      in vret vss pisplit_r1
