@@ -38,6 +38,20 @@ dict set half guard 0
 dict set half topc 0
 dict set half botc 0
 
+# Cascode half-unit: one finger of the W 20 / L 1 cascode, without gate
+# contacts; the gates are joined by a poly bus below the row.
+set casc [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set casc w 10
+dict set casc l 1
+dict set casc nf 1
+dict set casc guard 0
+dict set casc topc 0
+dict set casc botc 0
+
+# Dummy cascodes keep the generator's gate contact below, tied to the ring
+set casc_dummy $casc
+dict set casc_dummy botc 1
+
 # Device cell as the generator places it, lower left at the box
 set cell_width 6.58
 set pitch      7.0
@@ -59,18 +73,33 @@ set tab_y      -0.3
 # least.
 set row {dummy M2B1 M2A M2B2 M1B1 M1A M1B2 M1B2 M1A M1B1 M2B2 M2A M2B1 dummy}
 
-array set drain_net {M1A amp M1B1 outm M1B2 outm M2A outpa M2B1 outpb M2B2 outpb}
+array set drain_net {M1A xd M1B1 xm M1B2 xm M2A xa M2B1 xb M2B2 xb}
 array set gate_net  {M1A amp M1B1 amp M1B2 amp M2A vref M2B1 vref M2B2 vref}
+array set output_net {M1A amp_top M1B1 outm M1B2 outm M2A outpa M2B1 outpb M2B2 outpb}
+
+# Cascode cell, centred over the pair half-unit's gate. Its source faces the
+# row's ends as the pair's does; the generator's strips sit 0.645 um either
+# side of the gate.
+set casc_y      6.0
+set casc_centre 5.13
+set casc_sd     0.645
+set casc_diff_bot [expr {$casc_y + $casc_centre - 5.0}]
+set casc_diff_top [expr {$casc_y + $casc_centre + 5.0}]
+set casc_half_x 0.79
+set bus_y       5.6
+set bus_half    0.2
 
 # Tracks on metal2, centre heights. Each track spans only the devices on
-# its net. The output drains run on metal1 up to the OUTPA track, so that
-# M2A and M2B have strips of one length, each crossing the tail track and
-# the other output's track; the OUTM strips run on to their own track.
-# M1A's drain runs down to the amp track, beside its own gate.
+# its net. The pair's drains run on metal1 up to the inner tracks, every
+# strip to the xd track so that the six drains see one length, and the
+# cascodes' sources come down to them. The cascodes' drains run up to the
+# output tracks. M1A's cascode drains into a second amp track at the top,
+# which metal3 ties to the amp track below the row.
 set track_half 0.2
-array set track_y {tail 1.7 outpb 2.5 outpa 3.3 outm 4.1 amp -1.0 vref -2.0}
-set pair_top   [expr {$track_y(outpa) + $track_half}]
-set stack_top  [expr {$track_y(outm) + $track_half}]
+array set track_y {tail 1.7 xb 2.5 xa 3.3 xm 4.1 xd 4.9 vcasn 5.6
+                   outpb 17.6 outpa 18.4 outm 19.2 amp_top 20.0 amp -1.0 vref -2.0}
+set pair_top   [expr {$track_y(xd) + $track_half}]
+set stack_top  [expr {$track_y(amp_top) + $track_half}]
 set stack_bot  [expr {$track_y(vref) - $track_half}]
 set tail_top   [expr {$track_y(tail) + $track_half}]
 set amp_bot    [expr {$track_y(amp) - $track_half}]
@@ -101,7 +130,6 @@ set count [llength $row]
 for {set i 0} {$i < $count} {incr i} {
     set name [lindex $row $i]
     set x0 [expr {$i * $pitch}]
-    box ${x0}um 0um ${x0}um 0um
     if {$name eq "dummy"} {
         set instance dummy_$i
     } elseif {$i < $count / 2} {
@@ -109,8 +137,21 @@ for {set i 0} {$i < $count} {incr i} {
     } else {
         set instance ${name}_right
     }
+    box ${x0}um 0um ${x0}um 0um
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $instance {*}$half
     gate_tab [expr {$x0 + $gate_x}] $tab_y
+
+    # cascode above, lower left at the box; the dummy's gate contact adds
+    # 0.465 um below its diffusion
+    set cx [expr {$x0 + $gate_x - $casc_half_x}]
+    if {$name eq "dummy"} {
+        set cy [expr {$casc_y - 0.465}]
+        box ${cx}um ${cy}um ${cx}um ${cy}um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 casc_$instance {*}$casc_dummy
+    } else {
+        box ${cx}um ${casc_y}um ${cx}um ${casc_y}um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 casc_$instance {*}$casc
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -126,55 +167,108 @@ for {set i 0} {$i < $count} {incr i} {
     if {$i < $count / 2} {
         set source [expr {$x0 + $sd_left}]
         set drain  [expr {$x0 + $sd_right}]
+        set casc_source [expr {$gate - $casc_sd}]
+        set casc_drain  [expr {$gate + $casc_sd}]
     } else {
         set source [expr {$x0 + $sd_right}]
         set drain  [expr {$x0 + $sd_left}]
+        set casc_source [expr {$gate + $casc_sd}]
+        set casc_drain  [expr {$gate - $casc_sd}]
     }
 
-    # Dummies: every terminal to the ring
+    # Dummies: every terminal to the ring. The cascode's gate contact sits
+    # below its diffusion and reaches the pair dummy's source strip.
     if {$name eq "dummy"} {
         foreach x [list $source $drain] {
             rect m1 [expr {$x - 0.115}] $diff_bot [expr {$x + 0.115}] $ring_top
         }
         rect m1 [expr {$gate - 0.15}] $ring_bot [expr {$gate + 0.15}] [expr {$tab_y + 0.145}]
+        foreach x [list $casc_source $casc_drain] {
+            rect m1 [expr {$x - 0.115}] [expr {$casc_diff_bot + 0.5}] [expr {$x + 0.115}] $ring_top
+        }
+        set pad_y [expr {$casc_diff_bot - 0.25}]
+        rect m1 [expr {$gate - 0.15}] [expr {$track_y(vcasn) - 0.15}] [expr {$gate + 0.15}] $pad_y
+        rect m1 [expr {min($gate, $source) - 0.115}] [expr {$track_y(vcasn) - 0.15}] \
+            [expr {max($gate, $source) + 0.115}] [expr {$track_y(vcasn) + 0.15}]
         continue
     }
 
+    # pair source to the tail track
     rect m1 [expr {$source - 0.115}] $diff_bot [expr {$source + 0.115}] $tail_top
     via1 $source $track_y(tail)
     lappend reach(tail) $source
 
+    # pair drain up to its inner track
     set net $drain_net($name)
-    if {$net eq "amp"} {
-        rect m1 [expr {$drain - 0.115}] $amp_bot [expr {$drain + 0.115}] $diff_top
-    } else {
-        set top [expr {$net eq "outm" ? $stack_top : $pair_top}]
-        rect m1 [expr {$drain - 0.115}] $diff_bot [expr {$drain + 0.115}] $top
-    }
+    rect m1 [expr {$drain - 0.115}] $diff_bot [expr {$drain + 0.115}] $pair_top
     via1 $drain $track_y($net)
     lappend reach($net) $drain
 
-    set net $gate_net($name)
-    set bottom [expr {$net eq "amp" ? $amp_bot : $stack_bot}]
+    # pair gate down to its track
+    set gnet $gate_net($name)
+    set bottom [expr {$gnet eq "amp" ? $track_y(amp) - $track_half : $stack_bot}]
     rect m1 [expr {$gate - 0.15}] $bottom [expr {$gate + 0.15}] [expr {$tab_y + 0.145}]
-    via1 $gate $track_y($net)
-    lappend reach($net) $gate
+    via1 $gate $track_y($gnet)
+    lappend reach($gnet) $gate
+
+    # cascode source down to the same inner track
+    rect m1 [expr {$casc_source - 0.115}] [expr {$track_y($net) - $track_half}] \
+        [expr {$casc_source + 0.115}] [expr {$casc_diff_bot + 0.5}]
+    via1 $casc_source $track_y($net)
+    lappend reach($net) $casc_source
+
+    # cascode drain up to its output track
+    set onet $output_net($name)
+    rect m1 [expr {$casc_drain - 0.115}] [expr {$casc_diff_top - 0.5}] [expr {$casc_drain + 0.115}] \
+        [expr {$track_y($onet) + $track_half}]
+    via1 $casc_drain $track_y($onet)
+    lappend reach($onet) $casc_drain
+
+    # cascode gate down to the poly bus
+    rect poly [expr {$gate - 0.5}] [expr {$bus_y - $bus_half}] [expr {$gate + 0.5}] $casc_diff_bot
+    lappend reach(bus) $gate
+}
+
+# ---------------------------------------------------------------------------
+# Cascode gate bus
+# ---------------------------------------------------------------------------
+
+# The poly bus joins the cascode gates under the vcasn track and is
+# contacted up to it between the cells, clear of the source strips.
+set xs [lsort -real $reach(bus)]
+rect poly [expr {[lindex $xs 0] - 0.5}] [expr {$bus_y - $bus_half}] \
+    [expr {[lindex $xs end] + 0.5}] [expr {$bus_y + $bus_half}]
+foreach x [lrange $xs 0 end-1] {
+    set x [expr {$x + $pitch / 2}]
+    rect li   [expr {$x - 0.085}] [expr {$bus_y - 0.165}] [expr {$x + 0.085}] [expr {$bus_y + 0.165}]
+    rect pc   [expr {$x - 0.085}] [expr {$bus_y - 0.085}] [expr {$x + 0.085}] [expr {$bus_y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$bus_y - 0.085}] [expr {$x + 0.085}] [expr {$bus_y + 0.085}]
+    via1 $x $track_y(vcasn)
+    lappend reach(vcasn) $x
 }
 
 # ---------------------------------------------------------------------------
 # Tracks
 # ---------------------------------------------------------------------------
 
-# OUTPA and OUTPB share one span
-set reach(outpa) [concat $reach(outpa) $reach(outpb)]
-set reach(outpb) $reach(outpa)
+set amp_link [expr {[lsearch $row M1A] * $pitch + 1.6}]
+lappend reach(amp_top) $amp_link
+lappend reach(amp) $amp_link
 
-foreach net {tail outpb outpa outm amp vref} {
+foreach net {tail xb xa xm xd vcasn outpb outpa outm amp_top amp vref} {
     set xs [lsort -real $reach($net)]
     set left($net) [expr {[lindex $xs 0] - 0.3}]
     set y $track_y($net)
     rect m2 $left($net) [expr {$y - $track_half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $track_half}]
 }
+
+# metal3 from the top amp track down to the amp track, at the left M1A cell
+set x $amp_link
+foreach y [list $track_y(amp_top) $track_y(amp)] {
+    box [expr {$x - 0.15}]um [expr {$y - 0.15}]um [expr {$x + 0.15}]um [expr {$y + 0.15}]um
+    sky130::via2_draw
+}
+rect m3 [expr {$x - 0.3}] [expr {$track_y(amp) - 0.3}] [expr {$x + 0.3}] [expr {$track_y(amp_top) + 0.3}]
 
 # ---------------------------------------------------------------------------
 # Substrate tap ring
@@ -207,6 +301,11 @@ foreach net {amp outpa outpb outm vref tail} {
 set middle [expr {($ring_bot + $ring_top) / 2}]
 rect m1 $ring_left [expr {$middle - 0.2}] [expr {$ring_left + 0.7}] [expr {$middle + 0.2}]
 port_label vss m1 [expr {$ring_left + 0.5}] $middle $index
+incr index
+foreach net {vcasn xa xb} {
+    port_label $net m2 [expr {$left($net) + 0.05}] $track_y($net) $index
+    incr index
+}
 
 # ---------------------------------------------------------------------------
 # Output
