@@ -6,9 +6,8 @@
 .param hold_pb = 0.7
 .param hold_pa = 0.9
 
-* The operating point can fail to converge at the cold corners. The nodesets
-* below start the solver in the working state, and gear keeps the transient
-* that replaces a failed point from settling in another one.
+* The nodesets below start the solver in the working state, and gear keeps
+* any transient that replaces a failed point from settling in another one.
 .option method=gear
 
 * ---------------------------------------------------------------------------
@@ -62,9 +61,23 @@ xlm22     outm2 0 pisplit_load
 csig2     sig sigc2 1p
 rsrc2     sigc2 amp2 10meg
 
-* working state of both bias copies
-.nodeset v(vbp)=0.5 v(vcasp)=0.3 v(xbias.vbn)=0.77 v(xbias.ncas)=0.8 v(xbias.kick)=0
-.nodeset v(vbp2)=0.5 v(vcasp2)=0.3 v(xbias2.vbn)=0.77 v(xbias2.ncas)=0.8 v(xbias2.kick)=0
+* Working state of both bias copies. The pMOS gate levels hang from vdd;
+* fixed values put vbp 0.12 V off at 1.62 V, and the operating point then
+* failed gmin and source stepping and came from ngspice's transient op.
+.nodeset v(vbp)={vdd-1.18} v(vcasp)={vdd-1.39} v(xbias.vbn)=0.8 v(xbias.ncas)=0.81 v(xbias.kick)=0
+.nodeset v(vbp2)={vdd-1.18} v(vcasp2)={vdd-1.39} v(xbias2.vbn)=0.8 v(xbias2.ncas)=0.81 v(xbias2.kick)=0
+
+* Levels of both copies. Without them the point still fails at ss_cold.
+.nodeset v(amp)=1.08 v(in)=0.65 v(outpa)=0.9 v(outm)=0.9 v(tail)=0.26 v(vref)=1.09
+.nodeset v(vcasn)=1.17 v(vret)=0.66 v(xa)=0.5 v(xb)=0.5
+.nodeset v(amp2)=1.08 v(outm2)=0.9 v(tail2)=0.26 v(vref2)=1.09
+.nodeset v(vcasn2)=1.17 v(vret2)=0.66 v(xa2)=0.5 v(xb2)=0.5
+.nodeset v(xsources.shift)=1.18 v(xsources.level)=0.3 v(xsources.follow)=0.8
+.nodeset v(xsources.tailgate)=0.69 v(xsources.tailref)=0.61 v(xsources.tailmid)=0.07
+.nodeset v(xsources.tailmidr)=0.07
+.nodeset v(xsources2.shift)=1.18 v(xsources2.level)=0.3 v(xsources2.follow)=0.8
+.nodeset v(xsources2.tailgate)=0.69 v(xsources2.tailref)=0.61 v(xsources2.tailmid)=0.07
+.nodeset v(xsources2.tailmidr)=0.07
 
 * R1 on its own, for OUTPB's conductance against 1/R1
 vr1       r1top 0 dc {hold_pb} ac 0
