@@ -305,9 +305,11 @@ def sources_sheet():
                       ("MR2", "nfet_01v8", NMOS_UNIT, "vref", "vref", "level", "vss")])
     sheet.string("RS", RS_UNITS, "level", "vss", "level",
                  "112 units set the tail near 0.26 V at -40 C")
-    sheet.devices("level clamp", "low-VT W 40 / L 0.5 diode: takes the level over at "
-                  "85 C, where IBIAS times R doubles,\nand holds the tail near 0.26 V", [
-                      ("MCL", "nfet_01v8_lvt", (40, 0.5, 1), "level", "level", "vss",
+    sheet.devices("level clamp", "low-VT W 20 / L 0.5 diode: takes the level over at "
+                  "85 C, where IBIAS times R doubles,\nand holds the tail at 0.24 V or more "
+                  "(sf, low R). At W 40 the tail fell to 0.22 V there, the tail\ncascode "
+                  "kept 12 mV of margin, and B lost 2.5%.", [
+                      ("MCL", "nfet_01v8_lvt", (20, 0.5, 1), "level", "level", "vss",
                        "vss")])
     sheet.devices("vref filter", "W 10 / L 15 gate capacitors, 2.3 pF on vref, "
                   "filter bias noise", [
