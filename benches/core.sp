@@ -208,9 +208,25 @@ echo "margin_tail_v = $&margin_tail_v"
 echo "margin_mpr_v = $&margin_mpr_v"
 echo "margin_vret_v = $&margin_vret_v"
 echo "margin_worst_v = $&margin_worst_v"
-set margin_amp = "$&margin_amp_source_v"
-set margin_outputs = "$&margin_output_sources_v"
-set margin_tail = "$&margin_tail_v"
+
+* The signal swings only the drain of each stack's top device, so the
+* margins less the swing keep the bottom devices' margins apart.
+let static_outputs_v = m_pb_unit
+let static_outputs_v = (static_outputs_v + m_pa_unit - abs(static_outputs_v - m_pa_unit)) / 2
+let static_outputs_v = (static_outputs_v + m_m_unit - abs(static_outputs_v - m_m_unit)) / 2
+let static_tail_v = m_tail_bottom
+let static_tail_v = (static_tail_v + m_ref_bottom - abs(static_tail_v - m_ref_bottom)) / 2
+let static_tail_v = (static_tail_v + m_ref_casc - abs(static_tail_v - m_ref_casc)) / 2
+let static_tail_v = (static_tail_v + m_ref_unit - abs(static_tail_v - m_ref_unit)) / 2
+let static_tail_v = (static_tail_v + m_ref_src_casc - abs(static_tail_v - m_ref_src_casc)) / 2
+set amp_unit = "$&m_amp_unit"
+set amp_casc = "$&m_amp_casc"
+set in_casc = "$&m_pb_casc"
+set outpa_casc = "$&m_pa_casc"
+set outm_casc = "$&m_m_casc"
+set outputs_static = "$&static_outputs_v"
+set tail_casc = "$&m_tail_casc"
+set tail_static = "$&static_tail_v"
 destroy all
 
 * ---------------------------------------------------------------------------
@@ -252,12 +268,18 @@ let swing_amp_v = 0.4 * $ibias_a * $r2_ohm
 let swing_in_v = sqrt(2) * swing_amp_v
 let swing_outpa_v = 0.4 * $ibias_a * r_load_pa
 let swing_outm_v = 0.8 * $ibias_a * r_load_m
-let swing_outputs_v = swing_in_v
-let swing_outputs_v = (swing_outputs_v + swing_outpa_v + abs(swing_outputs_v - swing_outpa_v)) / 2
-let swing_outputs_v = (swing_outputs_v + swing_outm_v + abs(swing_outputs_v - swing_outm_v)) / 2
-let amp_source_less_swing_v = $margin_amp - swing_amp_v
-let output_sources_less_swing_v = $margin_outputs - swing_outputs_v
-let tail_less_swing_v = $margin_tail - swing_amp_v / 2
+let amp_source_less_swing_v = $amp_casc - swing_amp_v
+let amp_source_less_swing_v = (amp_source_less_swing_v + $amp_unit - abs(amp_source_less_swing_v - $amp_unit)) / 2
+let in_less_v = $in_casc - swing_in_v
+let outpa_less_v = $outpa_casc - swing_outpa_v
+let outm_less_v = $outm_casc - swing_outm_v
+let output_sources_less_swing_v = $outputs_static
+let output_sources_less_swing_v = (output_sources_less_swing_v + in_less_v - abs(output_sources_less_swing_v - in_less_v)) / 2
+let output_sources_less_swing_v = (output_sources_less_swing_v + outpa_less_v - abs(output_sources_less_swing_v - outpa_less_v)) / 2
+let output_sources_less_swing_v = (output_sources_less_swing_v + outm_less_v - abs(output_sources_less_swing_v - outm_less_v)) / 2
+let tail_less_v = $tail_casc - swing_amp_v / 2
+let tail_less_swing_v = $tail_static
+let tail_less_swing_v = (tail_less_swing_v + tail_less_v - abs(tail_less_swing_v - tail_less_v)) / 2
 echo "swing_amp_v = $&swing_amp_v"
 echo "swing_in_v = $&swing_in_v"
 echo "swing_outpa_v = $&swing_outpa_v"
