@@ -54,6 +54,12 @@ bench     = "trim"
 reason    = "the analog current amplifier, with no logic, judged by the section's rows"
 
 [[cell]]
+name      = "pisplit_qtrim"
+schematic = "build/netlist/pisplit_qtrim.spice"
+bench     = "trim"
+reason    = "the Q word's steered cascode segments with a static word, judged by the section's rows"
+
+[[cell]]
 name      = "pisplit_r1"
 schematic = "build/netlist/pisplit_r1.spice"
 bench     = "trim"
@@ -78,7 +84,7 @@ reason    = "a switched capacitor array with a static word, judged by the sectio
 [[bench]]
 name    = "trim"
 command = "python3 benches/trim.py"
-cell    = ["pisplit_bias", "pisplit_sources", "pisplit_core", "pisplit_r1", "pisplit_c1", "pisplit_c2"]
+cell    = ["pisplit_bias", "pisplit_sources", "pisplit_core", "pisplit_qtrim", "pisplit_r1", "pisplit_c1", "pisplit_c2"]
 
 [[bench]]
 name = "startup"

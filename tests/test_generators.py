@@ -112,3 +112,78 @@ def test_crossings(tmp_path):
     assert all(res == cap for _, res, cap, _, _ in combinations)
     assert {vdd for *_, vdd in combinations} == {1.62, 1.98}
     assert {temp for _, _, _, temp, _ in combinations} == {-40, 85}
+
+
+# ---------------------------------------------------------------------------
+# gen_qtrim.py
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def qtrim(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("qtrim")
+    generate("gen_qtrim.py", "--out", str(folder))
+    text = (folder / "pisplit_qtrim.sch").read_text()
+
+    # each device is followed by its top, gate, bottom and body labels
+    devices = {}
+    pattern = re.compile(r"C \{sky130_fd_pr/(\w+)\.sym\} [^{]*\{name=(\w+)\n"
+                         r"W=([\d.]+)\nL=([\d.]+)\nnf=(\d+)\n.*?\}\n"
+                         r"((?:C \{devices/lab_pin\.sym\}[^\n]*\n){4})", re.S)
+    for model, name, width, length, fingers, labels in pattern.findall(text):
+        top, gate, bottom, _ = re.findall(r"lab=(\w+)", labels)
+        drain, source = (bottom, top) if model.startswith("pfet") else (top, bottom)
+        devices[name] = {"model": model, "w": float(width), "l": float(length),
+                         "nf": int(fingers), "d": drain, "g": gate, "s": source}
+    return devices
+
+
+def units(device):
+    assert device["w"] / device["nf"] == pytest.approx(0.5)
+    assert device["l"] == 4
+    return device["nf"]
+
+
+def test_qtrim_binary_pools(qtrim):
+    for bit in range(4):
+        for name, drain, gate, source in ((f"MSI{bit}", "in", f"set{bit}", "xa"),
+                                          (f"MSA{bit}", "outpa", f"clear{bit}", "xa"),
+                                          (f"MDI{bit}", "in", f"clear{bit}", "xd"),
+                                          (f"MDA{bit}", "outpa", f"set{bit}", "xd")):
+            device = qtrim[name]
+            assert (device["d"], device["g"], device["s"]) == (drain, gate, source)
+            assert units(device) == 2 ** bit
+
+
+def test_qtrim_fixed_and_main(qtrim):
+    assert (qtrim["MXB"]["d"], qtrim["MXB"]["g"], qtrim["MXB"]["s"]) == \
+        ("outpa", "vcasn", "xb")
+    assert units(qtrim["MXB"]) == 8
+    assert (qtrim["MDM"]["d"], qtrim["MDM"]["s"]) == ("vdd", "xd")
+    assert units(qtrim["MDM"]) + 15 == 172
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_qtrim_in_draw_holds(qtrim, code):
+    # units drawing from in, with set{bit} at vcasn for a high bit
+    high = {f"set{bit}" if code >> bit & 1 else f"clear{bit}" for bit in range(4)}
+    into_in = sum(units(device) for device in qtrim.values()
+                  if device["d"] == "in" and device["g"] in high)
+    signal_into_in = sum(units(qtrim[f"MSI{bit}"]) for bit in range(4) if code >> bit & 1)
+    assert into_in == 15
+    assert signal_into_in == code
+
+
+def test_qtrim_switches(qtrim):
+    for bit in range(4):
+        pin, inverse = f"qtrim{bit}", f"qtrim{bit}_n"
+        gates = {name: (device["d"], device["g"], device["s"])
+                 for name, device in qtrim.items() if name.endswith(str(bit))
+                 and name.startswith(("MI", "MT", "MP"))}
+        assert gates == {
+            f"MIN{bit}": (inverse, pin, "vss"), f"MIP{bit}": (inverse, pin, "vdd"),
+            f"MTSN{bit}": (f"set{bit}", pin, "vcasn"),
+            f"MTSP{bit}": (f"set{bit}", inverse, "vcasn"),
+            f"MPS{bit}": (f"set{bit}", inverse, "vss"),
+            f"MTCN{bit}": (f"clear{bit}", inverse, "vcasn"),
+            f"MTCP{bit}": (f"clear{bit}", pin, "vcasn"),
+            f"MPC{bit}": (f"clear{bit}", pin, "vss")}

@@ -1,0 +1,44 @@
+* qword.sp  pisplit Q, f0 and in at each of the 16 Q codes
+.include ../spice/pisplit.spice
+.include fixture.spice
+.include section_state.spice
+
+.param code      = 13
+.param qcode     = 8
+.param vin0      = 0.6
+.param csrc_ff   = 30
+.param rsrc_mohm = 10
+
+* Section at one f0 code, next-stage loads
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={vdd}
+xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={qcode} level={vdd}
+vdd    vdd 0 {vdd}
+vsig   sig 0 dc {vin0} ac 1
+rsrc   sig in {rsrc_mohm*1meg}
+csrc   in 0 {csrc_ff*1f}
+vpa    outpa pa 0
+xlpa   pa 0 pisplit_load
+vm     outm m 0
+xlm1   m 0 pisplit_load
+xlm2   m 0 pisplit_load
+
+* in from the operating point and OUTPA over the input from the AC sweep at
+* each Q code, read by qword_post.py
+.control
+set num_threads=1
+foreach qcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam qcode = $qcode
+  reset
+  op
+  let in_v = v(in)
+  echo "in_v_qcode$qcode = $&in_v"
+  destroy all
+  save i(vpa) v(sig)
+  ac dec 200 20k 500k
+  let gain = mag(i(vpa) / v(sig))
+  wrdata qword_{$qcode}.txt gain
+  destroy all
+end
+.endc
+.end
