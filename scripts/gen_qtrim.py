@@ -14,30 +14,40 @@ ROOT = Path(__file__).resolve().parent.parent
 # Units and sizes
 # ---------------------------------------------------------------------------
 
-# One cascode unit (W, L, fingers). The core's M2A and M2B cascodes are built
-# of the same finger, so every split below is a count ratio. W 0.5 keeps the
-# finger width off the 0.42 um model bin edge. L 4 trades the segments'
-# drain-induced threshold shift (a segment into outpa carries about 4% more
-# than one into in) against the gate capacitance on xa, whose pole moves f0
-# with the code (0.30% over the word at tt with L 4, 0.39% with L 6).
-CASCODE_UNIT  = (0.5, 4, 1)
-UNITS_PER_ISS = 172     # units on one pair unit's current: LSB = 1/172
+# Pool finger (W, L, fingers). M2A's cascode in the core is 157 of these and
+# the pool here 15, so the LSB is 1/172 of one pair unit's current at every
+# corner. W 0.5 keeps the finger width off the 0.42 um model bin edge. L 6
+# holds the drain-induced threshold shift between a finger into outpa and one
+# into in to about 3%; the gate capacitance it puts on xa moves f0 by about
+# 0.3% over the word.
+POOL_FINGER   = (0.5, 6, 1)
+FINGERS_M2A   = 172
 BITS          = 4
 POOL          = 2 ** BITS - 1
-FIXED_XB      = 8       # units from M2B's drain to outpa, so code 8 gives B = 2
-CODE_CENTRE   = 8
+MAIN_M2A      = FINGERS_M2A - POOL             # in pisplit_core, xa to outpa
+MAIN_DC       = FINGERS_M2A - POOL             # DC pool, xd to vdd
 
-MAIN_M2A      = UNITS_PER_ISS - POOL           # in pisplit_core, xa to outpa
-MAIN_M2B      = 2 * UNITS_PER_ISS - FIXED_XB   # in pisplit_core, xb to in
-MAIN_DC       = UNITS_PER_ISS - POOL           # DC pool, xd to vdd
+# Core finger (W, L, fingers) of the M1A, M1B and M2B cascodes: L 1 keeps the
+# drain capacitance on in small, and W 1.2 gives the density at which their
+# inner drains sit within 5 mV of xa. M2B's cascode is 46 of them, and the one
+# here sends 1/46 of M2B's current (7.5 LSB) to outpa, so that code 8 gives
+# B = 2: the drain-induced shift of the segments makes up the other 0.5 LSB.
+CORE_FINGER   = (1.2, 1, 1)
+FINGERS_M2B   = 46
+DIVERTED      = 1
+CODE_CENTRE   = 8
 
 TAIL_UNIT     = (16, 4, 1)                     # the sources' tail unit
 SWITCH        = (0.42, 0.15, 1)
 
 
-def cascode(units):
-    width, length, _ = CASCODE_UNIT
-    return (round(width * units, 2), length, units)
+def fingers(finger, count):
+    width, length, _ = finger
+    return (round(width * count, 3), length, count)
+
+
+def cascode(count):
+    return fingers(POOL_FINGER, count)
 
 
 # ---------------------------------------------------------------------------
@@ -49,13 +59,11 @@ def qtrim_sheet():
                   ["vdd", "vss", "in", "outpa", "xa", "xb", "vcasn", "tailref",
                    "tailgate", "qtrim3", "qtrim2", "qtrim1", "qtrim0"])
     sheet.text(0, -330, "Edit scripts/gen_qtrim.py and rerun it rather than this file.\n"
-               f"Every cascode is the W {CASCODE_UNIT[0]} / L {CASCODE_UNIT[1]} unit "
-               f"finger, {UNITS_PER_ISS} of them on one pair unit's current\n"
-               f"(M2A: {MAIN_M2A} main + {POOL} here; M2B: {MAIN_M2B} main + "
-               f"{FIXED_XB} here), so the LSB is 1/{UNITS_PER_ISS}\nof B's unit "
-               "at every corner. Segments into outpa carry about 4% more than\n"
-               "those into in (drain-induced threshold shift), which L 4 holds "
-               "against the pole on xa.", 0.25)
+               f"Pool fingers W {POOL_FINGER[0]} / L {POOL_FINGER[1]}: M2A's cascode "
+               f"is {MAIN_M2A} in the core and {POOL} here, so the LSB is\n"
+               f"1/{FINGERS_M2A} of M2A's current at every corner. M2B's cascode is "
+               f"{FINGERS_M2B} core fingers\n(W {CORE_FINGER[0]} / L {CORE_FINGER[1]}), "
+               f"{DIVERTED} of them here into outpa.", 0.25)
 
     # signal pool
     for bit in range(BITS):
@@ -67,11 +75,11 @@ def qtrim_sheet():
                            "vss"),
                           (f"MSA{bit}", "nfet_01v8", size, "outpa", f"clear{bit}", "xa",
                            "vss")])
-    sheet.devices("fixed part", f"{FIXED_XB} LSB of M2B's current into outpa, "
-                  f"against the {CODE_CENTRE} LSB the pool puts into in at code "
-                  f"{CODE_CENTRE}", [
-                      ("MXB", "nfet_01v8", cascode(FIXED_XB), "outpa", "vcasn", "xb",
-                       "vss")])
+    sheet.devices("fixed part", f"{DIVERTED} of M2B's {FINGERS_M2B} cascode fingers "
+                  f"into outpa, against the {CODE_CENTRE} LSB the pool puts into in "
+                  f"at code {CODE_CENTRE}", [
+                      ("MXB", "nfet_01v8", fingers(CORE_FINGER, DIVERTED), "outpa",
+                       "vcasn", "xb", "vss")])
 
     # DC pool
     sheet.devices("DC pool sink", "copy of one cascoded tail unit, about IBIAS "

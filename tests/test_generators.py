@@ -139,7 +139,7 @@ def qtrim(tmp_path_factory):
 
 def units(device):
     assert device["w"] / device["nf"] == pytest.approx(0.5)
-    assert device["l"] == 4
+    assert device["l"] == 6
     return device["nf"]
 
 
@@ -155,9 +155,9 @@ def test_qtrim_binary_pools(qtrim):
 
 
 def test_qtrim_fixed_and_main(qtrim):
-    assert (qtrim["MXB"]["d"], qtrim["MXB"]["g"], qtrim["MXB"]["s"]) == \
-        ("outpa", "vcasn", "xb")
-    assert units(qtrim["MXB"]) == 8
+    diverted = qtrim["MXB"]
+    assert (diverted["d"], diverted["g"], diverted["s"]) == ("outpa", "vcasn", "xb")
+    assert (diverted["w"], diverted["l"], diverted["nf"]) == (1.2, 1, 1)
     assert (qtrim["MDM"]["d"], qtrim["MDM"]["s"]) == ("vdd", "xd")
     assert units(qtrim["MDM"]) + 15 == 172
 

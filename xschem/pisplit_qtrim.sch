@@ -19,15 +19,14 @@ C {devices/iopin.sym} -180 0 0 0 {name=p10 lab=qtrim2}
 C {devices/iopin.sym} -180 20 0 0 {name=p11 lab=qtrim1}
 C {devices/iopin.sym} -180 40 0 0 {name=p12 lab=qtrim0}
 T {Edit scripts/gen_qtrim.py and rerun it rather than this file.
-Every cascode is the W 0.5 / L 4 unit finger, 172 of them on one pair unit's current
-(M2A: 157 main + 15 here; M2B: 336 main + 8 here), so the LSB is 1/172
-of B's unit at every corner. Segments into outpa carry about 4% more than
-those into in (drain-induced threshold shift), which L 4 holds against the pole on xa.} 0 -330 0 0 0.25 0.25 {}
+Pool fingers W 0.5 / L 6: M2A's cascode is 157 in the core and 15 here, so the LSB is
+1/172 of M2A's current at every corner. M2B's cascode is 46 core fingers
+(W 1.2 / L 1), 1 of them here into outpa.} 0 -330 0 0 0.25 0.25 {}
 T {signal pool, bit 0} 0 0 0 0 0.25 0.25 {}
 T {1 LSB from M2A's drain: into in when qtrim0 is high, into outpa when low} 0 25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MSI0
 W=0.5
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,7 +44,7 @@ C {devices/lab_pin.sym} 20 150 0 1 {name=l2 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 120 0 0 {name=MSA0
 W=0.5
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,7 +64,7 @@ T {signal pool, bit 1} 0 480 0 0 0.25 0.25 {}
 T {2 LSB from M2A's drain: into in when qtrim1 is high, into outpa when low} 0 505 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSI1
 W=1.0
-L=4
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,7 +82,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l10 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 600 0 0 {name=MSA1
 W=1.0
-L=4
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,7 +102,7 @@ T {signal pool, bit 2} 0 960 0 0 0.25 0.25 {}
 T {4 LSB from M2A's drain: into in when qtrim2 is high, into outpa when low} 0 985 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1080 0 0 {name=MSI2
 W=2.0
-L=4
+L=6
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,7 +120,7 @@ C {devices/lab_pin.sym} 20 1110 0 1 {name=l18 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1080 0 0 {name=MSA2
 W=2.0
-L=4
+L=6
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +140,7 @@ T {signal pool, bit 3} 0 1440 0 0 0.25 0.25 {}
 T {8 LSB from M2A's drain: into in when qtrim3 is high, into outpa when low} 0 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MSI3
 W=4.0
-L=4
+L=6
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,7 +158,7 @@ C {devices/lab_pin.sym} 20 1590 0 1 {name=l26 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1560 0 0 {name=MSA3
 W=4.0
-L=4
+L=6
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,11 +175,11 @@ C {devices/lab_pin.sym} 100 1560 0 0 {name=l29 sig_type=std_logic lab=clear3}
 C {devices/lab_pin.sym} 140 1590 0 1 {name=l30 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 140 1560 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {fixed part} 0 1920 0 0 0.25 0.25 {}
-T {8 LSB of M2B's current into outpa, against the 8 LSB the pool puts into in at code 8} 0 1945 0 0 0.2 0.2 {}
+T {1 of M2B's 46 cascode fingers into outpa, against the 8 LSB the pool puts into in at code 8} 0 1945 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2040 0 0 {name=MXB
-W=4.0
-L=4
-nf=8
+W=1.2
+L=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,7 +236,7 @@ T {DC pool main} 0 2880 0 0 0.25 0.25 {}
 T {157 units to vdd, the density of M2A's cascode, so xd sits at xa} 0 2905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MDM
 W=78.5
-L=4
+L=6
 nf=157
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -257,7 +256,7 @@ T {DC pool, bit 0} 0 3360 0 0 0.25 0.25 {}
 T {1 LSB steered against the signal pool, so the DC drawn from in holds at every code} 0 3385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3480 0 0 {name=MDI0
 W=0.5
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,7 +274,7 @@ C {devices/lab_pin.sym} 20 3510 0 1 {name=l50 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 20 3480 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 3480 0 0 {name=MDA0
 W=0.5
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -295,7 +294,7 @@ T {DC pool, bit 1} 0 3840 0 0 0.25 0.25 {}
 T {2 LSB steered against the signal pool, so the DC drawn from in holds at every code} 0 3865 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3960 0 0 {name=MDI1
 W=1.0
-L=4
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,7 +312,7 @@ C {devices/lab_pin.sym} 20 3990 0 1 {name=l58 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 20 3960 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 3960 0 0 {name=MDA1
 W=1.0
-L=4
+L=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -333,7 +332,7 @@ T {DC pool, bit 2} 0 4320 0 0 0.25 0.25 {}
 T {4 LSB steered against the signal pool, so the DC drawn from in holds at every code} 0 4345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4440 0 0 {name=MDI2
 W=2.0
-L=4
+L=6
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,7 +350,7 @@ C {devices/lab_pin.sym} 20 4470 0 1 {name=l66 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 20 4440 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 4440 0 0 {name=MDA2
 W=2.0
-L=4
+L=6
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,7 +370,7 @@ T {DC pool, bit 3} 0 4800 0 0 0.25 0.25 {}
 T {8 LSB steered against the signal pool, so the DC drawn from in holds at every code} 0 4825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 4920 0 0 {name=MDI3
 W=4.0
-L=4
+L=6
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,7 +388,7 @@ C {devices/lab_pin.sym} 20 4950 0 1 {name=l74 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 20 4920 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 120 4920 0 0 {name=MDA3
 W=4.0
-L=4
+L=6
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
