@@ -24,9 +24,15 @@ xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
 
 * in from the operating point and OUTPA over the input from the AC sweep at
-* each Q code, read by qword_post.py
+* each Q code, read by qword_post.py. Newton, gmin and source stepping can all
+* fail at -40 C and 1.62 V, and the transient that then gives the operating
+* point runs 100 us with a 10 us supply ramp, so that the bias has started.
+* Every analysis follows a reset: after such a transient, an AC sweep run
+* without one started from zero supply and returned an all-zero operating
+* point (sf, high R and C, -40 C, 1.62 V).
 .control
 set num_threads=1
+optran 1 1 1 100n 100u 10u
 foreach qcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam qcode = $qcode
   reset
@@ -34,6 +40,7 @@ foreach qcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let in_v = v(in)
   echo "in_v_qcode$qcode = $&in_v"
   destroy all
+  reset
   save i(vpa) v(sig)
   ac dec 200 20k 500k
   let gain = mag(i(vpa) / v(sig))
