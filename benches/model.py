@@ -273,8 +273,11 @@ LEVELS = """* model bench, loaded core levels
 
 * Loaded copy, as in the section: OUTPB into R1, OUTPA and OUTM into loads
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
++        pisplit_sources
 xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
+xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate q3 q2 q1 q0 pisplit_qtrim
+xqword   q3 q2 q1 q0 0 pisplit_qword code=8 level={{vdd}}
 xr1      in vret 0 pisplit_r1
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
@@ -347,8 +350,11 @@ HELD = """* model bench, core block with OUTPB and OUTPA held
 * Bias, sources and core, OUTPB (in) and OUTPA on DC sources at the loaded
 * copy's levels, OUTM on its two loads
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
++        pisplit_sources
 xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
+xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate q3 q2 q1 q0 pisplit_qtrim
+xqword   q3 q2 q1 q0 0 pisplit_qword code=8 level={{vdd}}
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
 vholdin  in 0 dc {in_v} ac 0

@@ -30,7 +30,7 @@ CASC_2X      = 5        # low-VT cascodes of the 2x side
 # Sources, every IBIAS a 2 x 2 composite of the pMOS unit
 SRC_SERIES   = 2
 SRC_PAR      = 2
-RX_UNITS     = 30
+RX_UNITS     = 36
 RS_UNITS     = 112
 RM_UNITS     = 10
 TAIL_UNITS   = 7        # 6 IBIAS for the core, one for the vcasn replica
@@ -242,7 +242,7 @@ def source(sheet, name, out, cascode_width=16, note=""):
 def sources_sheet():
     sheet = Sheet("pisplit_sources.sch", "core current sources and levels",
                   ["vdd", "vss", "vbp", "vcasp", "amp", "outpb", "outpa", "outm", "tail",
-                   "vref", "vret", "vcasn"])
+                   "vref", "vret", "vcasn", "tailref", "tailgate"])
     sheet.text(0, -330, "Edit scripts/gen_bias.py and rerun it rather than this file.",
                0.25)
 

@@ -6,7 +6,7 @@
 import argparse
 from pathlib import Path
 
-from gen_bias import Sheet
+from gen_bias import PITCH_X, PITCH_Y, Sheet
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,91 +14,101 @@ ROOT = Path(__file__).resolve().parent.parent
 # Units and sizes
 # ---------------------------------------------------------------------------
 
-# Pool finger (W, L, fingers). M2A's cascode in the core is 157 of these and
-# the pool here 15, so the LSB is 1/172 of one pair unit's current at every
-# corner. W 0.5 keeps the finger width off the 0.42 um model bin edge. L 6
-# holds the drain-induced threshold shift between a finger into outpa and one
-# into in to about 3%; the gate capacitance it puts on xa moves f0 by about
-# 0.3% over the word.
-POOL_FINGER   = (0.5, 6, 1)
+# Every cascode finger is its own single-finger instance. The kit's process
+# corners shift a device by its total width, so a W 78.5 / nf 157 device
+# carries 23% less per finger than a W 0.5 / nf 1 one at ff and -40 C (and
+# 36% less at sf), while identical instances hold the counts at every corner.
+
+# Pool finger (W, L, fingers): M2A's cascode is 172 of them, one in the core,
+# 156 here to outpa and the 15 of the pool, so the LSB is 1/172 of M2A's
+# current. W 0.5 keeps the width off the 0.42 um model bin edge. L 6 keeps a
+# finger into in within a few percent of one into outpa, whose drain sits
+# 0.2 V higher; its gate capacitance on xa moves f0 by 0.3% over the word.
+POOL_FINGER   = (0.42, 8, 1)
 FINGERS_M2A   = 172
+CORE_M2A      = 1
 BITS          = 4
 POOL          = 2 ** BITS - 1
-MAIN_M2A      = FINGERS_M2A - POOL             # in pisplit_core, xa to outpa
-MAIN_DC       = FINGERS_M2A - POOL             # DC pool, xd to vdd
+MAIN_M2A      = FINGERS_M2A - POOL - CORE_M2A
+MAIN_DC       = FINGERS_M2A - POOL
 
-# Core finger (W, L, fingers) of the M1A, M1B and M2B cascodes: L 1 keeps the
-# drain capacitance on in small, and W 1.2 gives the density at which their
-# inner drains sit within 5 mV of xa. M2B's cascode is 46 of them, and the one
-# here sends 1/46 of M2B's current (7.5 LSB) to outpa, so that code 8 gives
-# B = 2: the drain-induced shift of the segments makes up the other 0.5 LSB.
-CORE_FINGER   = (1.2, 1, 1)
+# Core finger of M2B's cascode: 46 of them at the density of the other core
+# cascodes (W 20 / L 1 for each pair unit), two in the core,
+# 43 here into in and one here into outpa. That one carries 2/46 of M2A's
+# current (7.5 LSB), so code 8 gives B = 2 once the segments into in, whose
+# drains sit lowest, have lost their few percent. L 1 keeps the drain
+# capacitance on in small.
+CORE_FINGER   = (0.87, 1, 1)
 FINGERS_M2B   = 46
+CORE_M2B      = 2
 DIVERTED      = 1
+MAIN_M2B      = FINGERS_M2B - CORE_M2B - DIVERTED
 CODE_CENTRE   = 8
 
 TAIL_UNIT     = (16, 4, 1)                     # the sources' tail unit
 SWITCH        = (0.42, 0.15, 1)
-
-
-def fingers(finger, count):
-    width, length, _ = finger
-    return (round(width * count, 3), length, count)
-
-
-def cascode(count):
-    return fingers(POOL_FINGER, count)
+PER_ROW       = 26
 
 
 # ---------------------------------------------------------------------------
 # Sheet
 # ---------------------------------------------------------------------------
 
+def array(sheet, base, count, finger, drain, gate, source, title, note):
+    """count identical instances base1, base2, ... in rows under one title."""
+    rows = (count + PER_ROW - 1) // PER_ROW
+    origin = sheet.group(title, note, rows)
+    for index in range(count):
+        sheet.mos(f"{base}{index + 1}", "nfet_01v8", finger,
+                  (index % PER_ROW) * PITCH_X, origin + (index // PER_ROW) * PITCH_Y,
+                  drain, gate, source, "vss")
+
+
 def qtrim_sheet():
-    sheet = Sheet("pisplit_qtrim.sch", "Q word, steered cascode segments",
+    sheet = Sheet("pisplit_qtrim.sch", "Q word and the OUTPA and OUTPB cascodes",
                   ["vdd", "vss", "in", "outpa", "xa", "xb", "vcasn", "tailref",
                    "tailgate", "qtrim3", "qtrim2", "qtrim1", "qtrim0"])
     sheet.text(0, -330, "Edit scripts/gen_qtrim.py and rerun it rather than this file.\n"
-               f"Pool fingers W {POOL_FINGER[0]} / L {POOL_FINGER[1]}: M2A's cascode "
-               f"is {MAIN_M2A} in the core and {POOL} here, so the LSB is\n"
-               f"1/{FINGERS_M2A} of M2A's current at every corner. M2B's cascode is "
-               f"{FINGERS_M2B} core fingers\n(W {CORE_FINGER[0]} / L {CORE_FINGER[1]}), "
-               f"{DIVERTED} of them here into outpa.", 0.25)
+               f"M2A's cascode: {FINGERS_M2A} fingers W {POOL_FINGER[0]} / L "
+               f"{POOL_FINGER[1]}, {CORE_M2A} in the core, {MAIN_M2A} here to outpa and "
+               f"a pool of {POOL}\nsteered by the word, so the LSB is 1/{FINGERS_M2A} "
+               f"of M2A's current. M2B's cascode: {FINGERS_M2B} fingers\nW "
+               f"{CORE_FINGER[0]} / L {CORE_FINGER[1]}, {CORE_M2B} in the core, "
+               f"{MAIN_M2B} here to in and {DIVERTED} to outpa. Every finger is its own "
+               "instance,\nbecause the process corners shift a device by its total "
+               "width.", 0.25)
+
+    # M2A and M2B cascodes
+    array(sheet, "MA", MAIN_M2A, POOL_FINGER, "outpa", "vcasn", "xa",
+          "M2A cascode", f"{MAIN_M2A} of its {FINGERS_M2A} fingers, into outpa")
+    array(sheet, "MB", MAIN_M2B, CORE_FINGER, "in", "vcasn", "xb",
+          "M2B cascode", f"{MAIN_M2B} of its {FINGERS_M2B} fingers, into in")
+    array(sheet, "MX", DIVERTED, CORE_FINGER, "outpa", "vcasn", "xb",
+          "M2B cascode, fixed part", f"{DIVERTED} finger into outpa, against the "
+          f"{CODE_CENTRE} LSB the pool puts into in at code {CODE_CENTRE}")
 
     # signal pool
     for bit in range(BITS):
-        size = cascode(2 ** bit)
-        sheet.devices(f"signal pool, bit {bit}",
-                      f"{2 ** bit} LSB from M2A's drain: into in when qtrim{bit} is "
-                      "high, into outpa when low", [
-                          (f"MSI{bit}", "nfet_01v8", size, "in", f"set{bit}", "xa",
-                           "vss"),
-                          (f"MSA{bit}", "nfet_01v8", size, "outpa", f"clear{bit}", "xa",
-                           "vss")])
-    sheet.devices("fixed part", f"{DIVERTED} of M2B's {FINGERS_M2B} cascode fingers "
-                  f"into outpa, against the {CODE_CENTRE} LSB the pool puts into in "
-                  f"at code {CODE_CENTRE}", [
-                      ("MXB", "nfet_01v8", fingers(CORE_FINGER, DIVERTED), "outpa",
-                       "vcasn", "xb", "vss")])
+        array(sheet, f"MSI{bit}_", 2 ** bit, POOL_FINGER, "in", f"set{bit}", "xa",
+              f"signal pool, bit {bit}, into in", f"{2 ** bit} LSB of M2A's current "
+              f"into in while qtrim{bit} is high")
+        array(sheet, f"MSA{bit}_", 2 ** bit, POOL_FINGER, "outpa", f"clear{bit}", "xa",
+              f"signal pool, bit {bit}, into outpa", "the same fingers' other side")
 
     # DC pool
     sheet.devices("DC pool sink", "copy of one cascoded tail unit, about IBIAS "
                   "with no signal", [
                       ("MDC", "nfet_01v8", TAIL_UNIT, "xd", "tailgate", "xdm", "vss"),
                       ("MDB", "nfet_01v8", TAIL_UNIT, "xdm", "tailref", "vss", "vss")])
-    sheet.devices("DC pool main", f"{MAIN_DC} units to vdd, the density of M2A's "
-                  "cascode, so xd sits at xa", [
-                      ("MDM", "nfet_01v8", cascode(MAIN_DC), "vdd", "vcasn", "xd",
-                       "vss")])
+    array(sheet, "MDM", MAIN_DC, POOL_FINGER, "vdd", "vcasn", "xd", "DC pool main",
+          f"{MAIN_DC} fingers to vdd, so that xd sits at xa and the DC LSB is the "
+          "signal LSB")
     for bit in range(BITS):
-        size = cascode(2 ** bit)
-        sheet.devices(f"DC pool, bit {bit}",
-                      f"{2 ** bit} LSB steered against the signal pool, so the DC "
-                      "drawn from in holds at every code", [
-                          (f"MDI{bit}", "nfet_01v8", size, "in", f"clear{bit}", "xd",
-                           "vss"),
-                          (f"MDA{bit}", "nfet_01v8", size, "outpa", f"set{bit}", "xd",
-                           "vss")])
+        array(sheet, f"MDI{bit}_", 2 ** bit, POOL_FINGER, "in", f"clear{bit}", "xd",
+              f"DC pool, bit {bit}, into in", f"{2 ** bit} LSB steered against the "
+              "signal pool, so the DC drawn from in holds at every code")
+        array(sheet, f"MDA{bit}_", 2 ** bit, POOL_FINGER, "outpa", f"set{bit}", "xd",
+              f"DC pool, bit {bit}, into outpa", "the same fingers' other side")
 
     # gate switches
     for bit in range(BITS):

@@ -10,10 +10,15 @@
 
 * Bias and sources
 xbias    vdd vss vbp vcasp pisplit_bias
-xsources vdd vss vbp vcasp amp in outpa outm tail vref vret vcasn pisplit_sources
+xsources vdd vss vbp vcasp amp in outpa outm tail vref vret vcasn tailref tailgate
++        pisplit_sources
 
 * Split-pair core, OUTPB fed back into in
 xcore    amp outpa in outm vref tail vss vcasn xa xb pisplit_core
+
+* Q word, steering part of M2A's drain current between in and outpa
+xqtrim   vdd vss in outpa xa xb vcasn tailref tailgate qtrim3 qtrim2 qtrim1 qtrim0
++        pisplit_qtrim
 
 * Biquad passives
 xr1      in vret vss pisplit_r1

@@ -137,40 +137,60 @@ def qtrim(tmp_path_factory):
     return devices
 
 
-def units(device):
-    assert device["w"] / device["nf"] == pytest.approx(0.5)
-    assert device["l"] == 6
-    return device["nf"]
+def fingers(qtrim, prefix, finger):
+    """Instances named prefix + number, each one finger of the given size."""
+    found = {name: device for name, device in qtrim.items()
+             if re.fullmatch(rf"{prefix}\d+", name)}
+    assert all((device["w"], device["l"], device["nf"]) == finger
+               for device in found.values())
+    return found
+
+
+def nets(devices):
+    return {(device["d"], device["g"], device["s"]) for device in devices.values()}
+
+
+POOL_FINGER = (0.42, 8, 1)
+CORE_FINGER = (0.87, 1, 1)
 
 
 def test_qtrim_binary_pools(qtrim):
     for bit in range(4):
-        for name, drain, gate, source in ((f"MSI{bit}", "in", f"set{bit}", "xa"),
-                                          (f"MSA{bit}", "outpa", f"clear{bit}", "xa"),
-                                          (f"MDI{bit}", "in", f"clear{bit}", "xd"),
-                                          (f"MDA{bit}", "outpa", f"set{bit}", "xd")):
-            device = qtrim[name]
-            assert (device["d"], device["g"], device["s"]) == (drain, gate, source)
-            assert units(device) == 2 ** bit
+        for prefix, drain, gate, source in ((f"MSI{bit}_", "in", f"set{bit}", "xa"),
+                                            (f"MSA{bit}_", "outpa", f"clear{bit}", "xa"),
+                                            (f"MDI{bit}_", "in", f"clear{bit}", "xd"),
+                                            (f"MDA{bit}_", "outpa", f"set{bit}", "xd")):
+            devices = fingers(qtrim, prefix, POOL_FINGER)
+            assert len(devices) == 2 ** bit
+            assert nets(devices) == {(drain, gate, source)}
 
 
-def test_qtrim_fixed_and_main(qtrim):
-    diverted = qtrim["MXB"]
-    assert (diverted["d"], diverted["g"], diverted["s"]) == ("outpa", "vcasn", "xb")
-    assert (diverted["w"], diverted["l"], diverted["nf"]) == (1.2, 1, 1)
-    assert (qtrim["MDM"]["d"], qtrim["MDM"]["s"]) == ("vdd", "xd")
-    assert units(qtrim["MDM"]) + 15 == 172
+def test_qtrim_cascodes(qtrim):
+    # one finger of each of M2A's and M2B's cascodes sits in the core
+    main_a = fingers(qtrim, "MA", POOL_FINGER)
+    assert len(main_a) + 1 + 15 == 172
+    assert nets(main_a) == {("outpa", "vcasn", "xa")}
+    main_b = fingers(qtrim, "MB", CORE_FINGER)
+    diverted = fingers(qtrim, "MX", CORE_FINGER)
+    assert len(main_b) + 2 + len(diverted) == 46
+    assert len(diverted) == 1
+    assert nets(main_b) == {("in", "vcasn", "xb")}
+    assert nets(diverted) == {("outpa", "vcasn", "xb")}
+    dc_main = fingers(qtrim, "MDM", POOL_FINGER)
+    assert len(dc_main) + 15 == 172
+    assert nets(dc_main) == {("vdd", "vcasn", "xd")}
 
 
 @pytest.mark.parametrize("code", range(16))
 def test_qtrim_in_draw_holds(qtrim, code):
-    # units drawing from in, with set{bit} at vcasn for a high bit
+    # pool fingers drawing from in, with set{bit} at vcasn for a high bit
     high = {f"set{bit}" if code >> bit & 1 else f"clear{bit}" for bit in range(4)}
-    into_in = sum(units(device) for device in qtrim.values()
-                  if device["d"] == "in" and device["g"] in high)
-    signal_into_in = sum(units(qtrim[f"MSI{bit}"]) for bit in range(4) if code >> bit & 1)
-    assert into_in == 15
-    assert signal_into_in == code
+    pool = {name: device for name, device in qtrim.items()
+            if re.fullmatch(r"M[SD][IA]\d_\d+", name)}
+    into_in = [name for name, device in pool.items()
+               if device["d"] == "in" and device["g"] in high]
+    assert len(into_in) == 15
+    assert sum(name.startswith("MSI") for name in into_in) == code
 
 
 def test_qtrim_switches(qtrim):
