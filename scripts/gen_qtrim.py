@@ -21,9 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Pool finger (W, L, fingers): M2A's cascode is 172 of them, one in the core,
 # 156 here to outpa and the 15 of the pool, so the LSB is 1/172 of M2A's
-# current. W 0.5 keeps the width off the 0.42 um model bin edge. L 6 keeps a
-# finger into in within a few percent of one into outpa, whose drain sits
-# 0.2 V higher; its gate capacitance on xa moves f0 by 0.3% over the word.
+# current. W 0.42 / L 8 puts xa within 11 mV of the other inner drains at
+# every corner (the core cascodes are W 20 / L 1 per pair unit), keeps a
+# finger into in within 3% of one into outpa, whose drain sits 0.2 V higher,
+# and its gate capacitance on xa moves f0 by 0.35% over the word at tt.
 POOL_FINGER   = (0.42, 8, 1)
 FINGERS_M2A   = 172
 CORE_M2A      = 1
@@ -33,10 +34,11 @@ MAIN_M2A      = FINGERS_M2A - POOL - CORE_M2A
 MAIN_DC       = FINGERS_M2A - POOL
 
 # Core finger of M2B's cascode: 46 of them at the density of the other core
-# cascodes (W 20 / L 1 for each pair unit), two in the core,
-# 43 here into in and one here into outpa. That one carries 2/46 of M2A's
-# current (7.5 LSB), so code 8 gives B = 2 once the segments into in, whose
-# drains sit lowest, have lost their few percent. L 1 keeps the drain
+# cascodes (W 20 / L 1 for each pair unit), two in the core, 43 here into in
+# and one here into outpa. That one takes 2/46 of M2A's current (7.5 LSB)
+# against the 8 LSB the pool puts into in at code 8. With its drain 0.2 V
+# higher it carries 8% more than a finger into in, so code 8 holds B within
+# 0.35% of the core's own at the five corners. L 1 keeps the drain
 # capacitance on in small.
 CORE_FINGER   = (0.87, 1, 1)
 FINGERS_M2B   = 46

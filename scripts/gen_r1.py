@@ -7,8 +7,8 @@ import argparse
 from pathlib import Path
 
 # The count is centred on the loaded Q at the tt code, with OUTPB's output
-# resistance and the 10 Mohm source in parallel.
-UNITS = 130
+# resistance, the Q word's steered fingers and the 10 Mohm source in parallel.
+UNITS = 133
 UNIT_WIDTH  = 0.69      # um, the R_B unit, so the head resistance ratios out
 UNIT_LENGTH = 4.7       # um
 PER_ROW     = 20
