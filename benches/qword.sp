@@ -1,7 +1,6 @@
 * qword.sp  pisplit Q, f0 and in at each of the 16 Q codes
 .include ../spice/pisplit.spice
 .include fixture.spice
-.include section_state.spice
 
 .param code      = 13
 .param qcode     = 8
@@ -22,6 +21,18 @@ xlpa   pa 0 pisplit_load
 vm     outm m 0
 xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
+
+* Working state of the bias and the levels. The pMOS gate levels hang from
+* vdd; without these the operating point at -40 C came from the transient,
+* which left f0 scattered by 0.3% from one code to the next.
+.nodeset v(xdut.vbp)={vdd-1.18} v(xdut.vcasp)={vdd-1.39} v(xdut.xbias.vbn)=0.8
+.nodeset v(xdut.xbias.ncas)=0.81 v(xdut.xbias.kick)=0
+.nodeset v(xdut.amp)=1.08 v(in)=0.65 v(outpa)=0.9 v(outm)=0.9 v(xdut.tail)=0.26
+.nodeset v(xdut.vref)=1.09 v(xdut.vcasn)=1.17 v(xdut.vret)=0.66 v(xdut.xa)=0.5
+.nodeset v(xdut.xb)=0.5 v(xdut.xsources.shift)=1.18 v(xdut.xsources.level)=0.3
+.nodeset v(xdut.xsources.follow)=0.8 v(xdut.tailgate)=0.69 v(xdut.tailref)=0.61
+.nodeset v(xdut.xsources.tailmid)=0.07 v(xdut.xsources.tailmidr)=0.07
+.nodeset v(xdut.xqtrim.xd)=0.5
 
 * in from the operating point and OUTPA over the input from the AC sweep at
 * each Q code, read by qword_post.py. Newton, gmin and source stepping can all
