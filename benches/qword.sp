@@ -22,6 +22,10 @@ vm     outm m 0
 xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
 
+* The operating point can fail to converge at the cold corners; gear keeps the
+* transient that replaces it from settling in another state.
+.option method=gear
+
 * Working state of the bias and the levels. The pMOS gate levels hang from
 * vdd; without these the operating point at -40 C came from the transient,
 * which left f0 scattered by 0.3% from one code to the next.
