@@ -33,15 +33,16 @@ POOL          = 2 ** BITS - 1
 MAIN_M2A      = FINGERS_M2A - POOL - CORE_M2A
 MAIN_DC       = FINGERS_M2A - POOL
 
-# Core finger of M2B's cascode: 46 of them at the density of the other core
-# cascodes (W 20 / L 1 for each pair unit), two in the core, 43 here into in
-# and one here into outpa. That one takes 2/46 of M2A's current (7.5 LSB)
+# Core finger of M2B's cascode: 45 of them at the density of the other core
+# cascodes (W 20 / L 1 for each pair unit), two in the core, 42 here into in
+# and one here into outpa. That one takes 2/45 of M2A's current (7.6 LSB)
 # against the 8 LSB the pool puts into in at code 8. With its drain 0.2 V
-# higher it carries 8% more than a finger into in, so code 8 holds B within
-# 0.35% of the core's own at the five corners. L 1 keeps the drain
+# higher it carries 8% more than a finger into in. One finger in 45 centres
+# OUTPB over OUTPA at code 8 on 2 over the five corners, where 46 put it at
+# 2.019 at ss_hot_lowrc and 44 at 1.982 at ss_cold. L 1 keeps the drain
 # capacitance on in small.
 CORE_FINGER   = (0.87, 1, 1)
-FINGERS_M2B   = 46
+FINGERS_M2B   = 45
 CORE_M2B      = 2
 DIVERTED      = 1
 MAIN_M2B      = FINGERS_M2B - CORE_M2B - DIVERTED

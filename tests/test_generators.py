@@ -172,7 +172,7 @@ def test_qtrim_cascodes(qtrim):
     assert nets(main_a) == {("outpa", "vcasn", "xa")}
     main_b = fingers(qtrim, "MB", CORE_FINGER)
     diverted = fingers(qtrim, "MX", CORE_FINGER)
-    assert len(main_b) + 2 + len(diverted) == 46
+    assert len(main_b) + 2 + len(diverted) == 45
     assert len(diverted) == 1
     assert nets(main_b) == {("in", "vcasn", "xb")}
     assert nets(diverted) == {("outpa", "vcasn", "xb")}
