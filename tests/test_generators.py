@@ -112,3 +112,98 @@ def test_crossings(tmp_path):
     assert all(res == cap for _, res, cap, _, _ in combinations)
     assert {vdd for *_, vdd in combinations} == {1.62, 1.98}
     assert {temp for _, _, _, temp, _ in combinations} == {-40, 85}
+
+
+# ---------------------------------------------------------------------------
+# gen_qtrim.py
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def qtrim(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("qtrim")
+    generate("gen_qtrim.py", "--out", str(folder))
+    text = (folder / "pisplit_qtrim.sch").read_text()
+
+    # each device is followed by its top, gate, bottom and body labels
+    devices = {}
+    pattern = re.compile(r"C \{sky130_fd_pr/(\w+)\.sym\} [^{]*\{name=(\w+)\n"
+                         r"W=([\d.]+)\nL=([\d.]+)\nnf=(\d+)\n.*?\}\n"
+                         r"((?:C \{devices/lab_pin\.sym\}[^\n]*\n){4})", re.S)
+    for model, name, width, length, fingers, labels in pattern.findall(text):
+        top, gate, bottom, _ = re.findall(r"lab=(\w+)", labels)
+        drain, source = (bottom, top) if model.startswith("pfet") else (top, bottom)
+        devices[name] = {"model": model, "w": float(width), "l": float(length),
+                         "nf": int(fingers), "d": drain, "g": gate, "s": source}
+    return devices
+
+
+def fingers(qtrim, prefix, finger):
+    """Instances named prefix + number, each one finger of the given size."""
+    found = {name: device for name, device in qtrim.items()
+             if re.fullmatch(rf"{prefix}\d+", name)}
+    assert all((device["w"], device["l"], device["nf"]) == finger
+               for device in found.values())
+    return found
+
+
+def nets(devices):
+    return {(device["d"], device["g"], device["s"]) for device in devices.values()}
+
+
+POOL_FINGER = (0.42, 8, 1)
+CORE_FINGER = (0.87, 1, 1)
+
+
+def test_qtrim_binary_pools(qtrim):
+    for bit in range(4):
+        for prefix, drain, gate, source in ((f"MSI{bit}_", "in", f"set{bit}", "xa"),
+                                            (f"MSA{bit}_", "outpa", f"clear{bit}", "xa"),
+                                            (f"MDI{bit}_", "in", f"clear{bit}", "xd"),
+                                            (f"MDA{bit}_", "outpa", f"set{bit}", "xd")):
+            devices = fingers(qtrim, prefix, POOL_FINGER)
+            assert len(devices) == 2 ** bit
+            assert nets(devices) == {(drain, gate, source)}
+
+
+def test_qtrim_cascodes(qtrim):
+    # one finger of each of M2A's and M2B's cascodes sits in the core
+    main_a = fingers(qtrim, "MA", POOL_FINGER)
+    assert len(main_a) + 1 + 15 == 172
+    assert nets(main_a) == {("outpa", "vcasn", "xa")}
+    main_b = fingers(qtrim, "MB", CORE_FINGER)
+    diverted = fingers(qtrim, "MX", CORE_FINGER)
+    assert len(main_b) + 2 + len(diverted) == 45
+    assert len(diverted) == 1
+    assert nets(main_b) == {("in", "vcasn", "xb")}
+    assert nets(diverted) == {("outpa", "vcasn", "xb")}
+    dc_main = fingers(qtrim, "MDM", POOL_FINGER)
+    assert len(dc_main) + 15 == 172
+    assert nets(dc_main) == {("vdd", "vcasn", "xd")}
+
+
+@pytest.mark.parametrize("code", range(16))
+def test_qtrim_in_draw_holds(qtrim, code):
+    # pool fingers drawing from in, with set{bit} at vcasn for a high bit
+    high = {f"set{bit}" if code >> bit & 1 else f"clear{bit}" for bit in range(4)}
+    pool = {name: device for name, device in qtrim.items()
+            if re.fullmatch(r"M[SD][IA]\d_\d+", name)}
+    into_in = [name for name, device in pool.items()
+               if device["d"] == "in" and device["g"] in high]
+    assert len(into_in) == 15
+    assert sum(name.startswith("MSI") for name in into_in) == code
+
+
+def test_qtrim_switches(qtrim):
+    for bit in range(4):
+        pin, inverse = f"qtrim{bit}", f"qtrim{bit}_n"
+        gates = {name: (device["d"], device["g"], device["s"])
+                 for name, device in qtrim.items() if name.endswith(str(bit))
+                 and name.startswith(("MI", "MT", "MP"))}
+        assert gates == {
+            f"MIN{bit}": (inverse, pin, "vss"), f"MIP{bit}": (inverse, pin, "vdd"),
+            f"MTSN{bit}": (f"set{bit}", pin, "vcasn"),
+            f"MTSP{bit}": (f"set{bit}", inverse, "vcasn"),
+            f"MPS{bit}": (f"set{bit}", inverse, "vss"),
+            f"MTCN{bit}": (f"clear{bit}", inverse, "vcasn"),
+            f"MTCP{bit}": (f"clear{bit}", pin, "vcasn"),
+            f"MPC{bit}": (f"clear{bit}", pin, "vss")}
