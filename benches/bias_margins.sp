@@ -45,7 +45,19 @@ let upper = @m.xbias.xmn1b1.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmn1b1.msky1
 let gm_1x = gm_1x + (@m.xbias.xmn1b1.msky130_fd_pr__nfet_01v8[gm] * @m.xbias.xmn1b2.msky130_fd_pr__nfet_01v8[gds] + upper * @m.xbias.xmn1b2.msky130_fd_pr__nfet_01v8[gm]) / (@m.xbias.xmn1b2.msky130_fd_pr__nfet_01v8[gds] + upper)
 let upper = @m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gm] + @m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gmbs] + @m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gds]
 let gm_1x = gm_1x + (@m.xbias.xmn1c1.msky130_fd_pr__nfet_01v8[gm] * @m.xbias.xmn1c2.msky130_fd_pr__nfet_01v8[gds] + upper * @m.xbias.xmn1c2.msky130_fd_pr__nfet_01v8[gm]) / (@m.xbias.xmn1c2.msky130_fd_pr__nfet_01v8[gds] + upper)
-let rb_current = @m.xbias.xmn2a2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2b2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2c2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2d2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2e2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmn2f2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = 0
+let rb_current = rb_current + @m.xbias.xmn2a2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2b2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2c2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2d2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2e2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2f2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2g2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2h2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2i2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2j2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2k2.msky130_fd_pr__nfet_01v8[id]
+let rb_current = rb_current + @m.xbias.xmn2l2.msky130_fd_pr__nfet_01v8[id]
 let rb_ohm = v(xbias.nrb) / rb_current
 let gm_rb = gm_1x * rb_ohm
 let rb_kohm = rb_ohm / 1000
@@ -61,7 +73,7 @@ let m_mirror_2x = abs(@m.xbias.xmp2a1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xb
 let m_cascode_1x = abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
 let m_cascode_2x = abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
 let m_stack_2x = abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2a1.msky130_fd_pr__nfet_01v8[vdsat])
-let m_casc_2x = abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_casc_2x = abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnc2a.msky130_fd_pr__nfet_01v8[vdsat])
 let m_gate_sink = abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnw.msky130_fd_pr__nfet_01v8[vdsat])
 
 let margin_bias_core_v = m_mirror_1x

@@ -17,15 +17,15 @@ NMOS_UNIT    = (1.65, 6, 2)
 PMOS_UNIT    = (8, 4, 1)
 RES_UNIT     = (0.69, 4.7)
 
-# Bias core, each side at 2 IBIAS, composites two units deep
+# Bias core, each side at 2.5 IBIAS, composites two units deep
 BIAS_SERIES  = 2
-P_SIDE_PAR   = 4        # pMOS strings per side
+P_SIDE_PAR   = 5        # pMOS strings per side
 N_1X_PAR     = 3        # nMOS 1x strings
-N_2X_PAR     = 6        # nMOS 2x strings, K = 2
+N_2X_PAR     = 12       # nMOS 2x strings, K = 4
 RB_STRINGS   = 3
-RB_UNITS     = 25.5     # per string, the half as two units in parallel
-RC_UNITS     = 2
-CASC_2X      = 5        # low-VT cascodes of the 2x side
+RB_UNITS     = 39.5     # per string, the half as two units in parallel
+RC_UNITS     = 6
+CASC_2X      = 6        # cascodes of the 2x side
 
 # Sources, every IBIAS a 2 x 2 composite of the pMOS unit
 SRC_SERIES   = 2
@@ -157,59 +157,67 @@ class Sheet:
 # ---------------------------------------------------------------------------
 
 def bias_sheet():
-    sheet = Sheet("pisplit_bias.sch", "constant-gm bias, K = 2",
+    sheet = Sheet("pisplit_bias.sch", "constant-gm bias, K = 4",
                   ["vdd", "vss", "vbp", "vcasp"])
     sheet.text(0, -330, "Edit scripts/gen_bias.py and rerun it rather than this file.\n"
-               "Each side runs at 2 IBIAS in composites two units deep, for "
-               "matching. The nMOS\nsides run at 4/3 of the core's current "
-               "density: gm*R_B falls as the inversion level\nrises with IBIAS, "
-               "and the core unit's gm against the denser bias unit rises, so\n"
-               "R1/R2 holds from 0.9 uA (ss, -40 C) to 2.2 uA (ss, 85 C, low R). "
-               "Every pMOS\ncomposite, here and in the sources, is two units deep, "
-               "so the mirror gain\nto the sources is exact.", 0.25)
+               "Each side runs at 2.5 IBIAS in composites two units deep, for "
+               "matching. K = 4 puts\nabout 115 mV across R_B at tt, so the "
+               "threshold offsets of the two sides move IBIAS\nhalf as much as "
+               "with K = 2. gm*R_B falls as the inversion level rises with IBIAS, "
+               "more\nso at K = 4, so the 1x side runs at 5/3 of the core "
+               "unit's current density: the\ncore unit's gm against the denser "
+               "bias unit rises with IBIAS, and R1/R2 holds from\n0.9 uA (ss, "
+               "-40 C) to 2.2 uA (ss, 85 C, low R). Every pMOS composite, here "
+               "and in the\nsources, is two units deep, so the mirror gain to "
+               "the sources is exact.", 0.25)
 
     unit = PMOS_UNIT
+    cascode = (PMOS_UNIT[0] * P_SIDE_PAR, PMOS_UNIT[1], 1)
     sheet.composite("MP1", "pfet_01v8", unit, P_SIDE_PAR, BIAS_SERIES, "mid1", "vbp",
                     "vdd", "vdd", "pMOS mirror, 1x side",
-                    "2 x 4 W 8 / L 4 units: W/L of four units at 2 IBIAS, "
-                    "series for area (matching)")
+                    "2 x 5 W 8 / L 4 units: the sources' density at 2.5 IBIAS; "
+                    "the fifth string sets the 1x side's density\nand adds area "
+                    "to the mirror, whose offset moves IBIAS most")
     sheet.composite("MP2", "pfet_01v8", unit, P_SIDE_PAR, BIAS_SERIES, "mid2", "vbp",
                     "vdd", "vdd", "pMOS mirror, 2x side (diode through MC2)",
                     "same composite as the 1x side")
-    sheet.devices("pMOS cascodes", "W 32 / L 4 at 2 IBIAS, the density of the "
+    sheet.devices("pMOS cascodes", "W 40 / L 4 at 2.5 IBIAS, the density of the "
                   "W 16 source cascodes at IBIAS, so the mirror VDS matches the "
                   "sources'", [
-                      ("MC1", "pfet_01v8", (32, 4, 1), "ncas", "vcasp", "mid1", "vdd"),
-                      ("MC2", "pfet_01v8", (32, 4, 1), "vbp", "vcasp", "mid2", "vdd")])
+                      ("MC1", "pfet_01v8", cascode, "ncas", "vcasp", "mid1", "vdd"),
+                      ("MC2", "pfet_01v8", cascode, "vbp", "vcasp", "mid2", "vdd")])
 
     sheet.string("RC", RC_UNITS, "ncas", "vbn", "cascode gate lift",
-                 "2 units at 2 IBIAS lift ncas above vbn, which with the low-VT "
-                 "cascode holds the 2x stack near 0.2 V of VDS")
+                 "6 units at 2.5 IBIAS lift ncas above vbn. The lift follows "
+                 "IBIAS times R, as the 2x stack's VDSAT does,\nand splits the "
+                 "room under vbp between the stack and its cascode (both over "
+                 "VDSAT at 1.62 V and 85 C, low R)")
     sheet.composite("MN1", "nfet_01v8", NMOS_UNIT, N_1X_PAR, BIAS_SERIES, "vbn", "vbn",
                     "vss", "vss", "nMOS 1x side",
-                    "2 x 3 core units: W/L of 1.5 units at 2 IBIAS, 4/3 of the "
-                    "core's density")
-    sheet.devices("2x cascode", "low-VT W 6.6 / L 6, five in parallel: its threshold, "
-                  "0.1 V under the unit's, leaves both it and the 2x stack\nVDS at "
-                  "1.62 V and 85 C with low R. Without it the 2x drain follows vdd "
-                  "through vbp.", [
-                      (f"MNC2{chr(ord('A') + index)}", "nfet_01v8_lvt", (6.6, 6, 2),
+                    "2 x 3 core units: W/L of 1.5 units at 2.5 IBIAS, 5/3 of the "
+                    "core's density, which holds gm*R_B\nagainst the core at K = 4")
+    sheet.devices("2x cascode", "W 6.6 / L 1, six in parallel, in weak inversion "
+                  "for a low VDSAT. Its threshold follows the bias core's, so\n"
+                  "the lift alone sets the 2x stack's VDS. Without it the 2x drain "
+                  "follows vdd through vbp.", [
+                      (f"MNC2{chr(ord('A') + index)}", "nfet_01v8", (6.6, 1, 2),
                        "vbp", "ncas", "x2", "vss") for index in range(CASC_2X)])
     sheet.composite("MN2", "nfet_01v8", NMOS_UNIT, N_2X_PAR, BIAS_SERIES, "x2", "vbn",
                     "nrb", "vss", "nMOS 2x side",
-                    "2 x 6 core units: W/L of three units at 2 IBIAS (K = 2)")
+                    "2 x 12 core units: W/L of six units at 2.5 IBIAS (K = 4)")
     for string in range(RB_STRINGS):
         letter = chr(ord("A") + string)
         sheet.string(f"RB{letter}", RB_UNITS, "nrb", "vss", f"R_B, string {letter}",
-                     "three strings of 25.5 units in parallel (8.5 units) set IBIAS "
+                     "three strings of 39.5 units in parallel (13.2 units) set IBIAS "
                      "near 1.3 uA, the R1 unit so R1/R2 holds")
 
-    sheet.devices("cascode gate", "MW1 W 1.3 / L 4 diode at IBIAS: the mirror VDS "
-                  "clears VDSAT at -40 C. MNW one core unit at vbn,\nIBIAS into MW1. At "
-                  "1.62 V, 85 C and 2.5 uA MNW runs in light triode, which only lowers "
-                  "its current.", [
+    sheet.devices("cascode gate", "MW1 W 1.3 / L 4 diode: the mirror VDS clears "
+                  "VDSAT at -40 C. MNW W 1.32 / L 6 at vbn, 0.8 of a core unit,\nso that "
+                  "at the 1x side's 5/3 density it still feeds 4/3 IBIAS into MW1. At "
+                  "1.62 V and 85 C\nMNW runs in light triode, which only "
+                  "lowers its current.", [
                       ("MW1", "pfet_01v8", (1.3, 4, 1), "vcasp", "vcasp", "vdd", "vdd"),
-                      ("MNW", "nfet_01v8", NMOS_UNIT, "vcasp", "vbn", "vss", "vss")])
+                      ("MNW", "nfet_01v8", (1.32, 6, 2), "vcasp", "vbn", "vss", "vss")])
 
     sheet.devices("start-up", "MSU W 0.42 / L 8: weak pull-up, tens of nA once vbn "
                   "is up. MSD, MSK, MSKC W 1 / L 1 switches.\nMSKC also pulls vcasp "
