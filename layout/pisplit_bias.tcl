@@ -171,22 +171,25 @@ cellname delete (UNNAMED)
 # n-well on the left with the low-VT cascodes and the start-up on the right.
 # Tracks run on metal2 and the nets between blocks on metal3 trunks.
 set ring_left   -1.5
-set ring_right  143.5
+set ring_right  227.5
 set ring_bottom 0.0
 set ring_top    61.8
 
 # Trunk positions
-array set trunk_x {vbp 66.2 vbn 67.0 vcasp 67.8 kick 68.6 ncas 69.4 nrb 30.0}
+array set trunk_x {vbp 81.2 vbn 82.0 vcasp 82.8 kick 83.6 ncas 84.4 nrb 30.0}
 
 # ---------------------------------------------------------------------------
 # R_B and the cascode gate lift
 # ---------------------------------------------------------------------------
 
-# One row of 85 units: a dummy, strings A to C of R_B (25 units in series
-# and a half unit as two in parallel), RC1 and RC2, a dummy. The units are
+# One row of 131 units: a dummy, strings A to C of R_B (39 units in series
+# and a half unit as two in parallel), RC1 to RC6, a dummy. The units are
 # joined alternately at their top and bottom heads.
 set res_pitch  1.17
-set res_count  85
+set res_count  131
+set rb_whole   39
+set rc_first   124
+set rc_units   6
 set res_first  1.0
 set res_y      8.3
 set head_top   [expr {$res_y + 4.4}]
@@ -225,24 +228,34 @@ proc head_down {index y} {
     rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$head_bot + 0.5}]
 }
 
-foreach base {1 28 55} {
+# An odd count of whole units leaves the last one's top head free for the
+# half unit.
+set rb_bases {}
+for {set string 0} {$string < 3} {incr string} {
+    set base [expr {1 + $string * ($rb_whole + 2)}]
+    lappend rb_bases $base
     head_down $base $bus_y(nrb)
     via1 [unit_x $base] $bus_y(nrb)
-    for {set j 1} {$j < 25} {incr j} {
+    for {set j 1} {$j < $rb_whole} {incr j} {
         set index [expr {$base + $j - 1}]
         link $index [expr {$index + 1}] [expr {$j % 2 ? "top" : "bottom"}]
     }
-    link [expr {$base + 24}] [expr {$base + 26}] top
-    link [expr {$base + 25}] [expr {$base + 26}] bottom
-    head_down [expr {$base + 25}] $ring_bottom
-    head_down [expr {$base + 26}] $ring_bottom
+    set last [expr {$base + $rb_whole - 1}]
+    link $last [expr {$last + 2}] top
+    link [expr {$last + 1}] [expr {$last + 2}] bottom
+    head_down [expr {$last + 1}] $ring_bottom
+    head_down [expr {$last + 2}] $ring_bottom
 }
 
-link 82 83 top
-head_down 82 $bus_y(ncas)
-via1 [unit_x 82] $bus_y(ncas)
-head_down 83 $bus_y(vbn)
-via1 [unit_x 83] $bus_y(vbn)
+# RC in series from ncas down to vbn
+set rc_last [expr {$rc_first + $rc_units - 1}]
+for {set index $rc_first} {$index < $rc_last} {incr index} {
+    link $index [expr {$index + 1}] [expr {($index - $rc_first) % 2 ? "bottom" : "top"}]
+}
+head_down $rc_first $bus_y(ncas)
+via1 [unit_x $rc_first] $bus_y(ncas)
+head_down $rc_last $bus_y(vbn)
+via1 [unit_x $rc_last] $bus_y(vbn)
 
 # Dummy units: both heads on the ring
 foreach index [list 0 [expr {$res_count - 1}]] {
@@ -250,9 +263,9 @@ foreach index [list 0 [expr {$res_count - 1}]] {
     rect m1 [expr {$x - 0.295}] $ring_bottom [expr {$x + 0.295}] $head_top
 }
 
-track $bus_y(nrb)  [unit_x 1] [unit_x 55]
-track $bus_y(ncas) [unit_x 82] $trunk_x(ncas)
-track $bus_y(vbn)  [unit_x 83] $trunk_x(vbn)
+track $bus_y(nrb)  [unit_x 1] [unit_x [lindex $rb_bases end]]
+track $bus_y(ncas) [unit_x $rc_first] $trunk_x(ncas)
+track $bus_y(vbn)  [unit_x $rc_last] $trunk_x(vbn)
 
 # ---------------------------------------------------------------------------
 # nMOS core, 1x and 2x sides
@@ -261,7 +274,7 @@ track $bus_y(vbn)  [unit_x 83] $trunk_x(vbn)
 # Each string of two core units in series is one column, its drain-side
 # unit in the upper row. Every unit is two half-width fingers mirrored about
 # the column's centre, so that the drains meet there. The 1x strings sit in
-# columns 1, 4 and 7 of nine, so both sides share one centroid; a dummy
+# columns 2, 7 and 12 of fifteen, so both sides share one centroid; a dummy
 # finger closes each row.
 
 # The generator draws a 0.825 finger as 0.83, so 0.83 is given outright.
@@ -282,12 +295,12 @@ array set n_track [list \
     vbn   [expr {$n_top + 1.7}] \
     x2    [expr {$n_top + 2.5}]]
 
-set columns {MN2A MN1A MN2B MN2C MN1B MN2D MN2E MN1C MN2F}
+set columns {MN2A MN2B MN1A MN2C MN2D MN2E MN2F MN1B MN2G MN2H MN2I MN2J MN1C MN2K MN2L}
 
 foreach row {bottom top} {
     set cy $row_cy($row)
     transistor nfet_01v8 ND_${row}_left  $centre $cy $half_w $core_l 0
-    transistor nfet_01v8 ND_${row}_right [expr {$centre + $finger * 19}] $cy $half_w $core_l 1
+    transistor nfet_01v8 ND_${row}_right [expr {$centre + $finger * (2 * [llength $columns] + 1)}] $cy $half_w $core_l 1
     tie_dummy ND_${row}_left $n_track(vss)
     tie_dummy ND_${row}_right $n_track(vss)
 }
@@ -342,8 +355,10 @@ set x2_left [expr {[lindex [lsort -real $reach(x2)] 0] - 0.3}]
 # ---------------------------------------------------------------------------
 
 # Each string of two mirror units is one column with its cascode unit
-# below it, so the 1x and 2x columns (ABBAABBA) carry their cascodes along.
-# Every unit is W 8 / L 4; the W 32 cascodes are four units in parallel.
+# below it, so the 1x and 2x columns carry their cascodes along. Five
+# strings a side have no mirror-symmetric order, so a dummy column sits in
+# the middle and the order ABBAA-BBABA puts both centroids on it. Every
+# unit is W 8 / L 4; the W 40 cascodes are five units in parallel.
 set p_pitch 5.0
 set p_first 5.0
 set p_base  31.1
@@ -359,11 +374,11 @@ array set p_track [list \
     vbp_high  [expr {$p_base + 17.2}] \
     vdd       [expr {$p_base + 27.2}]]
 
-set p_columns {1A 2A 2B 1B 1C 2C 2D 1D}
+set p_columns {1A 2A 2B 1B 1C D 2C 2D 1D 2E 1E}
 
 # Dummy columns: the strips from the lowest unit up to vdd run through the
 # terminals of the two units above it
-foreach {column tag} {0 left 9 right} {
+foreach {column tag} {0 left 6 middle 12 right} {
     set cx [expr {$p_first + $column * $p_pitch}]
     foreach row {cascode mirror1 mirror2} {
         transistor pfet_01v8 PD_${row}_$tag $cx $p_cy($row) 8 4 0
@@ -371,8 +386,12 @@ foreach {column tag} {0 left 9 right} {
     tie_dummy PD_cascode_$tag $p_track(vdd)
 }
 
-set column 1
+set column 0
 foreach string $p_columns {
+    incr column
+    if {$string eq "D"} {
+        continue
+    }
     set cx [expr {$p_first + $column * $p_pitch}]
     set side [string index $string 0]
     set letter [string index $string 1]
@@ -402,7 +421,6 @@ foreach string $p_columns {
     lappend reach(mid$side) $dev($lower,d) $dev($cascode,s)
     lappend reach(pgate) $dev($upper,g)
     lappend reach(p$side) $dev($cascode,d)
-    incr column
 }
 
 foreach side {1 2} {
@@ -418,8 +436,8 @@ track $p_track(vcasp)    $p_left $trunk_x(vcasp)
 track $p_track(ncas)     [expr {[lindex [lsort -real $reach(p1)] 0] - 0.3}] $trunk_x(ncas)
 track $p_track(vbp_drain) [expr {[lindex [lsort -real $reach(p2)] 0] - 0.3}] $trunk_x(vbp)
 
-# The three vbp tracks of the block meet on one trunk between columns 4 and 5
-set x [expr {$p_first + 4.5 * $p_pitch}]
+# The three vbp tracks of the block meet on one trunk over the middle dummy
+set x [expr {$p_first + 6 * $p_pitch}]
 trunk $x $p_track(vbp_drain) $p_track(vbp_high)
 foreach y [list $p_track(vbp_drain) $p_track(vbp_low) $p_track(vbp_high)] {
     via2 $x $y
@@ -431,8 +449,8 @@ foreach y [list $p_track(vbp_drain) $p_track(vbp_low) $p_track(vbp_high)] {
 
 # MSU in the mirror's middle row, MW1 in its upper row, both sourced from
 # the vdd track. Each reaches its trunk on a short metal2 stub.
-transistor pfet_01v8 MSU 57.5 $p_cy(mirror1) 0.42 8 0
-transistor pfet_01v8 MW1 56.5 $p_cy(mirror2) 1.3 4 0
+transistor pfet_01v8 MSU 72.5 $p_cy(mirror1) 0.42 8 0
+transistor pfet_01v8 MW1 71.5 $p_cy(mirror2) 1.3 4 0
 
 set stub(vbn)   [expr {$p_cy(mirror1) - 1.4}]
 set stub(kick)  [expr {$p_cy(mirror1) - 2.2}]
@@ -455,7 +473,7 @@ track $p_track(vdd) 1.0 [expr {$dev(MW1,s) + 0.3}]
 
 # n-well and its tap ring, tied to vdd
 set well_left   0.5
-set well_right  63.5
+set well_right  78.5
 set well_bottom [expr {$p_base - 8.1}]
 set well_top    [expr {$p_base + 29.2}]
 rect nwell $well_left $well_bottom $well_right $well_top
@@ -468,17 +486,18 @@ via1 [expr {$well_left + 0.5}] $p_track(vdd)
 tap_strip nsd nsc [expr {$well_left + 0.5}] [expr {$well_right - 0.5}] [expr {$p_base + 16.6}]
 
 # ---------------------------------------------------------------------------
-# Low-VT cascodes of the 2x side
+# Cascodes of the 2x side
 # ---------------------------------------------------------------------------
 
-# Ten W 3.3 / L 6 fingers, mirrored in pairs, sources down to x2
-set c_first  72.0
+# Twelve W 3.3 / L 1 fingers, mirrored in pairs, sources down to x2
+set c_first  87.0
+set c_pitch  2.0
 set c_cy     [expr {24.7 + 1.78}]
 set c_track(ncas) 23.5
 set c_track(vbp)  29.0
-for {set k 0} {$k < 10} {incr k} {
+for {set k 0} {$k < 12} {incr k} {
     set name MNC2_$k
-    transistor nfet_01v8_lvt $name [expr {$c_first + $k * $finger + $centre}] $c_cy 3.3 6 [expr {$k % 2}]
+    transistor nfet_01v8 $name [expr {$c_first + $k * $c_pitch + 0.5}] $c_cy 3.3 1 [expr {$k % 2}]
     to_track $name s $n_track(x2)
     to_track $name d $c_track(vbp)
     to_track $name g $c_track(ncas)
@@ -486,23 +505,22 @@ for {set k 0} {$k < 10} {incr k} {
 }
 set x2_right [expr {[lindex [lsort -real $reach(x2)] end] + 0.3}]
 track $n_track(x2)    $x2_left $x2_right
-track $c_track(ncas)  $trunk_x(ncas) [expr {$dev(MNC2_9,g) + 0.3}]
-track $c_track(vbp)   $trunk_x(vbp) $x2_right
+track $c_track(ncas)  $trunk_x(ncas) [expr {$dev(MNC2_11,g) + 0.3}]
 
 # ---------------------------------------------------------------------------
 # Start-up and cascode gate sink
 # ---------------------------------------------------------------------------
 
-# MNW is one core unit at vbn, its fingers mirrored about a shared drain;
+# MNW is W 1.32 / L 6 at vbn, its fingers mirrored about a shared drain;
 # MSD, MSK and MSKC are W 1 / L 1 switches.
 set s_cy 32.4
 array set s_track {vbp 29.0 kick_gate 29.8 vbn 30.6 vss 33.8 vcasp 34.6 kick 35.4}
 
-transistor nfet_01v8 MNW_left  [expr {$c_first + $centre}] $s_cy $half_w $core_l 0
-transistor nfet_01v8 MNW_right [expr {$c_first + $finger + $centre}] $s_cy $half_w $core_l 1
-transistor nfet_01v8 MSD  89.0 $s_cy 1 1 0
-transistor nfet_01v8 MSK  92.5 $s_cy 1 1 0
-transistor nfet_01v8 MSKC 96.0 $s_cy 1 1 0
+transistor nfet_01v8 MNW_left  [expr {$c_first + $centre}] $s_cy 0.66 $core_l 0
+transistor nfet_01v8 MNW_right [expr {$c_first + $finger + $centre}] $s_cy 0.66 $core_l 1
+transistor nfet_01v8 MSD  104.0 $s_cy 1 1 0
+transistor nfet_01v8 MSK  107.5 $s_cy 1 1 0
+transistor nfet_01v8 MSKC 111.0 $s_cy 1 1 0
 
 foreach name {MNW_left MNW_right} {
     to_track $name d $s_track(vcasp)
@@ -525,6 +543,9 @@ track $s_track(vcasp)     $trunk_x(vcasp) [expr {$dev(MSKC,d) + 0.3}]
 track $s_track(kick)      $trunk_x(kick)  [expr {$dev(MSD,d) + 0.3}]
 track $s_track(vss)       [expr {$dev(MNW_left,s) - 0.3}] $ring_right
 via1 $ring_right $s_track(vss)
+
+# vbp shared by the cascodes' drains and MSK
+track $c_track(vbp) $trunk_x(vbp) [expr {max($x2_right, $dev(MSK,d) + 0.3)}]
 
 # ---------------------------------------------------------------------------
 # Trunks between the blocks
@@ -555,7 +576,7 @@ ring psd psc $ring_left $ring_bottom $ring_right $ring_top
 # Strips below the nMOS core and above the start-up row, so every
 # n-diffusion lies within 15 um of a p-tap
 tap_strip psd psc $ring_left $ring_right 14.1
-tap_strip psd psc 70.5 $ring_right 36.3
+tap_strip psd psc 85.5 $ring_right 36.3
 
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order, and the nets that benches probe
@@ -574,6 +595,8 @@ port_label vcasp m2 [expr {$p_right + 1.0}] $p_track(vcasp) 4
 net_label vbn  m2 40.0 $n_track(gate2)
 net_label ncas m2 [expr {$p_right + 1.0}] $p_track(ncas)
 net_label kick m2 [expr {$dev(MSD,d) - 1.0}] $s_track(kick)
+net_label nrb  m2 40.0 $n_track(nrb)
+net_label x2   m2 40.0 $n_track(x2)
 
 # ---------------------------------------------------------------------------
 # Output
