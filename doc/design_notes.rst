@@ -306,3 +306,49 @@ Q then falls at every code alike (Q over the 32 codes moves by 1.9%, qcodes at
 tt), while the trimmed Q drops to 2.62 (trim, tt). The planted fault
 c2_lsb_short is therefore caught by q_trimmed, and the model's fitted C2
 step over C1 step shows the slip.
+
+28 Bias core offset against the drop across R_B
+===============================================
+
+The beta multiplier held 60 mV across R_B at K = 2 (2·IBIAS at tt), and the
+threshold offsets of its two sides acted directly against it. The pMOS mirror
+was the largest part, because a current error between its sides moves the
+loop as an offset does, and the 2x side's offset also reaches every source
+through vbp. `make mismatch` at tt gave σ of Q of 8.38% at code 0 and 8.92% at
+code 31, of which 4.9% came from the bias core (pMOS 3.08% and 2.52%, nMOS
+2.32% and 1.57%, R_B 0.46%). One-sigma steps on each bias device gave σ of
+IBIAS of 2.77% (bias_margins deck at tt, a scratch run outside the benches).
+
+K = 4 doubles the drop across R_B, but gm·R_B then falls faster with the
+inversion level. With the 1x side at 4/3 of the core's density, Q at code 12
+rose 10.7% from tt to ss_cold against 5.6% at K = 2 (section, schematic
+bias). A 1x side at twice the core's density (2 × 2 units) held the drift,
+but put the 2x stack and its low-VT cascode 1 and 64 mV under VDSAT at
+ss_hot_lowrc. Fix: each side runs at 2.5·IBIAS with five pMOS strings, which
+puts the 1x side at 5/3 of the core's density, and R_B is three strings of
+39.5 units. The bias now holds 117 mV across R_B at tt and its own gm·R_B
+drifts from −3.45% to +3.13% over the 60 crossings (bias_margins) against
+−2.46% to +1.71% at K = 2. The core unit's gm against the denser bias unit
+takes that up, and Q at code 12 on the extracted core and bias spans −26.8%
+to +10.2% of its tt value over the crossings, as before (section, outside
+CI). The bias core's share of σ of Q falls to 2.75% and 2.86%, for 7.35% and
+7.96% in all (`make mismatch`), and σ of IBIAS falls to 1.53%. The supply
+current rises by 1.4 uA to 26.3 uA (supply, tt).
+
+At 5/3 the low-VT W 6.6 / L 6 cascode of the 2x side ran 30 mV under VDSAT
+at ss_hot_lowrc, where it needed 0.12 V at 5.5 uA. Fix: six standard-VT
+W 6.6 / L 1 devices in weak inversion (0.07 V) on a lift of six resistor
+units. A low-VT L 1 cascode would have needed ncas below vbn, while the
+standard device's threshold follows the bias core's, so the lift sets the
+stack's VDS at every corner. The least margin is 5.8 mV at ss_hot_lowrc
+against 6.9 mV before (bias_margins).
+
+MNW, one core unit at vbn, carried 5/3·IBIAS at the new density. vcasp fell,
+and the amp source's margin at ss_hot_lowrc went from 42 mV to 20 mV (core).
+Fix: MNW W 1.32 um, which feeds 4/3·IBIAS as before (49 mV).
+
+The section benches then lost their operating point at ss_cold. Newton,
+gmin and source stepping all failed, the transient fallback ended early, and
+Q read 3.66 in place of 4.66 (section, K = 4 at 4/3 of the core's
+density). Fix: the working-state nodesets include nrb and x2, which the
+layout labels so that they survive extraction.

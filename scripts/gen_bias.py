@@ -188,10 +188,9 @@ def bias_sheet():
                       ("MC2", "pfet_01v8", cascode, "vbp", "vcasp", "mid2", "vdd")])
 
     sheet.string("RC", RC_UNITS, "ncas", "vbn", "cascode gate lift",
-                 "6 units at 2.5 IBIAS lift ncas above vbn. The lift follows "
-                 "IBIAS times R, as the 2x stack's VDSAT does,\nand splits the "
-                 "room under vbp between the stack and its cascode (both over "
-                 "VDSAT at 1.62 V and 85 C, low R)")
+                 "6 units at 2.5 IBIAS lift ncas above vbn and split the room "
+                 "under vbp between the 2x stack and its cascode,\nboth over "
+                 "VDSAT at 1.62 V and 85 C with low R")
     sheet.composite("MN1", "nfet_01v8", NMOS_UNIT, N_1X_PAR, BIAS_SERIES, "vbn", "vbn",
                     "vss", "vss", "nMOS 1x side",
                     "2 x 3 core units: W/L of 1.5 units at 2.5 IBIAS, 5/3 of the "
