@@ -332,8 +332,12 @@ drifts from −3.45% to +3.13% over the 60 crossings (bias_margins) against
 takes that up, and Q at code 12 on the extracted core and bias spans −26.8%
 to +10.2% of its tt value over the crossings, as before (section, outside
 CI). The bias core's share of σ of Q falls to 2.75% and 2.86%, for 7.35% and
-7.96% in all (`make mismatch`), and σ of IBIAS falls to 1.53%. The supply
-current rises by 1.4 uA to 26.3 uA (supply, tt).
+7.96% in all (`make mismatch`), and σ of IBIAS falls to 1.53%. Over 60
+fixed-seed draws at tt (step_ends, outside CI) σ/mean of Q moves only from
+8.12% and 8.77% to 7.94% and 8.70%. The pair's draws differ between the
+two runs and its 6.8% dominates them, and 60 draws estimate σ only within
+about 9%, so they cannot resolve the change. The
+supply current rises by 1.4 uA to 26.3 uA (supply, tt).
 
 At 5/3 the low-VT W 6.6 / L 6 cascode of the 2x side ran 30 mV under VDSAT
 at ss_hot_lowrc, where it needed 0.12 V at 5.5 uA. Fix: six standard-VT
