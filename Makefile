@@ -24,7 +24,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 DRAWN     = pisplit_core pisplit_bias
 LAYOUTS   = $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists generated layout layout-png section plots mismatch model corner-files test check crossings clean
+.PHONY: q-mismatch all netlists generated layout layout-png section plots mismatch model corner-files test check crossings clean
 
 # ---------------------------------------------------------------------------
 # Netlists
@@ -136,7 +136,12 @@ crossings: netlists generated layout
 
 build/gen/crossings.toml: scripts/gen_crossings.py
 	@mkdir -p build/gen
-	$(PYTHON) scripts/gen_crossings.py --out $@
+	$(PYTHON) scripts/gen_crossings.py --out $@ --sweep build/gen/q_mismatch.toml
+
+# Q after both trims over 20 fixed-seed draws at four extreme crossings, with
+# 10 Mohm and 1 Gohm sources: 168 trim runs, too long for CI
+q-mismatch: netlists generated layout
+	$(SIGNOFF) run sweeps/q_mismatch.toml
 
 clean:
 	rm -rf build

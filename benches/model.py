@@ -358,8 +358,7 @@ xbias    vdd 0 vbp vcasp pisplit_bias
 xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
 +        pisplit_sources
 xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
-xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate q3 q2 q1 q0 pisplit_qtrim
-xqword   q3 q2 q1 q0 0 pisplit_qword code=8 level={{vdd}}
+xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate qtrim3 qtrim2 qtrim1 qtrim0 pisplit_qtrim
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
 vholdin  in 0 dc {in_v} ac 0

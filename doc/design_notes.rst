@@ -356,3 +356,79 @@ gmin and source stepping all failed, the transient fallback ended early, and
 Q read 3.66 in place of 4.66 (section, K = 4 at 4/3 of the core's
 density). Fix: the working-state nodesets include nrb and x2, which the
 layout labels so that they survive extraction.
+
+29 Pair drains at the output levels
+===================================
+
+M2B drained into `in` (0.61 to 0.81 V) and M2A into `outpa` (0.86 to 1.08 V),
+while M1A sat as a plain diode at `amp`. The pair's units therefore ran at
+different VDS, B held was 1.958 to 1.966 over the five corners, and R1 sat at
+2.23·R2 to make up for it (core bench). Fix: each of the six units drains
+through its own cascode at `vcasn`, M1A as a cascoded diode, so the six
+drains sit within a few millivolts of one level. B held is 1.980 to 1.993 and
+OUTPB over OUTPA 1.997 to 1.999 at all 60 crossings (core, work on the
+cascoded core before the Q word).
+
+A fixed `vcasn`, a tap on the string that lifts vret, doubled THD at tt to
+1.69%. The tail swings about ±45 mV with `amp` while the inner drains stay
+put, so the pair's VDS moved across its saturation edge. `vcasn` is now built
+on the tail itself (a diode copy of the cascode over 78 resistor units, fed
+by a pMOS composite at IBIAS and returned by a seventh tail unit), so the
+pair's VDS stays near 0.27 V at tt. A cascoded feed for that diode fell into
+triode at ss_hot_lowrc, where `vcasn` reaches 1.32 V on a 1.62 V supply, and
+its conductance seen from the tail took B to 1.966, so the feed has no
+cascode.
+
+30 B low at the hot crossings
+=============================
+
+With the cascodes in place, B at the 85 C crossings fell to 1.941 and
+trimmed Q to 2.85, because the tail sat at 0.22 V and its cascode had 12 mV
+of margin. Fix: the level clamp MCL narrowed from W 40 to W 20, which lifts
+the tail about 25 mV at 85 C. B held at the 60 crossings then runs 1.973 to
+1.994 (core). With an ideal tail ss_hot_lowrc reaches 1.990, so the tail sink
+and the `vcasn` feed's conductance hold the rest.
+
+31 Count ratios that the corners moved
+======================================
+
+The Q word's steps are a finger count over M2A's cascode. With the main part
+drawn as one multi-finger device, OUTPB over OUTPA reached 1.965 at ff_cold,
+because the kit's corner shifts depend on a device's total width: per
+finger, a 157-finger W 78.5 device carried 0.64 (sf) to 1.63 (fs) times the
+current of a lone W 0.5 finger, against 1 at tt. Fix: every cascode finger of M2A and M2B is
+its own single-finger instance, so the ratios hold at every corner.
+
+A wide L 4 to L 6 cascode for M2B put about 0.4 pF on `in`, and Q then moved
+−10% and +9% over the f0 codes. M2B's cascode stays at L 1 in 45 fingers,
+and only M2A's is long (172 fingers of W 0.42 / L 8), which brings its
+inner drain within 12 mV of the others. W 0.5 / L 6 fingers had sat 16 mV
+high and moved OUTPB over OUTPA by −0.3% to −1.7%.
+
+32 The Q word shunts R1
+=======================
+
+A steered finger's drain sits on `in` without a cascode under it, so about
+22 LSB of current bring their drain conductance to `in`. OUTPB's
+conductance times R1 rose from 0.001 to 0.015 to 0.042 over the corners
+(core, Q code 8), and R1 went up five units to 136 to hold Q at tt. The share
+still moves with the corner, and a lasting cure needs more room between
+`in` and the inner drains than the 0.14 V left at ss_cold.
+
+33 Analyses after a transient operating point
+=============================================
+
+An analysis that followed an operating point taken from the ramped
+transient, without a reset, started from a zero supply in ngspice and
+returned zeros. The qword bench resets before each analysis. The step
+benches run their transient after the operating point without a reset and
+are watched for this at the cold corners.
+
+34 Duplicate cell names in the core layout
+==========================================
+
+Naming each cascode cell after its device, with two halves per device, made
+Magic keep one cell per name, and LVS saw MC1A at W 10. The halves are named
+with a left and right suffix. MC2A's 8 um gate also sat 0.2 um above the
+vcasn poly bus, under the 0.21 um poly spacing, so its link down to the bus
+is as wide as the gate is long.

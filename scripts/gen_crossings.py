@@ -16,7 +16,7 @@ RULE = "# " + "-" * 75
 
 # sf, low R and C, 85 C, 1.98 V; sf, high R and C, -40 C, 1.62 V; ss_cold;
 # ss_hot_lowrc
-MISMATCH_CROSSINGS = '["sf_lo_85c_1v98", "sf_hi_m40c_1v62", "ss_hi_m40c_1v62", "ss_lo_85c_1v62"]'
+MISMATCH_CROSSINGS = ("sf_lo_85c_1v98", "sf_hi_m40c_1v62", "ss_hi_m40c_1v62", "ss_lo_85c_1v62")
 
 HEAD = f"""{RULE}
 # crossings.toml          trims, start-up and core ratio over the crossings
@@ -152,21 +152,6 @@ max     = 4.4
 stretch = true
 about   = "quality factor after both trims, design target"
 
-# Each draw reruns both trims, about 4 s, so the draws run at the four
-# crossings where Q under mismatch was found furthest from 4 and the Q word
-# has the most to correct. The 1 Gohm source is the almost open interstage
-# that a second section sees.
-[[spec]]
-name    = "q_trimmed_mismatch"
-figure  = "trim.q"
-min     = 3.6
-max     = 4.4
-samples = 20
-corners = {MISMATCH_CROSSINGS}
-reason  = "the crossings with the widest Q under mismatch before the Q trim: sf, low R and C, 85 C, 1.98 V (Q lowest); sf, high R and C, -40 C, 1.62 V and ss_cold (sigma of Q highest); ss_hot_lowrc (a locked corner, Q low)"
-at      = {{ rsrc_mohm = [10, 1000] }}
-about   = "quality factor after both trims, every one of 20 fixed-seed mismatch draws, 10 Mohm and 1 Gohm sources"
-
 {RULE}
 # Generated view
 {RULE}
@@ -174,6 +159,10 @@ about   = "quality factor after both trims, every one of 20 fixed-seed mismatch 
 [[rebuilt]]
 committed = "signoff/crossings.toml"
 built     = "build/gen/crossings.toml"
+
+[[rebuilt]]
+committed = "sweeps/q_mismatch.toml"
+built     = "build/gen/q_mismatch.toml"
 
 {RULE}
 # Crossings: five MOS corners, res and cap low, typical and high, -40 and
@@ -200,6 +189,46 @@ def configuration():
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------------------
+# Mismatch sweep
+# ---------------------------------------------------------------------------
+
+# Each draw reruns both trims, up to two minutes at the cold crossings, so the
+# 168 runs take well over CI's budget and run as `make q-mismatch`.
+SWEEP_ROW = """# The draws run at the four crossings where Q under mismatch was found
+# furthest from 4 and the Q word has the most to correct. The 1 Gohm source
+# is the almost open interstage that a second section sees.
+[[spec]]
+name    = "q_trimmed_mismatch"
+figure  = "trim.q"
+min     = 3.6
+max     = 4.4
+samples = 20
+corners = [{names}]
+reason  = "the crossings with the widest Q under mismatch before the Q trim: sf, low R and C, 85 C, 1.98 V (Q lowest); sf, high R and C, -40 C, 1.62 V and ss_cold (sigma of Q highest); ss_hot_lowrc (a locked corner, Q low)"
+at      = {{ rsrc_mohm = [10, 1000] }}
+about   = "quality factor after both trims, every one of 20 fixed-seed mismatch draws, 10 Mohm and 1 Gohm sources"
+
+"""
+
+
+def sweep():
+    head = HEAD.split("{RULE}\n# Generated view".replace("{RULE}", RULE))[0]
+    head = head.replace("# crossings.toml          trims, start-up and core ratio over the crossings",
+                        "# q_mismatch.toml         Q after both trims under mismatch")
+    head = head.split("[[bench]]\nname = \"startup\"")[0]
+    keep = head.split(f"{RULE}\n# Rows, the specification's limits at every crossing")[0]
+    names = ", ".join(f'"{name}"' for name in MISMATCH_CROSSINGS)
+    lines = [keep.rstrip("\n"), "", RULE, "# Rows", RULE, "",
+             SWEEP_ROW.format(names=names).rstrip("\n")]
+    for process, passive, temp, vdd in itertools.product(
+            PROCESSES, PASSIVES, TEMPERATURES, SUPPLIES):
+        block = corner(process, passive, temp, vdd)
+        if block[2].split('"')[1] in MISMATCH_CROSSINGS:
+            lines += block
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Write the corner crossing configuration.")
@@ -207,9 +236,15 @@ def main():
                         default=Path(__file__).resolve().parent.parent
                         / "signoff" / "crossings.toml",
                         help="output file (default: signoff/crossings.toml)")
+    parser.add_argument("--sweep", type=Path,
+                        help="also write the mismatch sweep configuration here")
     args = parser.parse_args()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(configuration())
+    if args.sweep:
+        args.sweep.parent.mkdir(parents=True, exist_ok=True)
+        args.sweep.write_text(sweep())
+        print(f"{args.sweep}: {len(MISMATCH_CROSSINGS)} crossings")
     count = len(PROCESSES) * len(PASSIVES) * len(TEMPERATURES) * len(SUPPLIES)
     print(f"{args.out}: {count} crossings")
 
