@@ -19,6 +19,17 @@ that name the model bench or the bias_margins bench come from
 `signoff sim` of that bench on the revision that draws the bias and carries
 the model, with the core and the bias extracted.
 
+The section as built against the specification was then run and read
+again, at the crossings and under mismatch draws, which gave R22 to R29, and
+the plan beyond the specification was read, which gave R30 to R34. The
+mechanism proposed for the Q word and the equal pair drains was handed,
+with the specification and the plan, to a reviewer who had no part in it
+and who worked by hand calculation and short ngspice runs of its own on the
+schematics (Q1 to Q7). Figures in the rows R22 to R29 and Q1 to Q7 name the
+bench and branch of work that gave them; "schematic" there means that the
+sources, R1, the arrays and the Q word's block are schematics while the core
+and the bias are extracted, unless a row says otherwise.
+
 1 Findings
 ==========
 
@@ -241,3 +252,181 @@ the model, with the core and the bias extracted.
        with a 1 Gohm source at every corner (3.60 to 4.92), and the trim
        bench prints Q at 10, 100 and 1000 Mohm.
      - q_source_res; trim bench
+   * - R22
+     - serious
+     - Q held only at each corner's nominal draw. Over 100 draws at sf, low R
+       and C, 85 C, 1.98 V (code 22) 28 had Q under 3.0, at sf, high R and C,
+       −40 C, 1.62 V σ/mean was 15.2%, and 52 of 300 draws at the six extreme
+       crossings fell outside 3.0 to 5.5.
+     - The repairs of R23 and R25, then a 4-bit Q word that the host trims
+       like f0 (Q codes 4 and 12, 1/Q fitted linear in the code, nearest to
+       4). At sf, high R and C, −40 C, 1.62 V all 40 draws (20 with a 10 Mohm
+       and 20 with a 1 Gohm source) end within 3.91 to 4.07 after both trims
+       (trim, 20 samples). The other three extreme crossings are not yet run
+       over the draws, and at sf, low R and C, 85 C, 1.98 V the word does not
+       reach Q 3.6 on the nominal part.
+     - q_trimmed_mismatch in sweeps/q_mismatch.toml (make q-mismatch, outside
+       CI for its run time); pending
+   * - R23
+     - serious
+     - M2B drained into in and M2A into outpa, so B was 1.958 to 1.966 held
+       and 1.926 to 1.937 into R1, OUTPB over OUTPA read 1.9802 at fs, high R
+       and C, −40 C, 1.62 V, and R1 sat at 2.23·R2.
+     - Every pair unit drains through its own cascode at vcasn, which is
+       built on the tail. Before the Q word OUTPB over OUTPA was 1.997 to
+       1.999 over the 60 crossings and B held 1.980 to 1.993 at the five
+       corners (core). With the word at Q code 8 the ratio is 1.987 to 2.015
+       at the five corners (core, schematic Q word). B held stays low at the
+       85 C crossings, 1.973 at its worst, from the tail sink and vcasn's
+       feed.
+     - core bench in signoff/crossings.toml (core_ratio, core_ratio_target as
+       a stretch row)
+   * - R24
+     - serious
+     - THD of 1.00% and 1.10% at ss_hot and ss_hot_lowrc on transistors
+       against 0.68% and 0.46% from the model, the thd and noise benches at
+       code 12, and the amp source and tail with 44 mV and 20 to 34 mV of
+       margin.
+     - thd and noise run at the codes both trims pick and print at every
+       corner (outpa_thd_corners, stretch). The model adds the swing at in
+       and prints the amp curve alone beside it, and its scope (OUTPA's and
+       OUTM's own swings, the sources' and switches' compliance are outside
+       it) stands in its docstring and the datasheet. The margins beyond the
+       swing are not met at ss_hot_lowrc (amp source −123 mV, tail −3 mV,
+       core bench).
+     - trimmed thd and noise benches, outpa_thd_corners; model bench thd_pct;
+       headroom_budgets in signoff/pending
+   * - R25
+     - moderate
+     - Five hot, high R and C crossings took code 0.
+     - Fixed part of 24 LSB in place of 26. The crossings take codes 1 to 28
+       with the cascoded core and the Q word (trim over the 60 crossings in
+       CI).
+     - trim bench code and clamped, signoff/crossings.toml
+   * - R26
+     - serious
+     - Plain make on a fresh clone stopped for want of the bias layout.
+     - The section, plots and mismatch targets build the layout first.
+     - make on a fresh clone (CI runs make clean, then the targets)
+   * - R27
+     - moderate
+     - A user's deck stopped on nfet_01v8_lvt without ngbehavior=hsa, and the
+       views a user integrates were missing.
+     - The README gives the models line and ngbehavior=hsa. The symbol, the
+       include of the leaves, the export and the user deck are pending with
+       the drawn section.
+     - README; drawn_section in signoff/pending
+   * - R28
+     - moderate
+     - A pending row blamed the sign-off for a concurrent run that was not
+       reproduced.
+     - The row is removed.
+     - signoff/pending
+   * - R29
+     - moderate
+     - The core bench's operating point converged only by ngspice's transient
+       fallback.
+     - Nodesets that follow vdd and the levels of both copies. Every core run
+       at the five corners and the 60 crossings converges with no gmin or
+       source stepping and no transient operating point (core, logs).
+     - core bench logs, signoff/pisplit_core.toml
+   * - R30
+     - serious
+     - A two-code trim of a cascade's second section on the cascade's output
+       picks the wrong code.
+     - Trim B from the ratio of its output to A's. Pending: the cascade is
+       not built.
+     - pending
+   * - R31
+     - serious
+     - Flat tuning needs 2.56:1 of span against the arrays' 2.2:1.
+     - A mode input that moves about 3.5 LSB between the sections. Pending:
+       the cascade is not built.
+     - pending
+   * - R32
+     - serious
+     - B in a cascade sees an almost open source, and Q rises 8% to 14.5%
+       from 10 Mohm to 1 Gohm.
+     - Q after both trims is held with 10 Mohm and 1 Gohm sources
+       (q_trimmed_mismatch), and B's own Q word trims it on its interstage.
+       The cascade is pending.
+     - q_trimmed_mismatch; pending
+   * - R33
+     - serious
+     - Extracting the 634 MIM units in every configuration that lists them
+       would add 20 to 30 minutes to CI.
+     - The arrays are to be extracted in their own configuration and the
+       whole section's only, after one timed extraction. Pending: the arrays
+       are not drawn.
+     - drawn_caps in signoff/pending
+   * - R34
+     - moderate
+     - Ideal wire loads and per-unit estimates would fail the whole section's
+       LVS.
+     - The generators are to write estimates only while a block is a
+       schematic. Pending with the drawn arrays and section.
+     - drawn_caps, drawn_section in signoff/pending
+   * - Q1
+     - serious
+     - p segments of the proposed p-side pool run in deep weak inversion at
+       ss_hot_lowrc (vcasp 0.198 V, outpa 1.087 V). With L 1 segments 155 nA
+       entered in and 40 nA flowed back out of outpa, against 62 and 54 nA
+       (reviewer's run).
+     - No p pool. The current drawn from in is held by an n-type DC pool, a
+       copy of one tail unit whose 15 LSB of the same cascode fingers are
+       steered the other way.
+     - qword bench (in moved over the Q codes, 1.5 to 2.3 mV)
+   * - Q2
+     - serious
+     - n and p LSBs did not track over the corners (n 0.73 to 1.35 and p 0.61
+       to 1.81 of tt), so in would move 30 to 32 mV over the codes at fs, −40
+       C and sf, 85 C (reviewer's runs and hand calculation).
+     - Both pools are n-type copies with the same fingers at the same
+       density, so their LSBs match at every corner. in moves 1.5 to 2.3 mV
+       over the 16 codes at the five corners and two extreme crossings
+       (qword, schematic).
+     - qword bench
+   * - Q3
+     - serious
+     - At Q code 15 with the LSB grown ×1.35 at ff_cold, a +3σ draw and a 1
+       Gohm source left 0.05% of B of damping margin (hand calculation).
+     - The LSB is a count of identical single-finger cascodes (1 in 172 of
+       M2A's), and its step in 1/Q stays within ±5% over the corners. Step
+       decay at Q code 15 over 20 draws at tt is 0.002 to 0.180 (step_ends),
+       and a step at Q code 15 with a 1 Gohm source at sf, high R and C, −40
+       C, 1.62 V decays (0.084, Q 7.38, scratch deck). That case over 20
+       draws is not yet run on the final design.
+     - step and step_ends at Q code 15; the 1 Gohm draw case pending with
+       q_mismatch_sweep
+   * - Q4
+     - moderate
+     - An inner drain at tail + 0.2 V leaves the pair in triode when hot
+       (pair VDSAT 0.298 V at ss_hot_lowrc).
+     - vcasn is built on the tail and sets the pair's VDS near 0.27 V at tt.
+       The pair's VDS runs 0.19 to 0.40 V and in clears the inner drains by
+       at least 0.142 V over the crossings (core).
+     - core bench (pair VDS, in less the inner level)
+   * - Q5
+     - moderate
+     - Segments of another geometry than the main cascode give a step of 3.0%
+       to 5.4% of Q over the corners.
+     - Single-finger count ratios. The step in 1/Q is 0.0085 to 0.0095 a code
+       over the corners, which is 3.4% to 4.1% of Q where Q is near 4 and
+       2.35% at sf, low R and C, 85 C, 1.98 V, where Q is 2.74 at code 8
+       (qword, schematic).
+     - qword bench; the trim bench's Q probes
+   * - Q6
+     - moderate
+     - OUTPB over OUTPA moves 0.86% per LSB, and fingers draining to outpa
+       carry more than those to in.
+     - M2A's fingers are W 0.42 / L 8, and M2B's cascode is 45 fingers with
+       one into outpa, which centres the ratio at Q code 8 (1.987 to 2.015 at
+       the five corners, core, schematic Q word). It meets 1.98 to 2.02 but
+       not the ±0.3% target.
+     - core bench at Q code 8; core_ratio_target (stretch)
+   * - Q7
+     - minor
+     - The fixed 8 LSB from xb leave 22 to 25 mV of surplus at in.
+     - The DC pool leaves a constant 7.5 LSB drawn from in, and the vret lift
+       string gains six units to cancel it.
+     - core bench levels
