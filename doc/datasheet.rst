@@ -39,23 +39,37 @@ error in R1/R2 or C2/C1. A constant-gm bias on the same res_high_po unit as
 R1 makes R2 track R1, and C2/C1 is a count of one MIM unit, so Q is set by
 ratios and the trim moves f0 alone.
 
-The section is built of six cells, listed in the table below.
+Q is trimmed too. Each of the six pair units drains through its own cascode,
+so every pair drain sits at one level and B holds near 2 whatever the output
+levels. A static 4-bit Q word steers a binary number of single-finger
+cascodes, out of the 172 that carry M2A's current, between `outpa` and `in`,
+so B moves in steps of about 0.29% and Q in steps of about 4% of itself. The
+host trims f0 first and then Q, in the same two-point way.
+
+The section is built of seven cells, listed in the table below.
 
 +-----------------+--------------------------------------------------------------+-----------+
 | Cell            | Contents                                                     | View      |
 +=================+==============================================================+===========+
-| pisplit_bias    | Constant-gm beta multiplier (K = 2) on res_high_po, cascoded | drawn     |
-|                 | pMOS mirror, low-VT cascodes, cascode-gate branch, start-up  |           |
+| pisplit_bias    | Constant-gm beta multiplier (K = 4, each side at 2.5·IBIAS)  | drawn     |
+|                 | on res_high_po, cascoded pMOS mirror, 2x-side cascodes,      |           |
+|                 | cascode-gate branch, start-up                                |           |
 +-----------------+--------------------------------------------------------------+-----------+
 | pisplit_sources | Cascoded pfet_01v8 IBIAS sources (1, 2, 2 and 4·IBIAS), the  | schematic |
-|                 | 6·IBIAS tail, the vref replica and the vret follower         |           |
+|                 | 7·IBIAS tail, the vref replica, the vret follower and the    |           |
+|                 | vcasn replica built on the tail                              |           |
 +-----------------+--------------------------------------------------------------+-----------+
-| pisplit_core    | Split pair, six nfet_01v8 units of W 1.65 um and L 6 um      | drawn     |
+| pisplit_core    | Split pair, six nfet_01v8 units of W 1.65 um and L 6 um,     | drawn     |
+|                 | each with its own cascode at vcasn (M1A a cascoded diode)    |           |
++-----------------+--------------------------------------------------------------+-----------+
+| pisplit_qtrim   | The Q word: 171 of M2A's and 43 of M2B's cascode fingers,    | schematic |
+|                 | 15 of them steered by qtrim3 to qtrim0, a DC pool that       |           |
+|                 | holds the current drawn from `in`, switches and inverters    |           |
 +-----------------+--------------------------------------------------------------+-----------+
 | pisplit_r1      | R1, 136 res_high_po units of W 0.69 um and L 4.7 um          | schematic |
 +-----------------+--------------------------------------------------------------+-----------+
 | pisplit_c1,     | 5-bit arrays of one cap_mim_m3_1 unit (3.52 um), 4 units per | schematic |
-| pisplit_c2      | LSB in C1 and 7 in C2, a fixed part of 26 LSB, nfet_01v8     |           |
+| pisplit_c2      | LSB in C1 and 7 in C2, a fixed part of 24 LSB, nfet_01v8     |           |
 |                 | switches on the `in` side                                    |           |
 +-----------------+--------------------------------------------------------------+-----------+
 
@@ -86,6 +100,10 @@ them.
 +----------------+-----------+-------------------------+--------------------------------------------+
 | trim4 to trim0 | input     | 0 or vdd, static        | Capacitor code, trim4 the MSB. Code 0      |
 |                |           |                         | gives the highest f0                       |
++----------------+-----------+-------------------------+--------------------------------------------+
+| qtrim3 to      | input     | 0 or vdd, static        | Q code, qtrim3 the MSB. Code 8 is the      |
+| qtrim0         |           |                         | design B of 2, and a higher code gives a   |
+|                |           |                         | higher Q, about 4% a step near Q = 4       |
 +----------------+-----------+-------------------------+--------------------------------------------+
 
 A short, wide next-stage diode (W 5 um, L 0.5 um) pulls OUTPA and OUTM down
@@ -424,13 +442,27 @@ code and corner is written by `make model`
 5 Trim
 ======
 
-The production trim measures f0 at codes 8 and 24, fits
-1/f0 = a + b·code, which is exact for C = C0 + code·ΔC, and picks the code
-nearest 100 kHz, clamped to 0 to 31. A step is 1.8% to 3.8% of f0, so the
-nearest code lands within 1.9%. The arrays span 2.2:1 against an R·C spread
-of 0.705 to 1.365 of nominal over the kit's corners, and the tt point sits
-at code 12 (11 with the drawn bias). The trim bench and the model both run
-this procedure; the code each corner takes is in section 3.
+The host runs two trims, f0 first. With the Q word at code 8 it measures
+f0 at capacitor codes 8 and 24, fits 1/f0 = a + b·code, which is exact for
+C = C0 + code·ΔC, and picks the code nearest 100 kHz, clamped to 0 to 31. A
+step is 1.8% to 3.8% of f0, so the nearest code lands within 1.9%. The
+arrays span 2.2:1 against an R·C spread of 0.705 to 1.365 of nominal over
+the kit's corners. The fixed part of 24 LSB leaves two codes at the high-f0
+end, and the tt point sits at code 11.
+
+At that capacitor code the host then measures Q, from the peak and the two
+−3 dB points, at Q codes 4 and 12. The damping is linear in B and B is
+linear in the Q code, so it fits 1/Q = a + b·code and picks the code
+nearest Q = 4, clamped to 0 to 15. A fit whose Q does not rise by at least
+1% a code is refused, because it cannot come from a working word. If the Q
+code moved f0 by more than half a capacitor step, the capacitor code is
+picked again. The Q word moves f0 by 0.2% to 0.46% over its 16 codes and
+`in` by at most 2.3 mV (qword bench, schematic Q word), far inside half a
+step, so the second pick has not been needed at any corner run.
+
+The trim bench and the model run both procedures. The bench prints both
+codes, both clamps and whether f0 was picked again, and every Q and f0 row
+reads the section after both trims.
 
 6 Model
 =======
@@ -451,9 +483,15 @@ file per corner; `make corner-files` copies them to tests/cases/, and
 - B = B0/(1 + jf/f_B), A = A0/(1 + jf/f_A), from tail and output conductance.
 - i_OUTPA = A·Ya·v_amp; f0 and Q come from the peak and the half-power points
   of the magnitude of i_OUTPA over i_s.
+- B against the Q code: B and OUTPB's admittance at `in` from the held core
+  at every one of the 16 Q codes at 100 kHz.
 - THD: v(amp) = v0 + R·i + k2·i² + k3·i³ fitted over the signal's swing, with
   k2·I²/2 at 2f0 and k3·I³/4 at 3f0 carried to OUTPA as voltages in series
-  with R2.
+  with R2, and the same for the current into `in` against v(in) with OUTPB
+  and its source. OUTPA's and OUTM's own swings, their sources' compliance
+  and the array switches are outside the model, so it reads low where those
+  bind (ss_hot, ss_hot_lowrc). Its figure is printed as thd_pct, with the
+  amp curve alone as thd_amp_pct.
 - Noise: 4kT(1/Rs + 1/R1), the equivalent currents at `in` and `amp`, and
   OUTPA's own source noise, each referred to the input, from `.noise` at
   100 kHz.
@@ -461,9 +499,13 @@ file per corner; `make corner-files` copies them to tests/cases/, and
   and each capacitor array, ΔQ/Q from the fitted model with that block's
   change; groups add in quadrature.
 
-The model's trim takes f0 at codes 8 and 24 from the model, solves for the
-array's offset and step, picks a code, and the bench then simulates the
-section at that code on transistors. Model against transistors on the
+The model runs both trims of section 5 on itself, f0 and then Q, and the
+bench then simulates the section at the model's two codes on transistors.
+The bench also prints Q's sensitivity to B (q_per_b, d ln Q / d ln B), the
+3-sigma spread of Q without the Q trim (q_spread_3sigma_pct, the
+specification's stretch row) and after both trims
+(q_spread_trimmed_3sigma_pct, 200 fixed-seed draws of the one-sigma steps,
+each trimmed). Model against transistors on the
 trimmed f0 is the row model_f0_agreement (2% at most). The same fit predicts
 what the sign-off's corners cannot run: res and cap at opposite corners, at
 −40 and 85 C and 1.62 and 1.98 V, from block simulations under the res
@@ -482,20 +524,23 @@ netlists. The pictures are written by `make layout-png`
 +--------------+-----------------+------------+-------------------------------------------------+
 | Cell         | Size (um)       | Wiring (fF)| Arrangement                                     |
 +==============+=================+============+=================================================+
-| pisplit_core | 100.2 × 9.2     | 53         | One row of twelve half-units, each device's     |
+| pisplit_core | 100.2 × 25.1    | 105        | Pair row of twelve half-units, each device's    |
 |              |                 |            | halves mirrored about the centre, a dummy at    |
-|              |                 |            | each end, tap ring; 12 fF of it at amp          |
+|              |                 |            | each end; a cascode row above it in the same    |
+|              |                 |            | order (M1A and M1B W 10 / L 1 halves, one       |
+|              |                 |            | finger each of M2A's and M2B's cascodes,        |
+|              |                 |            | mirrored dummies), vcasn poly bus, tap ring     |
 +--------------+-----------------+------------+-------------------------------------------------+
-| pisplit_bias | 145.7 × 62.5    | 676        | 1x and 2x nMOS strings common-centroid          |
-|              |                 |            | (B A B B A B B A B) with dummies, pMOS mirror   |
-|              |                 |            | and cascodes in columns ABBAABBA with dummy     |
-|              |                 |            | columns, R_B and RC in one row of 85 units with |
-|              |                 |            | dummy ends, start-up and cascode-gate branch    |
-|              |                 |            | beside them, tap rings and strips               |
+| pisplit_bias | 229.7 × 62.5    | 900        | Fifteen nMOS columns with the 1x strings in     |
+|              |                 |            | columns 2, 7 and 12, five pMOS strings a side   |
+|              |                 |            | about a middle dummy column (ABBAA, dummy,      |
+|              |                 |            | BBABA), R_B and RC in one row of 131 units with |
+|              |                 |            | dummy ends, twelve L 1 cascode fingers,         |
+|              |                 |            | start-up and cascode-gate branch, tap rings     |
 +--------------+-----------------+------------+-------------------------------------------------+
 
-The drawn bias gives IBIAS 0.8% under its schematic at tt (1.281 against
-1.292 uA, core bench), because the generator draws the unit at W 1.66 um.
+The Q word's block, pisplit_qtrim, is not drawn yet, so the sizes above
+leave out the 171 and 43 cascode fingers that it holds.
 
 .. figure:: pisplit_core.png
 

@@ -8,8 +8,10 @@ while Q stays put. The active element is the split nMOS differential pair with
 three current outputs (−2, +1, +2) from "Multiple output CMOS current
 amplifier" (Bulletin of the Polish Academy of Sciences: Technical Sciences,
 vol. 64, no. 2, 2016, sections 2 and 5), moved from the paper's ±0.6 V
-supplies to one 1.8 V supply. The split-pair core and its bias are drawn and
-checked, and every other block is transistors on the schematic.
+supplies to one 1.8 V supply. A static 4-bit Q word steps B, the pair's
+feedback gain, so the host trims Q the way it trims f0. The split-pair core
+and its bias are drawn and checked, and every other block is transistors on
+the schematic.
 
 ```
                  +------------------- OUTPB (+2) -------------------+
@@ -21,6 +23,7 @@ checked, and every other block is transistors on the schematic.
 
  pisplit_bias --> pisplit_sources (pMOS sources, 6 IBIAS tail, vref, vret) --> pisplit_core
  trim4 to trim0 --> switches of both arrays
+ qtrim3 to qtrim0 --> pisplit_qtrim (cascode fingers steered between in and outpa)
 ```
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports with
@@ -74,6 +77,8 @@ listed in signoff/pending). The commands are listed in the table below.
 | `make test` | the pytest tests (measurement code, generators, the model and its bench's helpers) |
 | `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ (CI's test command) |
 | `make crossings` | the crossing sweep alone |
+| `make q-mismatch` | Q after both trims over 20 fixed-seed draws at four extreme crossings with 10 Mohm and 1 Gohm sources (sweeps/q_mismatch.toml), too long for CI |
+| `signoff sim signoff/pisplit.toml qword --corner C --at code=N` | Q, f0 and the level of `in` at every Q code at capacitor code N, a design aid |
 | `make model` | the Python model alone, from the committed corner files in tests/cases/, and doc/model_q.png |
 | `make corner-files` | the model bench at the five corners, copying each corner file to tests/cases/ |
 | `make plots`, `make layout-png` | the curves and the layout pictures in doc/ |
@@ -103,11 +108,12 @@ and the top is hand-written SPICE. The blocks are listed in the table below.
 
 | Cell | Source | Contents |
 | --- | --- | --- |
-| pisplit_bias | xschem/pisplit_bias.sch, written by scripts/gen_bias.py; drawn by layout/pisplit_bias.tcl | Constant-gm beta multiplier, K = 2, each side at 2·IBIAS in composites two units deep (1x side 2 × 3 core units, 2x side 2 × 6, pMOS 2 × 4 per side), R_B of three strings of 25.5 res_high_po units in parallel, low-VT cascodes on the 2x side, cascoded pMOS mirror, cascode gate and a start-up whose leg turns off |
-| pisplit_sources | xschem/pisplit_sources.sch, written by scripts/gen_bias.py | Cascoded pfet_01v8 sources, each IBIAS a 2 × 2 composite of the bias core's pMOS unit (IBIAS into amp, 2·IBIAS into in, 2·IBIAS into outpa, 4·IBIAS into outm), the 6·IBIAS cascoded nfet tail on a three-unit reference, the vref replica with a low-VT clamp, and the vret follower 30 units above vref |
-| pisplit_core | xschem/pisplit_core.sch, drawn by layout/pisplit_core.tcl | Six identical nfet_01v8 units of W 1.65 um and L 6 um in two fingers (M1A, M1B of two, M2A, M2B of two), the bias core's unit |
+| pisplit_bias | xschem/pisplit_bias.sch, written by scripts/gen_bias.py; drawn by layout/pisplit_bias.tcl | Constant-gm beta multiplier, K = 4, each side at 2.5·IBIAS in composites two units deep (1x side 2 × 3 core units, 2x side 2 × 12, pMOS 2 × 5 per side), R_B of three strings of 39.5 res_high_po units in parallel, six W 6.6 / L 1 cascodes on the 2x side on a six-unit lift, cascoded pMOS mirror, cascode gate and a start-up whose leg turns off |
+| pisplit_sources | xschem/pisplit_sources.sch, written by scripts/gen_bias.py | Cascoded pfet_01v8 sources, each IBIAS a 2 × 2 composite of the bias core's pMOS unit (IBIAS into amp, 2·IBIAS into in, 2·IBIAS into outpa, 4·IBIAS into outm), the cascoded nfet tail of seven units on a three-unit reference, the vref replica with a low-VT clamp, the vret follower 36 units above vref, and vcasn, a diode copy of the core's cascode 78 units above the tail |
+| pisplit_core | xschem/pisplit_core.sch, drawn by layout/pisplit_core.tcl | Six identical nfet_01v8 units of W 1.65 um and L 6 um in two fingers (M1A, M1B of two, M2A, M2B of two), the bias core's unit, each draining through its own cascode at vcasn (M1A as a cascoded diode, W 20 / L 1 for M1A and M1B); one finger each of M2A's and M2B's cascodes, whose other fingers sit in pisplit_qtrim |
+| pisplit_qtrim | xschem/pisplit_qtrim.sch, written by scripts/gen_qtrim.py | The Q word: 156 of M2A's single-finger W 0.42 / L 8 cascodes into outpa and 15 steered by qtrim0 to qtrim3 (1, 2, 4 and 8) into in or outpa, 43 of M2B's W 0.87 / L 1 fingers (one into outpa), a DC pool on a copy of one tail unit whose 15 steered fingers run the other way so the current drawn from in is the same at every code, and the gate switches with an inverter per bit |
 | pisplit_r1 | xschem/pisplit_r1.sch, written by scripts/gen_r1.py | R1, 136 res_high_po units of W 0.69 um and L 4.7 um in series |
-| pisplit_c1, pisplit_c2 | spice/pisplit_c1.spice and spice/pisplit_c2.spice, written by scripts/gen_arrays.py | 5-bit binary arrays of one cap_mim_m3_1 unit (3.52 um square), 4 units per LSB in C1 and 7 in C2, a fixed part of 26 LSB and 7 more C2 units, nfet_01v8 switches of 0.55 um per unit on the in side, per-unit parasitics from an extracted unit |
+| pisplit_c1, pisplit_c2 | spice/pisplit_c1.spice and spice/pisplit_c2.spice, written by scripts/gen_arrays.py | 5-bit binary arrays of one cap_mim_m3_1 unit (3.52 um square), 4 units per LSB in C1 and 7 in C2, a fixed part of 24 LSB and 7 more C2 units, nfet_01v8 switches of 0.55 um per unit on the in side, per-unit parasitics from an extracted unit |
 | pisplit | spice/pisplit.spice | The section, with estimated wiring loads at in and amp |
 
 ## 4 Verification
@@ -120,26 +126,27 @@ Every run uses one thread, a fixed seed and `reltol=1e-4`.
 
 | Bench | Kind | Prints | Rows |
 | --- | --- | --- | --- |
-| trim | command, benches/trim.py | f0 at codes 8 and 24, the fitted code, clamped, f0_khz, q, Q at 10, 100 and 1000 Mohm | f0_trimmed, q_trimmed, f0_typical, q_source_cap, q_source_res |
-| model | command, benches/model.py | block simulations into a corner file, the model's fit, f0 and Q at all 32 codes, its trim, the section at the model's code, f0_error_pct, q_error_pct, the Q budget by group, q_spread_3sigma_pct, THD, noise, and Q at res against cap | model_f0_agreement, q_spread_3sigma (stretch) |
+| trim | command, benches/trim.py | f0 at codes 8 and 24 (Q code 8), Q at Q codes 4 and 12, code, clamped, qcode, qclamped, retrimmed, f0_khz and q after both trims, Q at 10, 100 and 1000 Mohm | f0_trimmed, q_trimmed, f0_typical, q_source_cap, q_source_res, q_trimmed_target |
+| model | command, benches/model.py | block simulations into a corner file (B at every Q code among them), the model's fit, f0 and Q at all 32 codes, both trims on the model, the section at the model's codes, f0_error_pct, q_error_pct, q_per_b, the Q budget by group, q_spread_3sigma_pct untrimmed and q_spread_trimmed_3sigma_pct after both trims, THD, noise, and Q at res against cap | model_f0_agreement, q_spread_3sigma (stretch) |
 | qcodes | deck, with benches/qcodes_post.py | Q and f0 at each of the 32 codes, spread against code 12 | q_code_spread |
-| step | deck, with benches/step_post.py | decay at each of the 32 codes | step_decay, step_decay_source_cap |
-| step_ends | deck, with benches/step_post.py | decay and q at codes 0 and 31 | step_decay_mismatch (20 draws), q_sigma_code0 and q_sigma_code31 (stretch) |
-| core | deck | ratio_pb_pa and b_gain with both outputs held, their loaded values, gout_r1, r1_over_r2, outm_bw_mhz, IBIAS, levels and the sources' VDS margins | core_ratio, outm_bandwidth, outpa_level, outm_level |
+| step | deck, with benches/step_post.py | decay at each of the 32 codes, Q code 15 (the least damped) | step_decay, step_decay_source_cap |
+| step_ends | deck, with benches/step_post.py | decay and q at codes 0 and 31, Q code 15 | step_decay_mismatch (20 draws), q_sigma_code0 and q_sigma_code31 (stretch) |
+| core | deck, the Q word at code 8 | ratio_pb_pa and b_gain with both outputs held, their loaded values, gout_r1, r1_over_r2, outm_bw_mhz, IBIAS, levels, vcasn and the inner drains, the sources' and the tail's VDS margins alone and less the signal swing | core_ratio (also at the 60 crossings), outm_bandwidth, outpa_level, outm_level |
 | switches | deck | R_on·C of every switch segment | switch_time_constant |
-| thd | deck, with benches/thd_post.py | thd_pct at f0 and a 0.4·IBIAS OUTPA peak | outpa_thd |
+| thd | command, benches/trimmed.py thd | both trims, then thd.sp at the picked codes: thd_pct at f0 and a 0.4·IBIAS OUTPA peak | outpa_thd, outpa_thd_corners (stretch, every corner) |
 | supply | deck | idd_ua from a settled transient | supply_current |
 | startup | deck | startup_us after a 1 us and a 1 ms supply ramp, the start-up leg's gate level | bias_startup |
 | vret_step | deck | vret_decay after a current step into the follower | vret_stability |
-| noise | deck | in_pa_rthz at 100 kHz | input_noise (stretch) |
+| noise | command, benches/trimmed.py noise | both trims, then noise.sp: in_pa_rthz at 100 kHz | input_noise (stretch) |
+| qword | deck, with benches/qword_post.py | Q, f0 and the level of `in` at every Q code, the step and the linearity of 1/Q | none (design aid) |
 | bias_margins | deck, in signoff/pisplit_core.toml | the bias devices' VDS margins, gm·R_B, the start-up leg's and detector's currents, on the schematic bias | none |
 | section | deck | f0, Q, gains and supply current at the tt code | none (`make`) |
 
 The model bench simulates, at its corner, the bias, sources and core together
 with OUTPB and OUTPA held (admittance at `amp`, B and A, OUTPB's admittance at
 `in`, the DC curve of `amp`, noise from `.noise`), R1 on its vret follower,
-both arrays at every code, and a one-sigma threshold step on each device
-alone. pisplit/model.py fits its two-node model to that corner file; the
+both arrays at every code, B at every Q code, and a one-sigma threshold
+step on each device alone. pisplit/model.py fits its two-node model to that corner file; the
 datasheet's section 6 gives its equations.
 
 The planted faults are listed in the table below. Each is a patch in
@@ -148,13 +155,16 @@ tests/faults/ that the sign-off applies to a copy.
 | Fault | Slip | Caught by |
 | --- | --- | --- |
 | no_startup | the start-up leg's gates tied to vss, in the bias generator and the bias layout | bias_startup, in signoff/pisplit.toml and signoff/pisplit_bias.toml |
-| c2_lsb_short | C2 generated with six units per LSB in place of seven | q_trimmed (trimmed Q near 2.6 at tt); the model's fitted C2 step over C1 step falls from 1.68 to 1.44 (model bench at tt on the patched copy, outside CI) |
+| c2_lsb_short | C2 generated with six units per LSB in place of seven | q_trimmed_target: the Q word clamps at code 15 and Q after both trims is 3.22 at tt and 2.74 at ss_hot_lowrc (trim, patched copy, outside CI); the model's fitted C2 step over C1 step falls from 1.68 to 1.44 (model bench at tt on the patched copy, before the Q word) |
 | outpb_half_on_outpa | one OUTPB half-unit's drain drawn on OUTPA in the core layout | LVS of pisplit_core |
 
 The project's own rows guard the ports and the design's own mechanisms:
 outpa_level and outm_level hold both outputs at 0.75 V or more, q_source_cap
 and step_decay_source_cap repeat the trim and step benches with 30 fF and
-100 fF at `in`, and q_source_res holds Q with a 1 Gohm source. The step decay
+100 fF at `in`, q_source_res holds Q with a 1 Gohm source, and
+q_trimmed_target holds Q after both trims within 3.6 to 4.4 at every corner.
+signoff/crossings.toml repeats the trims, start-up and the core ratio at the
+60 crossings. The step decay
 is computed by pisplit.measure.step_decay, which reads an early deviation
 under a tenth of the expected response as a dead path. The measurement code
 in pisplit/, the model and the generators have pytest tests in tests/.
