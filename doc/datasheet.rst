@@ -114,10 +114,14 @@ outside CI).
 3 Electrical characteristics
 ============================
 
-The table below holds the figures of `bash .ci/run` (which runs
-`signoff run` on every configuration) on commit 25bb30b, run on 2026-12-25
-on a fresh clone, unless a row names another source. The core and the bias
-are their extracted layouts (Magic, capacitance only); the sources, R1 and
+The table below holds the figures of `bash .ci/run` on commit 25bb30b,
+the revision before the pair's cascodes, the Q word and the K = 4 bias,
+where a row's last column names no commit. Rows that name b03e202 come
+from `signoff sim` of that bench on this revision at the five corners, with
+the core and the bias extracted, and rows that name 1e79092 from the Q
+word's design runs with every block a schematic. The core and the bias are
+their extracted layouts (Magic, capacitance only) unless a row says
+schematic; the sources, the Q word, R1 and
 the arrays are schematics with junction areas and estimated wire loads. The
 sign-off prints such rows as "on the schematic" because part of the section
 is a schematic. Rows marked "model" come from pisplit/model.py fitted to the
@@ -141,52 +145,52 @@ are the reference diodes unless a row says otherwise.
      - Bench, source
    * - Centre frequency after trim (kHz)
      - 96 to 104
-     - 100.85
-     - 100.26
-     - 99.62
-     - 99.30
-     - 99.42
-     - trim
+     - 99.82
+     - 99.51
+     - 99.49
+     - 99.20
+     - 100.06
+     - trim, both trims (b03e202)
    * - Trimmed code (none clamped)
      - 0 to 31
-     - 11
-     - 3
-     - 1
-     - 27
-     - 23
-     - trim
+     - 11, Q code 7
+     - 3, Q code 8
+     - 1, Q code 7
+     - 26, Q code 8
+     - 22, Q code 14
+     - trim (b03e202)
    * - Q at the trimmed code
      - 3.0 to 5.5
-     - 4.13
-     - 4.34
-     - 4.15
      - 3.98
-     - 3.36
-     - trim
+     - 4.02
+     - 3.96
+     - 4.06
+     - 4.07
+     - trim, both trims (b03e202)
    * - Centre-band gain, OUTPA over the source's short-circuit current
      -
-     - 6.98
-     - 7.27
-     - 6.79
-     - 6.83
-     - 5.44
-     - trim
+     - 6.45
+     - 6.34
+     - 6.20
+     - 6.68
+     - 6.11
+     - trim (b03e202)
    * - Q with 100 fF at in
      - 3.0 to 5.5
-     - 3.91
+     - 4.06
      - 4.07
-     - 3.89
-     - 3.81
-     - 3.23
-     - trim
+     - 3.99
+     - 4.01
+     - 4.02
+     - trim, both trims again (b03e202)
    * - Q with a 1 Gohm source
      - 3.0 to 5.5
-     - 4.64
-     - 4.97
-     - 4.75
-     - 4.38
-     - 3.63
-     - trim
+     - 4.46
+     - 4.55
+     - 4.51
+     - 4.46
+     - 4.53
+     - trim, at the codes picked with 10 Mohm (b03e202)
    * - Q over the 32 codes, largest deviation from code 12 (%)
      - 5
      - 0.42
@@ -221,28 +225,28 @@ are the reference diodes unless a row says otherwise.
      - step_ends (missed)
    * - OUTPB over OUTPA, both outputs held
      - 1.98 to 2.02
-     - 1.988
-     - 1.982
-     - 1.989
-     - 1.986
-     - 1.989
-     - core
+     - 2.0009
+     - 1.9867
+     - 2.0095
+     - 1.9865
+     - 2.0150
+     - core, Q code 8, schematic (1e79092)
    * - B, OUTPB over the current into amp, held and into R1
      -
-     - 1.966, 1.936
-     - 1.964, 1.937
-     - 1.963, 1.934
-     - 1.963, 1.933
-     - 1.958, 1.926
-     - core
+     - 1.994
+     - 1.989
+     - 1.993
+     - 1.990
+     - 1.985
+     - core, held, Q code 8, schematic (1e79092)
    * - OUTPB's output conductance times R1
      -
-     - 0.0177
-     - 0.0165
-     - 0.0176
-     - 0.0178
-     - 0.0193
-     - core
+     - 0.022
+     - 0.016
+     - 0.025
+     - 0.019
+     - 0.042
+     - core, Q code 8, schematic (1e79092)
    * - OUTM bandwidth (MHz)
      - 5 at ss_hot
      - 8.27
@@ -385,28 +389,59 @@ at the three ss corners, because each corner's model bench predicts the
 eight crossings of its own process (res high with cap low and the reverse,
 at −40 and 85 C, 1.62 and 1.98 V).
 
-The crossing sweep (signoff/crossings.toml, in the same CI run) runs the
-trim and startup benches at every combination of the five MOS corners, res
-and cap together low, typical or high, −40 and 85 C, and 1.62 and 1.98 V. Its
-figures are summarised in the table below.
+The crossing sweep (signoff/crossings.toml, CI run on b03e202) runs the
+trim, startup and core benches at every combination of the five MOS
+corners, res and cap together low, typical or high, −40 and 85 C, and 1.62
+and 1.98 V. Its figures are summarised in the table below.
 
 +----------------------------------------------+--------+----------+----------------------------------+
 | Figure (60 crossings)                        | Least  | Greatest | Where                            |
 +==============================================+========+==========+==================================+
-| Trimmed f0 (kHz)                             | 98.52  | 101.66   | tt, high R and C, 85 C           |
+| f0 after both trims (kHz)                    | 98.78  | 101.55   | sf, high R and C, 85 C, 1.62 V;  |
+|                                              |        |          | ff, high R and C, 85 C, 1.98 V   |
 +----------------------------------------------+--------+----------+----------------------------------+
-| Trimmed Q (limit 3.0 to 5.5)                 | 3.047  | 4.570    | sf, low R and C, 85 C, 1.98 V;   |
-|                                              |        |          | sf, high R and C, −40 C, 1.98 V  |
+| Q after both trims (limit 3.0 to 5.5)        | 3.932  | 4.073    | sf, high R and C, 85 C, 1.62 V;  |
+|                                              |        |          | ss, low R and C, 85 C, 1.62 V    |
 +----------------------------------------------+--------+----------+----------------------------------+
-| Change of trimmed Q from 1.62 V to 1.98 V (%)|        | 1.18     | fs, low R and C, −40 C           |
+| Change of Q from 1.62 V to 1.98 V (%)        |        | 3.22     | tt, typical R and C, −40 C       |
 +----------------------------------------------+--------+----------+----------------------------------+
-| Start-up, either ramp (us)                   | 0      | 37.4     | sf, low R and C, −40 C, 1.62 V,  |
+| OUTPB over OUTPA, outputs held, Q code 8     | 1.983  | 2.015    | ff, high R and C, −40 C, 1.62 V; |
+|                                              |        |          | ss, low R and C, 85 C, 1.98 V    |
++----------------------------------------------+--------+----------+----------------------------------+
+| Start-up, either ramp (us)                   | 0      | 35.9     | sf, low R and C, −40 C, 1.62 V,  |
 |                                              |        |          | 1 ms ramp                        |
 +----------------------------------------------+--------+----------+----------------------------------+
 
-Trimmed Q stays inside the design target of 3.6 to 4.4 at 42 of the 60
-crossings. The low end is the hot, low-resistance crossings, where IBIAS
-reaches 2.2 uA and R1/R2 falls by about 3% and B by 0.5%.
+Q after both trims stays inside the design target of 3.6 to 4.4 at every
+crossing, and no code clamps. The Q word takes codes 6 to 14, the highest
+at the hot, low-resistance crossings where IBIAS reaches 2.2 uA. The change
+of Q with the supply is a change of Q code between the two supplies, within
+one step of the word. Two crossings (ff, high R and C, 85 C) take capacitor
+code 0 without clamping, so the high-f0 end has no code to spare there.
+
+Q under mismatch after both trims is run by `make q-mismatch` (20
+fixed-seed draws at four extreme crossings with 10 Mohm and 1 Gohm sources,
+too long for CI). One crossing has been run over the draws, with the result
+in the table below; the figures without the Q trim are Q at Q code 8 from
+the fit of the two Q probes.
+
++------------------------------+--------+-------+-----------+------------+
+| sf, high R and C, −40 C,     | Mean   | σ/mean| Least     | Greatest   |
+| 1.62 V, 20 draws             |        | (%)   |           |            |
++==============================+========+=======+===========+============+
+| 10 Mohm, Q code 8            | 4.375  | 8.8   | 3.693     | 4.915      |
++------------------------------+--------+-------+-----------+------------+
+| 10 Mohm, both trims          | 3.985  | 1.2   | 3.925     | 4.061      |
++------------------------------+--------+-------+-----------+------------+
+| 1 Gohm, Q code 8             | 5.022  | 10.4  | 4.108     | 5.741      |
++------------------------------+--------+-------+-----------+------------+
+| 1 Gohm, both trims           | 3.986  | 1.2   | 3.912     | 4.074      |
++------------------------------+--------+-------+-----------+------------+
+
+These come from the trim bench with 20 samples in the crossing
+configuration (`signoff sim`, the circuit of b03e202). The model prints the
+3-sigma spread of Q at each corner without the Q trim and after both trims
+(section 6).
 
 4 Typical curves
 ================
@@ -656,15 +691,17 @@ on commit 25bb30b.
 The items that are open are listed in signoff/pending, which CI prints.
 They are:
 
-- The 3-sigma Q spread (stretch row, 15%) is missed, at 25.5% at tt from the
-  model. The core pair alone gives σ of Q of 6.6% and 7.1% at codes 0 and 31;
-  a pair unit of twice the area takes the OUTM bandwidth under 5 MHz at
-  ss_hot.
-- The design target of σ/mean of Q at most 7.5% is missed (8.4% and 9.0%,
-  step_ends), for the same reason.
-- The design target of trimmed Q within 3.6 to 4.4 at every crossing is
-  missed at 18 of 60; every crossing holds 3.0 to 5.5.
-- pisplit_sources is not drawn, so its rows are judged on its schematic.
-- The plan's headroom budgets missed on the schematic (tail 0.245 V at
-  ss_hot against 0.25 V, the vcasp sink in triode at ss_hot_lowrc, Q 4.13
-  at the tt code against 3.9 to 4.1).
+- Q under mismatch after both trims is run over the draws at one of the
+  four extreme crossings only (`make q-mismatch` holds all four).
+- The 3-sigma Q spread without the Q trim (stretch row, 15%) and σ/mean of
+  Q at most 7.5% (a design target) are missed. The pair alone gives σ of Q
+  near 6.8%, and a pair unit of twice the area takes the OUTM bandwidth under
+  5 MHz at ss_hot. The Q trim takes the spread out for the host.
+- B held within 0.5% of 2 is missed at the hot crossings (1.973), and OUTPB
+  over OUTPA within 0.3% of 2 with the Q word at code 8 (1.983 to 2.015).
+  Both meet the specification's ratio row of 1.98 to 2.02.
+- The sources and the tail keep less than 50 mV of margin beyond the signal
+  swing at ss_hot_lowrc.
+- Two hot crossings take capacitor code 0.
+- pisplit_sources, pisplit_qtrim, R1 and the arrays are not drawn, and the
+  whole section is not assembled in layout.

@@ -262,9 +262,10 @@ and the bias are extracted, unless a row says otherwise.
        like f0 (Q codes 4 and 12, 1/Q fitted linear in the code, nearest to
        4). At sf, high R and C, −40 C, 1.62 V all 40 draws (20 with a 10 Mohm
        and 20 with a 1 Gohm source) end within 3.91 to 4.07 after both trims
-       (trim, 20 samples). The other three extreme crossings are not yet run
-       over the draws, and at sf, low R and C, 85 C, 1.98 V the word does not
-       reach Q 3.6 on the nominal part.
+       (trim, 20 samples). The nominal part trims to 3.93 to 4.07 at all 60
+       crossings (crossings, CI at b03e202), sf, low R and C, 85 C, 1.98 V at
+       Q code 13. The other three extreme crossings are not yet run over the
+       draws.
      - q_trimmed_mismatch in sweeps/q_mismatch.toml (make q-mismatch, outside
        CI for its run time); pending
    * - R23
@@ -299,10 +300,12 @@ and the bias are extracted, unless a row says otherwise.
    * - R25
      - moderate
      - Five hot, high R and C crossings took code 0.
-     - Fixed part of 24 LSB in place of 26. The crossings take codes 1 to 28
-       with the cascoded core and the Q word (trim over the 60 crossings in
-       CI).
-     - trim bench code and clamped, signoff/crossings.toml
+     - Fixed part of 24 LSB in place of 26. With the cascoded core, the Q
+       word and the K = 4 bias the crossings take codes 0 to 27, and ff, high
+       R and C, 85 C still takes code 0 at both supplies, unclamped
+       (crossings, CI at b03e202). Pending.
+     - trim bench code and clamped, signoff/crossings.toml;
+       trim_range_high_end in signoff/pending
    * - R26
      - serious
      - Plain make on a fresh clone stopped for want of the bias layout.

@@ -33,32 +33,38 @@ from the 90 nm design.
 
 ## 1 Status
 
-`bash .ci/run` on a fresh clone of commit 25bb30b (2026-12-25, empty HOME,
-8 cores) passed in 10 min 43 s. Every configuration ended SIGNOFF PASS:
-signoff/pisplit.toml (every locked row on the section, with the core and the
-bias extracted), signoff/pisplit_core.toml and signoff/pisplit_bias.toml (DRC,
-LVS, extraction and the row on each drawn block) and signoff/crossings.toml
-(the 60 crossings). The main figures of that run are listed in the table
-below; the datasheet's section 3 holds the rest.
+`bash .ci/run` was started on a fresh clone of commit b03e202 (2026-12-25,
+empty HOME, 8 cores). Its crossing sweep, signoff/crossings.toml, ended
+SIGNOFF PASS after 34 minutes. The run of signoff/pisplit.toml, which holds
+every locked row, was still going when this file was last written, so its
+verdict and that of the two drawn blocks' configurations are not recorded
+here; signoff/pisplit_core.toml ended SIGNOFF PASS on its own on the same
+circuit. The whole CI therefore takes well over the 20 minutes aimed at, and
+the crossing sweep alone takes 34, because every AC operating point at the
+cold crossings falls back to gmin stepping with the Q word's 451 devices in
+the circuit. The main figures are listed in the table below, each with the
+run that made it.
 
-| Row | Limit | Least | Greatest | Worst corner |
+| Row | Limit | Least | Greatest | Run |
 | --- | --- | --- | --- | --- |
-| Trimmed f0 (kHz) | 96 to 104 | 99.30 | 100.85 | tt |
-| Q at the trimmed code | 3.0 to 5.5 | 3.36 | 4.34 | ss_hot_lowrc |
-| OUTPB over OUTPA, outputs held, extracted | 1.98 to 2.02 | 1.982 | 1.989 | ss_cold |
-| OUTM bandwidth (MHz), extracted | ≥ 5 at ss_hot | 7.28 | | ss_hot |
-| THD at f0, 0.4·IBIAS peak (%) | ≤ 1 at tt | 0.800 | | tt |
-| Supply current (uA) | ≤ 40 at tt | 24.9 | | tt |
-| Start-up, 1 us and 1 ms ramps (us) | ≤ 50 | 0 | 31.1 | ss_hot_lowrc |
-| Model against transistors on trimmed f0 (%) | ≤ 2 | 0.001 | 0.34 | ss_cold |
-| 3-sigma Q spread, model (%) | ≤ 15, stretch | 11.3 | 38.6 | ss_cold, missed |
-| Input noise at 100 kHz (pA/√Hz) | ≤ 5, stretch | 2.70 | 4.42 | ss_hot_lowrc |
-| Trimmed Q over the 60 crossings | 3.0 to 5.5 | 3.047 | 4.570 | sf, low R and C, 85 C, 1.98 V |
+| f0 after both trims, five corners (kHz) | 96 to 104 | 99.20 | 100.06 | trim, signoff sim at b03e202 |
+| Q after both trims, five corners | 3.0 to 5.5 (target 3.6 to 4.4) | 3.96 | 4.07 | trim, signoff sim at b03e202 |
+| Q after both trims, 60 crossings | 3.0 to 5.5 (target 3.6 to 4.4) | 3.932 | 4.073 | crossings, CI at b03e202 |
+| f0 after both trims, 60 crossings (kHz) | 96 to 104 | 98.78 | 101.55 | crossings, CI at b03e202 |
+| Q after both trims, 40 draws at sf, high R and C, −40 C, 1.62 V, 10 Mohm and 1 Gohm | 3.6 to 4.4 | 3.91 | 4.07 | trim, 20 samples, signoff sim at a00a8f4's circuit |
+| OUTPB over OUTPA, outputs held, 60 crossings | 1.98 to 2.02 (target ±0.3%) | 1.983 | 2.015 | crossings, CI at b03e202 |
+| B held, Q code 8, five corners | ±0.5% of 2, target | 1.985 | 1.994 | core, schematic, Q word's design runs |
+| Start-up, 60 crossings, either ramp (us) | ≤ 50 | 0 | 35.9 | crossings, CI at b03e202 |
+| OUTM bandwidth at ss_hot (MHz) | ≥ 5 | 6.23 | | core, extracted cascoded core |
+| Supply current at tt (uA) | ≤ 40 | 27.6 | | supply, schematic Q word |
 
 signoff/pending lists every target that is not met and every part that is
-not built, with its reason; CI prints it. The 3-sigma Q spread and the
-design targets for σ of Q and for Q over the crossings are missed, and the
-sources are not drawn.
+not built, with its reason; CI prints it. Among them are the Q rows under
+mismatch at the four extreme crossings (a make target, `make q-mismatch`,
+because of their run time), the margins beyond the signal swing at
+ss_hot_lowrc, B held within 0.5% at the hot crossings, the ratio target of
+0.3%, code 0 at two hot crossings, the 3-sigma Q spread, and the drawing of
+the sources, the Q word, R1, the arrays and the whole section.
 
 ## 2 Set-up
 
