@@ -443,6 +443,31 @@ configuration (`signoff sim`, the circuit of b03e202). The model prints the
 3-sigma spread of Q at each corner without the Q trim and after both trims
 (section 6).
 
+THD at each corner's trimmed codes is listed in the table below, from the
+thd bench and from the model. These come from design runs
+with a stand-in Q word on the cascoded core, before the K = 4 bias (thd
+bench and model bench, `signoff sim` at the five corners), not from the CI
+run. The model leaves out OUTPA's and OUTM's own swings and the array
+switches, so it reads low at the hot corners.
+
++----------------+------------+-------------------+-------------------+
+| Corner         | Bench (%)  | Model, amp and in | Model, amp alone  |
+|                |            | (%)               | (%)               |
++================+============+===================+===================+
+| tt             | 0.796      | 0.655             | 0.729             |
++----------------+------------+-------------------+-------------------+
+| ss_cold        | 0.836      | 0.778             | 0.831             |
++----------------+------------+-------------------+-------------------+
+| ss_hot         | 1.013      | 0.652             | 0.678             |
++----------------+------------+-------------------+-------------------+
+| ff_cold        | 0.811      | 0.733             | 0.809             |
++----------------+------------+-------------------+-------------------+
+| ss_hot_lowrc   | 0.895      | 0.539             | 0.457             |
++----------------+------------+-------------------+-------------------+
+
+The specification holds THD at tt only (1% at most). ss_hot reads 1.01%,
+outside that condition.
+
 4 Typical curves
 ================
 

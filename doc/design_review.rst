@@ -21,10 +21,10 @@ the model, with the core and the bias extracted.
 
 The section as built against the specification was then run and read
 again, at the crossings and under mismatch draws, which gave R22 to R29, and
-the plan beyond the specification was read, which gave R30 to R34. The
-mechanism proposed for the Q word and the equal pair drains was handed,
-with the specification and the plan, to a reviewer who had no part in it
-and who worked by hand calculation and short ngspice runs of its own on the
+the plan beyond the specification was read, which gave R30 to R34. Before
+design work the mechanism proposed for the Q word and the equal pair drains
+went through the same kind of review, with only the specification and the
+plan beside it, by hand calculation and short ngspice runs on the
 schematics (Q1 to Q7). Figures in the rows R22 to R29 and Q1 to Q7 name the
 bench and branch of work that gave them; "schematic" there means that the
 sources, R1, the arrays and the Q word's block are schematics while the core
@@ -374,7 +374,7 @@ and the bias are extracted, unless a row says otherwise.
      - p segments of the proposed p-side pool run in deep weak inversion at
        ss_hot_lowrc (vcasp 0.198 V, outpa 1.087 V). With L 1 segments 155 nA
        entered in and 40 nA flowed back out of outpa, against 62 and 54 nA
-       (reviewer's run).
+       (review run).
      - No p pool. The current drawn from in is held by an n-type DC pool, a
        copy of one tail unit whose 15 LSB of the same cascode fingers are
        steered the other way.
@@ -383,7 +383,7 @@ and the bias are extracted, unless a row says otherwise.
      - serious
      - n and p LSBs did not track over the corners (n 0.73 to 1.35 and p 0.61
        to 1.81 of tt), so in would move 30 to 32 mV over the codes at fs, −40
-       C and sf, 85 C (reviewer's runs and hand calculation).
+       C and sf, 85 C (review runs and hand calculation).
      - Both pools are n-type copies with the same fingers at the same
        density, so their LSBs match at every corner. in moves 1.5 to 2.3 mV
        over the 16 codes at the five corners and two extreme crossings
