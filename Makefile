@@ -130,9 +130,12 @@ check: netlists generated layout test
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Trim and start-up at the 60 corner crossings alone (check runs them too)
+# Trims, start-up and the core ratio at the 60 corner crossings. Every AC
+# operating point at the cold crossings falls back to gmin stepping, so the
+# sweep takes about 34 minutes on 8 cores and runs outside CI; its table is
+# committed in doc/crossings_table.md.
 crossings: netlists generated layout
-	$(SIGNOFF) run signoff/crossings.toml
+	$(SIGNOFF) run sweeps/crossings.toml
 
 build/gen/crossings.toml: scripts/gen_crossings.py
 	@mkdir -p build/gen

@@ -389,7 +389,7 @@ at the three ss corners, because each corner's model bench predicts the
 eight crossings of its own process (res high with cap low and the reverse,
 at −40 and 85 C, 1.62 and 1.98 V).
 
-The crossing sweep (signoff/crossings.toml, CI run on b03e202) runs the
+The crossing sweep (sweeps/crossings.toml, CI run on b03e202) runs the
 trim, startup and core benches at every combination of the five MOS
 corners, res and cap together low, typical or high, −40 and 85 C, and 1.62
 and 1.98 V. Its figures are summarised in the table below.

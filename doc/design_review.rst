@@ -14,7 +14,7 @@ The landed first section was then read and run, which gave the findings R11
 to R16, and the revised plan was read again, which gave R17 to R21. The
 figures in the rows R1 to S3 are those of the first section. The rows R11 to
 R21 give the figures of `signoff run` on commit c5fd05c (signoff/pisplit.toml
-and signoff/crossings.toml), except where a row names another run. Figures
+and signoff/crossings.toml, as it then was), except where a row names another run. Figures
 that name the model bench or the bias_margins bench come from
 `signoff sim` of that bench on the revision that draws the bias and carries
 the model, with the core and the bias extracted.
@@ -189,7 +189,7 @@ and the bias are extracted, unless a row says otherwise.
      - The corner is locked as ss_hot_lowrc, every row runs there, and the
        crossing sweep runs in CI. Trimmed Q there is 3.33 (3.20 with 100 fF
        at in). The low end of the sweep is 3.03 (sf, low R and C, 85 C).
-     - every row at ss_hot_lowrc; signoff/crossings.toml
+     - every row at ss_hot_lowrc; sweeps/crossings.toml
    * - R15
      - serious
      - tt, 20 draws. σ of Q 8.4% at code 0 and 11.7% at code 31, one draw
@@ -237,12 +237,12 @@ and the bias are extracted, unless a row says otherwise.
      - moderate
      - signoff keeps res and cap together, so the sweep has 60 crossings,
        and res against cap needs the model.
-     - signoff/crossings.toml runs the 60 crossings in CI, with the
+     - sweeps/crossings.toml (`make crossings`, in CI up to b03e202) runs the 60 crossings, with the
        specification's limits as rows and 3.6 to 4.4 as a stretch row. The
        model bench predicts res against cap (res high with cap low and the
        reverse, at −40 and 85 C and 1.62 and 1.98 V) at each corner's
        process; trimmed Q there runs 3.62 to 4.53 (model bench).
-     - signoff/crossings.toml; model bench (q_crossing_worst_low and
+     - sweeps/crossings.toml; model bench (q_crossing_worst_low and
        q_crossing_worst_high)
    * - R21
      - moderate
@@ -280,7 +280,7 @@ and the bias are extracted, unless a row says otherwise.
        at the five corners (core, schematic Q word). B held stays low at the
        85 C crossings, 1.973 at its worst, from the tail sink and vcasn's
        feed.
-     - core bench in signoff/crossings.toml (core_ratio, core_ratio_target as
+     - core bench in sweeps/crossings.toml (core_ratio, core_ratio_target as
        a stretch row)
    * - R24
      - serious
@@ -304,7 +304,7 @@ and the bias are extracted, unless a row says otherwise.
        word and the K = 4 bias the crossings take codes 0 to 27, and ff, high
        R and C, 85 C still takes code 0 at both supplies, unclamped
        (crossings, CI at b03e202). Pending.
-     - trim bench code and clamped, signoff/crossings.toml;
+     - trim bench code and clamped, sweeps/crossings.toml;
        trim_range_high_end in signoff/pending
    * - R26
      - serious

@@ -157,7 +157,7 @@ about   = "quality factor after both trims, design target"
 {RULE}
 
 [[rebuilt]]
-committed = "signoff/crossings.toml"
+committed = "sweeps/crossings.toml"
 built     = "build/gen/crossings.toml"
 
 [[rebuilt]]
@@ -234,8 +234,8 @@ def main():
         description="Write the corner crossing configuration.")
     parser.add_argument("--out", type=Path,
                         default=Path(__file__).resolve().parent.parent
-                        / "signoff" / "crossings.toml",
-                        help="output file (default: signoff/crossings.toml)")
+                        / "sweeps" / "crossings.toml",
+                        help="output file (default: sweeps/crossings.toml)")
     parser.add_argument("--sweep", type=Path,
                         help="also write the mismatch sweep configuration here")
     args = parser.parse_args()

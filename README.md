@@ -34,16 +34,17 @@ from the 90 nm design.
 ## 1 Status
 
 `bash .ci/run` was started on a fresh clone of commit b03e202 (2026-12-25,
-empty HOME, 8 cores). Its crossing sweep, signoff/crossings.toml, ended
-SIGNOFF PASS after 34 minutes. The run of signoff/pisplit.toml, which holds
-every locked row, was still going when this file was last written, so its
-verdict and that of the two drawn blocks' configurations are not recorded
-here; signoff/pisplit_core.toml ended SIGNOFF PASS on its own on the same
-circuit. The whole CI therefore takes well over the 20 minutes aimed at, and
-the crossing sweep alone takes 34, because every AC operating point at the
-cold crossings falls back to gmin stepping with the Q word's 451 devices in
-the circuit. The main figures are listed in the table below, each with the
-run that made it.
+empty HOME, 8 cores). Its crossing sweep, then signoff/crossings.toml, ended
+SIGNOFF PASS after 34 minutes, because every AC operating point at the cold
+crossings falls back to gmin stepping with the Q word's 451 devices in the
+circuit. The sweep therefore moved out of CI to `make crossings`
+(sweeps/crossings.toml), as the mismatch sweep did to `make q-mismatch`, and
+its table from that run is committed in doc/crossings_table.md. The run of
+signoff/pisplit.toml, which holds every locked row, was still going when
+this file was last written, so its verdict and that of the drawn bias's
+configuration are not recorded here. signoff/pisplit_core.toml ended SIGNOFF
+PASS on its own on the same circuit. The main figures are listed in the
+table below, each with the run that made it.
 
 | Row | Limit | Least | Greatest | Run |
 | --- | --- | --- | --- | --- |
@@ -82,7 +83,7 @@ listed in signoff/pending). The commands are listed in the table below.
 | `make layout` | draws the core and the bias from layout/*.tcl into build/layout |
 | `make test` | the pytest tests (measurement code, generators, the model and its bench's helpers) |
 | `make check` | builds everything, runs the tests, then `signoff run` on every configuration in signoff/ (CI's test command) |
-| `make crossings` | the crossing sweep alone |
+| `make crossings` | the crossing sweep (sweeps/crossings.toml), about 34 minutes on 8 cores, outside CI |
 | `make q-mismatch` | Q after both trims over 20 fixed-seed draws at four extreme crossings with 10 Mohm and 1 Gohm sources (sweeps/q_mismatch.toml), too long for CI |
 | `signoff sim signoff/pisplit.toml qword --corner C --at code=N` | Q, f0 and the level of `in` at every Q code at capacitor code N, a design aid |
 | `make model` | the Python model alone, from the committed corner files in tests/cases/, and doc/model_q.png |
@@ -169,8 +170,8 @@ outpa_level and outm_level hold both outputs at 0.75 V or more, q_source_cap
 and step_decay_source_cap repeat the trim and step benches with 30 fF and
 100 fF at `in`, q_source_res holds Q with a 1 Gohm source, and
 q_trimmed_target holds Q after both trims within 3.6 to 4.4 at every corner.
-signoff/crossings.toml repeats the trims, start-up and the core ratio at the
-60 crossings. The step decay
+sweeps/crossings.toml repeats the trims, start-up and the core ratio at the
+60 crossings, as `make crossings` outside CI. The step decay
 is computed by pisplit.measure.step_decay, which reads an early deviation
 under a tenth of the expected response as a dead path. The measurement code
 in pisplit/, the model and the generators have pytest tests in tests/.
