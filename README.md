@@ -56,8 +56,10 @@ table below, each with the run that made it.
 | OUTPB over OUTPA, outputs held, 60 crossings | 1.98 to 2.02 (target ±0.3%) | 1.983 | 2.015 | crossings, CI at b03e202 |
 | B held, Q code 8, five corners | ±0.5% of 2, target | 1.985 | 1.994 | core, schematic, Q word's design runs |
 | Start-up, 60 crossings, either ramp (us) | ≤ 50 | 0 | 35.9 | crossings, CI at b03e202 |
-| OUTM bandwidth at ss_hot (MHz) | ≥ 5 | 6.23 | | core, extracted cascoded core |
-| Supply current at tt (uA) | ≤ 40 | 27.6 | | supply, schematic Q word |
+| Supply current at tt (uA) | ≤ 40 | 28.8 | | supply, CI at b03e202 (bench finished) |
+| OUTPB over OUTPA, outputs held, Q code 8, five corners | 1.98 to 2.02 | 1.986 | 2.015 | core, CI at b03e202 (bench finished) |
+| OUTM bandwidth, five corners (MHz) | ≥ 5 at ss_hot | 6.21 | 8.49 | core, CI at b03e202 (bench finished) |
+| Step decay at Q code 15, codes 0 and 31, 20 draws at tt | ≤ 0.9 | 0.004 | 0.221 | step_ends, CI at b03e202 (bench finished) |
 
 signoff/pending lists every target that is not met and every part that is
 not built, with its reason; CI prints it. Among them are the Q rows under
