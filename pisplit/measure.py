@@ -130,6 +130,20 @@ def peak_and_q(freq, mag):
 # Production trim
 # ---------------------------------------------------------------------------
 
+def _reciprocal_line(code_a, value_a, code_b, value_b):
+    """a and b of 1/value = a + b*code through two points."""
+    b = (1 / value_b - 1 / value_a) / (code_b - code_a)
+    return 1 / value_a - b * code_a, b
+
+
+def _nearest_code(ideal, codes):
+    """The integer nearest ideal, a tie going up, and that clamped to
+    0..codes-1. Ties are widened by 1e-9 of a step to avoid losing one to
+    rounding noise."""
+    nearest = math.floor(ideal + 0.5 + 1e-9)
+    return min(max(nearest, 0), codes - 1), nearest
+
+
 def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     """Pick the trim code from f0 measured at two codes.
 
@@ -146,15 +160,11 @@ def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     if codes < 1:
         raise ValueError("there must be at least one code")
 
-    b = (1 / f0_b - 1 / f0_a) / (code_b - code_a)
-    a = 1 / f0_a - b * code_a
+    a, b = _reciprocal_line(code_a, f0_a, code_b, f0_b)
     if b == 0:
         raise ValueError("f0 does not move with the code")
 
-    # Ties are widened by 1e-9 of a step to avoid losing one to rounding noise.
-    ideal = (1 / target_hz - a) / b
-    nearest = math.floor(ideal + 0.5 + 1e-9)
-    code = min(max(nearest, 0), codes - 1)
+    code, nearest = _nearest_code((1 / target_hz - a) / b, codes)
 
     period = a + b * code
     if period <= 0:
@@ -181,17 +191,14 @@ def fit_q_trim(code_a, q_a, code_b, q_b, target_q=4.0, codes=16, least_step=0.01
     if codes < 1:
         raise ValueError("there must be at least one code")
 
-    b = (1 / q_b - 1 / q_a) / (code_b - code_a)
-    a = 1 / q_a - b * code_a
+    a, b = _reciprocal_line(code_a, q_a, code_b, q_b)
     mean = (1 / q_a + 1 / q_b) / 2
     if not -b / mean >= least_step:
         raise ValueError(f"Q does not rise with the Q code (Q {q_a:.4g} at code {code_a}, "
                          f"{q_b:.4g} at code {code_b}, {-100 * b / mean:.2f}% a code "
                          f"against at least {100 * least_step:g}%)")
 
-    ideal = (1 / target_q - a) / b
-    nearest = math.floor(ideal + 0.5 + 1e-9)
-    code = min(max(nearest, 0), codes - 1)
+    code, nearest = _nearest_code((1 / target_q - a) / b, codes)
     damping = a + b * code
     if damping <= 0:
         raise ValueError(f"the Q fit gives no positive damping at Q code {code}")
