@@ -10,6 +10,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import fields
 from pathlib import Path
 
@@ -579,8 +580,66 @@ def qword_entry(values):
             "y_in": [as_pair(complex_pair(values, f"mb_q{qcode}_y_in")) for qcode in QCODES]}
 
 
+def mos_nodes(netlist_text, blocks):
+    """Hierarchical names of the nets inside the given blocks that a MOS
+    device touches; ports come back under their block's name too and are
+    dropped where the run does not print them."""
+    cells = subcircuits(netlist_text)
+    nodes = set()
+    for cell, instance in blocks:
+        for line in cells.get(cell, []):
+            if any(re.search(rf"\bsky130_fd_pr__{model}\b", line) for model in MOS_MODELS):
+                nodes.update(f"{instance}.{net.lower()}" for net in line.split()[1:5])
+    return nodes
+
+
+WORD_BLOCK = ("pisplit_qtrim", "xqtrim")
+
+
+def held_nodesets(header, netlist, levels, workdir, tag):
+    """Nodesets on the held deck's own operating point, every top-level
+    node and every block net on a MOS terminal: {True: with the Q word's
+    nodes, False: without them}.
+
+    Each of the held deck's several hundred AC runs solves its operating
+    point afresh. From these nodesets Newton needs about 7 iterations in
+    place of about 60. Resistor-string nodes are left out, because each
+    nodeset adds a row scan to every held iteration and the strings are
+    linear. A deck that sets the Q code in place must go without the
+    word's nodes, because a nodeset at the wrong rail sent every AC run at
+    another code into gmin stepping at -40 C.
+    """
+    deck = HELD.format(header=header, netlist=netlist, root=ROOT, control="op\nprint all",
+                       test_res=TEST_RES, **levels)
+    log = run_ngspice(deck, Path(workdir), f"held_op_{tag}")
+    values = {}
+    for name, text in re.findall(r"^([\w.#\[\]]+) = (\S+)$", log, re.M):
+        if "#" in name:
+            continue
+        value = float(text)
+        if not math.isfinite(value):
+            raise BenchError(f"the held operating point has {name} = {text}")
+        values[name] = value
+    for node in ("amp", "in", "outpa", "tail", "vret"):
+        if node not in values:
+            raise BenchError(f"the held operating point printed no {node}")
+
+    netlist_text = Path(netlist).read_text()
+    nodesets = {}
+    for word in (True, False):
+        wanted = mos_nodes(netlist_text, BLOCKS + ([WORD_BLOCK] if word else []))
+        chosen = {name: value for name, value in values.items()
+                  if (name in wanted if "." in name else word or not name.startswith("qtrim"))}
+        if not any("." in name for name in chosen):
+            raise BenchError("the held operating point printed no block node")
+        pairs = [f"v({name})={value:.9g}" for name, value in sorted(chosen.items())]
+        nodesets[word] = "\n+ ".join(" ".join(pairs[index:index + 6])
+                                     for index in range(0, len(pairs), 6))
+    return nodesets
+
+
 def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, vdd,
-                 in_dc_file):
+                 in_dc_file, word_runs):
     """The control section of the held deck, and the names it must print.
 
     Values that must outlive a destroyed plot are kept in the const plot,
@@ -639,9 +698,10 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, v
     names += spot_names("mb_n")
 
     # B against the Q code
-    extra, extra_names = qword_runs(vdd)
-    lines += extra
-    names += extra_names
+    if word_runs:
+        extra, extra_names = qword_runs(vdd)
+        lines += extra
+        names += extra_names
 
     # Current into in against v(in), OUTPA held, with the amp source's path
     # still open
@@ -685,14 +745,27 @@ def noise_split(values, spot):
 def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, mismatch,
                vdd):
     """Simulate the held core block and R1; return (core, r1, spot results)."""
+    nodesets = held_nodesets(header, netlist, levels, workdir, tag)
+
+    # With mismatch steps, the Q word's runs go in a deck of their own, so
+    # that the steps keep the word's nodesets
+    word_values = {}
+    if mismatch:
+        control, names = qword_runs(vdd)
+        deck = HELD.format(header=header, netlist=netlist, root=ROOT,
+                           control="\n".join(control), test_res=TEST_RES,
+                           **dict(levels, nodesets=nodesets[False]))
+        word_values = printed(run_ngspice(deck, Path(workdir), f"qword_{tag}"), names)
+
     amp_dc_file = f"amp_dc_{tag}.txt"
     in_dc_file = f"in_dc_{tag}.txt"
     control, names = held_control(levels, devices, resistors, plan, mismatch, amp_dc_file,
-                                  tag, vdd, in_dc_file)
+                                  tag, vdd, in_dc_file, word_runs=not mismatch)
     deck = HELD.format(header=header, netlist=netlist, root=ROOT, control=control,
-                       test_res=TEST_RES, **levels)
+                       test_res=TEST_RES, **dict(levels, nodesets=nodesets[mismatch]))
     log = run_ngspice(deck, Path(workdir), f"core_{tag}")
     values = printed(log, names)
+    values.update(word_values)
 
     freq, grid = read_grid(workdir, tag)
     current, amp = read_wrdata(Path(workdir) / amp_dc_file, 2)[1:]
@@ -965,43 +1038,51 @@ def check_model(model, corner, header, netlist, workdir):
 OPPOSITE = (("high", "low"), ("low", "high"))
 CROSSING_TEMPS = (-40, 85)
 CROSSING_VDDS = (1.62, 1.98)
+CROSSING_WORKERS = 3
 
 
-def crossings(model, base, header_text, netlist, workdir, blocks):
-    """Q after both trims on the model with res and cap at opposite corners.
-
-    The core and R1 run under the res corner's header and the arrays under
-    the cap corner's, at this corner's process. Returns a list of
-    (label, code, qcode, q).
-    """
-    results = []
+def crossing_points():
+    """(label, res, cap, temp, vdd) of every res against cap crossing."""
     for res, cap in OPPOSITE:
         for temp in CROSSING_TEMPS:
             for vdd in CROSSING_VDDS:
-                label = f"res_{res}_cap_{cap}_{temp:g}c_{vdd:g}v".replace("-", "m").replace(".", "p")
-                res_header = Path(workdir) / f"header_{label}_res.spice"
-                cap_header = Path(workdir) / f"header_{label}_cap.spice"
-                res_header.write_text(variant_header(header_text, res, res, temp, vdd))
-                cap_header.write_text(variant_header(header_text, cap, cap, temp, vdd))
+                label = (f"res_{res}_cap_{cap}_{temp:g}c_{vdd:g}v"
+                         .replace("-", "m").replace(".", "p"))
+                yield label, res, cap, temp, vdd
 
-                levels = settle(str(res_header), netlist, workdir, label)
-                devices, resistors, schematic = blocks
-                plan = gm_rb_plan(devices) if schematic["xbias"] else None
-                core, r1, _, freq = core_block(str(res_header), netlist, levels, devices,
-                                               resistors, plan, workdir, label,
-                                               mismatch=False, vdd=vdd)
-                c1, c2 = capacitor_arrays(str(cap_header), netlist, levels, vdd,
-                                          workdir, f"{label}_cap")
 
-                meta = dict(base["corner"], vdd=vdd, temp=temp)
-                res_part = dict(base, core=core, r1=r1, freq_hz=freq,
-                                corner=dict(meta, name=f"{label}_res", res=res, cap=res))
-                cap_part = dict(base, c1=c1, c2=c2,
-                                corner=dict(meta, name=f"{label}_cap", res=cap, cap=cap))
-                section = model.fit(model.crossing(res_part, cap_part))
-                trims = model.production_trims(section, target_hz=TARGET_HZ,
-                                               target_q=TARGET_Q)
-                results.append((label, trims.code, trims.qcode, trims.final.q))
+def simulate_crossing(point, header_text, netlist, workdir, blocks):
+    """The core and R1 under the res corner's header and the arrays under
+    the cap corner's, at this corner's process."""
+    label, res, cap, temp, vdd = point
+    res_header = Path(workdir) / f"header_{label}_res.spice"
+    cap_header = Path(workdir) / f"header_{label}_cap.spice"
+    res_header.write_text(variant_header(header_text, res, res, temp, vdd))
+    cap_header.write_text(variant_header(header_text, cap, cap, temp, vdd))
+
+    levels = settle(str(res_header), netlist, workdir, label)
+    devices, resistors, schematic = blocks
+    plan = gm_rb_plan(devices) if schematic["xbias"] else None
+    core, r1, _, freq = core_block(str(res_header), netlist, levels, devices, resistors,
+                                   plan, workdir, label, mismatch=False, vdd=vdd)
+    c1, c2 = capacitor_arrays(str(cap_header), netlist, levels, vdd, workdir,
+                              f"{label}_cap")
+    return core, r1, freq, c1, c2
+
+
+def crossings(model, base, simulated):
+    """Q after both trims on the model at each simulated crossing. Returns
+    a list of (label, code, qcode, q)."""
+    results = []
+    for (label, res, cap, temp, vdd), (core, r1, freq, c1, c2) in simulated:
+        meta = dict(base["corner"], vdd=vdd, temp=temp)
+        res_part = dict(base, core=core, r1=r1, freq_hz=freq,
+                        corner=dict(meta, name=f"{label}_res", res=res, cap=res))
+        cap_part = dict(base, c1=c1, c2=c2,
+                        corner=dict(meta, name=f"{label}_cap", res=cap, cap=cap))
+        section = model.fit(model.crossing(res_part, cap_part))
+        trims = model.production_trims(section, target_hz=TARGET_HZ, target_q=TARGET_Q)
+        results.append((label, trims.code, trims.qcode, trims.final.q))
     return results
 
 
@@ -1034,29 +1115,25 @@ def run():
     header_text = Path(header).read_text()
     netlist_text = Path(netlist).read_text()
     meta = corner_meta(header_text)
-
-    # Block simulations and the corner file
     blocks = read_blocks(netlist_text)
-    levels, freq, core, r1, c1, c2, entries = simulate_corner(
-        header, netlist, meta["vdd"], workdir, meta["name"], blocks, mismatch=True)
-    entries += array_mismatch(array_units(netlist_text))
-    note = (f"written by benches/model.py (signoff command bench model) at corner "
-            f"{meta['name']}; regenerate with make corner-files")
-    corner = corner_file(meta, freq, core, r1, c1, c2, entries,
-                         wiring((ROOT / "spice" / "pisplit.spice").read_text()), note)
-    path = workdir / "corner.json"
-    path.write_text(json.dumps(corner, indent=1) + "\n")
-    print(f"corner file {path}")
-    print(f"blocks_s = {time.monotonic() - started:.1f}")
 
-    # Model against transistors. The model is imported here so that a
-    # corner file is written even where the model does not load.
-    from pisplit import model
-    loaded = model.load_corner(path)
-    figures = check_model(model, loaded, header, netlist, workdir)
+    # The crossings' block simulations need nothing from this corner's, so
+    # they run beside them, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=CROSSING_WORKERS) as pool:
+        try:
+            pending = [(point, pool.submit(simulate_crossing, point, header_text, netlist,
+                                           workdir, blocks))
+                       for point in crossing_points()]
+            figures, loaded = corner_and_check(header, netlist, netlist_text, workdir,
+                                               meta, blocks, started)
+            simulated = [(point, future.result()) for point, future in pending]
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     # Res against cap
-    results = crossings(model, loaded, header_text, netlist, workdir, blocks)
+    from pisplit import model
+    results = crossings(model, loaded, simulated)
     low = min(results, key=lambda item: item[3])
     high = max(results, key=lambda item: item[3])
     figures["q_crossing_worst_low"] = low[3]
@@ -1069,6 +1146,28 @@ def run():
     print(f"lowest trimmed Q at the crossing {low[0]} (code {low[1]}, Q code {low[2]})")
     print(f"highest trimmed Q at the crossing {high[0]} (code {high[1]}, Q code {high[2]})")
     print(f"run_s = {time.monotonic() - started:.1f}")
+
+
+def corner_and_check(header, netlist, netlist_text, workdir, meta, blocks, started):
+    """Block simulations into the corner file, then the model against the
+    transistors. Returns (figures, loaded corner)."""
+    levels, freq, core, r1, c1, c2, entries = simulate_corner(
+        header, netlist, meta["vdd"], workdir, meta["name"], blocks, mismatch=True)
+    entries += array_mismatch(array_units(netlist_text))
+    note = (f"written by benches/model.py (signoff command bench model) at corner "
+            f"{meta['name']}; regenerate with make corner-files")
+    corner = corner_file(meta, freq, core, r1, c1, c2, entries,
+                         wiring((ROOT / "spice" / "pisplit.spice").read_text()), note)
+    path = workdir / "corner.json"
+    path.write_text(json.dumps(corner, indent=1) + "\n")
+    print(f"corner file {path}")
+    print(f"blocks_s = {time.monotonic() - started:.1f}")
+
+    # The model is imported here so that a corner file is written even
+    # where the model does not load.
+    from pisplit import model
+    loaded = model.load_corner(path)
+    return check_model(model, loaded, header, netlist, workdir), loaded
 
 
 def main():

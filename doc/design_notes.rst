@@ -432,3 +432,37 @@ Magic keep one cell per name, and LVS saw MC1A at W 10. The halves are named
 with a left and right suffix. MC2A's 8 um gate also sat 0.2 um above the
 vcasn poly bus, under the 0.21 um poly spacing, so its link down to the bus
 is as wide as the gate is long.
+
+35 Q over the codes after the Q word
+====================================
+
+The CI run on 4141d08 found Q at Q code 8 rising with the f0 code at every
+corner, from 3.84 at code 0 to 4.40 at code 31 at tt, so the code spread was
+7.9% to 9.7% against a limit of 5%. Cause: the Q word's switches and M2B's
+45 cascode fingers put fixed capacitance on `in`, which the seven fixed C2
+units no longer balanced. R1 had been raised to 136 units to hold Q at
+tt, which hid the loss of C2/C1 at code 12 but not its change with the code.
+Fix: 24 fixed C2 units, which leave a spread of 2.1% at tt and 3.6% at
+ss_hot_lowrc (qcodes at each; with 22 units, 1.8% and 4.3%), and R1 back
+down to 125 units, which returns Q at Q code 8 to about 4.1 at code 12. Taking six or nine units out of C1's fixed part flattened
+Q as well (3.5% and 1.6%), but raised f0, where the added C2 units and the
+shorter R1 move f0 in opposite directions and tt still trims near code 11.
+
+36 Distortion and noise benches without the Q word
+==================================================
+
+The same CI run could not run the thd and noise benches, because their
+cell list in the sign-off configuration left out pisplit_qtrim, which the
+top level instantiates. Fix: pisplit_qtrim is in both lists.
+
+37 Model bench time-out
+=======================
+
+In the same run the model bench had not finished after 45 minutes at four
+of the five corners. Each of its several hundred AC runs solves its own
+operating point, and from a handful of bias nodesets Newton took about 60
+iterations each, and some runs fell back to gmin stepping, with the Q
+word's 451 devices in the netlist. Fix: the bench solves the held deck's
+operating point once and sets every node on a MOS terminal from it. Newton
+then takes about 7 iterations each. Resistor-string nodes are left out,
+because each nodeset adds a row scan to every iteration.

@@ -17,9 +17,10 @@ SWITCH_LENGTH   = 0.15      # um
 SWITCH_PER_UNIT = 0.55      # um of switch width per capacitor unit
 
 # Fixed C2 units that balance the capacitance at in and amp which the code
-# does not scale (source, R1, junctions, bottom plates, core gates). The
-# count flattens Q over the 32 codes at tt (qcodes bench).
-COMPENSATION_UNITS = 7
+# does not scale (source, R1, junctions, bottom plates, core gates, and the
+# Q word's switches and drains on in). The count flattens Q over the 32
+# codes at tt (qcodes bench).
+COMPENSATION_UNITS = 24
 
 ARRAYS = {
     "pisplit_c1": {"units_per_lsb": 4, "bottom": "vss", "compensated": False,

@@ -141,3 +141,28 @@ def test_gm_rb_negative_resistance_fails():
     values = stack_values(1, upper=(8e-6, 8e-8, 0.0), lower=(8e-6, 8e-8, 0.0), rb_v=-0.05)
     with pytest.raises(bench.BenchError):
         bench.gm_rb_value(stack_plan(1), values)
+
+
+# ---------------------------------------------------------------------------
+# Nodes for the held deck's nodesets
+# ---------------------------------------------------------------------------
+
+BLOCK_NETLIST = """.subckt pisplit_core amp outpa in vss
+XM1 amp amp mid vss sky130_fd_pr__nfet_01v8 L=6 W=1.65
+XR1 mid vss string sky130_fd_pr__res_high_po L=4.7 W=0.69
+.ends
+.subckt pisplit_qtrim in outpa set vss
+XS1 in set leg vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+.ends
+"""
+
+
+def test_mos_nodes_take_mos_nets_only():
+    nodes = bench.mos_nodes(BLOCK_NETLIST, [("pisplit_core", "xcore")])
+    assert nodes == {"xcore.amp", "xcore.mid", "xcore.vss"}
+
+
+def test_mos_nodes_word_block_on_request():
+    nodes = bench.mos_nodes(BLOCK_NETLIST, [("pisplit_core", "xcore"), bench.WORD_BLOCK])
+    assert "xqtrim.leg" in nodes and "xqtrim.set" in nodes
+    assert "xcore.string" not in nodes
