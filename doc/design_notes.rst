@@ -466,3 +466,19 @@ word's 451 devices in the netlist. Fix: the bench solves the held deck's
 operating point once and sets every node on a MOS terminal from it. Newton
 then takes about 7 iterations each. Resistor-string nodes are left out,
 because each nodeset adds a row scan to every iteration.
+
+38 Distortion after the Q word
+==============================
+
+Once the thd bench ran again, OUTPA THD at tt was 1.78% against 1%
+(second harmonic 1.07%, third 1.24%), and 2.42% on the circuit before
+note 35. It had been 0.80% with a stand-in Q word before the K = 4 bias.
+At the row's level `in` swings from 0.575 to 0.850 V around 0.711 V, while
+the inner drains sit at 0.515 to 0.62 V, so M2B's cascode fingers and the
+steered M2A fingers on `in` run out of VDS on the low peaks. A held sweep
+of `in` shows the steered fingers' current turning over below 0.6 V.
+Raising `in` by 70 mV (vret lift 56 units) cut the third harmonic to
+0.72% but doubled the second to 2.06%, with or without R1 re-centred, and
+lowering the inner drains by 56 mV (pair drain lift 62 units) gave 1.58%.
+The source of the second harmonic is not found yet, so the row stays
+listed as missed.
