@@ -412,9 +412,10 @@ def drive(source):
     return lines
 
 
-def spot_runs(stem, freq):
+def spot_runs(stem, freq, r1=True):
     """Three AC runs at one frequency: test current into amp, drive on in,
-    drive on R1. Prints stem_<quantity>_r and _i for every key."""
+    drive on R1, the last left out where r1 is false. Prints
+    stem_<quantity>_r and _i for every key run."""
     lines = drive("vsig")
     lines += [f"ac lin 1 {freq:.9g} {freq:.9g}"]
     lines += complex_print(f"{stem}_y_amp", "i(vtest) / v(amp)")
@@ -425,10 +426,11 @@ def spot_runs(stem, freq):
     lines += [f"ac lin 1 {freq:.9g} {freq:.9g}"]
     lines += complex_print(f"{stem}_y_in", "-i(vholdin)")
     lines += ["destroy all"]
-    lines += drive("vr1")
-    lines += [f"ac lin 1 {freq:.9g} {freq:.9g}"]
-    lines += complex_print(f"{stem}_y_r1", "-i(vr1)")
-    lines += ["destroy all"]
+    if r1:
+        lines += drive("vr1")
+        lines += [f"ac lin 1 {freq:.9g} {freq:.9g}"]
+        lines += complex_print(f"{stem}_y_r1", "-i(vr1)")
+        lines += ["destroy all"]
     return lines
 
 
@@ -463,8 +465,21 @@ def read_grid(workdir, tag):
     return freq, grid
 
 
-def spot_names(stem):
-    return [f"{stem}_{key}_{part}" for key in DELTA_KEYS for part in "ri"]
+def spot_names(stem, r1=True):
+    return [f"{stem}_{key}_{part}" for key in DELTA_KEYS for part in "ri"
+            if r1 or key != "y_r1"]
+
+
+# R1's far end is vret, so R1's admittance moves with the follower and,
+# through IBIAS, with the bias (up to 4e-4 of its value a sigma). The
+# other devices move it by under 1e-8 (model bench at tt), so their steps
+# leave that run out and their y_r1 step is zero.
+NO_R1_GROUPS = ("core pair", "tail", "amp source", "OUTPB sources", "OUTPA sources",
+                "OUTM sources", "other")
+
+
+def steps_r1(device):
+    return device["group"] not in NO_R1_GROUPS
 
 
 def gm_rb_plan(devices):
@@ -680,9 +695,9 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, v
             lines += ["setplot const", f"let nominal = {target}",
                       f"let stepped = nominal + {device['sigma']:.6e}",
                       f"alter {target} = stepped"]
-            lines += spot_runs(f"mb_d{index}", SPOT_HZ)
+            lines += spot_runs(f"mb_d{index}", SPOT_HZ, r1=steps_r1(device))
             lines += [f"alter {target} = nominal"]
-            names += spot_names(f"mb_d{index}")
+            names += spot_names(f"mb_d{index}", r1=steps_r1(device))
         for index, (group, units) in enumerate(sorted(resistors.items())):
             targets = resistor_handles(units)
             lines += ["setplot const"]
@@ -910,12 +925,14 @@ def block_mismatch(devices, resistors, values):
     """Mismatch entries of the core block and R1 from the spot runs."""
     nominal = {key: complex_pair(values, f"mb_n_{key}") for key in DELTA_KEYS}
 
-    def delta(stem, scale=1.0):
-        return {key: as_pair(scale * (complex_pair(values, f"{stem}_{key}") - nominal[key]))
+    def delta(stem, scale=1.0, r1=True):
+        return {key: (as_pair(scale * (complex_pair(values, f"{stem}_{key}") - nominal[key]))
+                      if r1 or key != "y_r1" else as_pair(0j))
                 for key in DELTA_KEYS}
 
     entries = [{"group": device["group"], "element": device["path"], "code": None,
-                "delta": delta(f"mb_d{index}")} for index, device in enumerate(devices)]
+                "delta": delta(f"mb_d{index}", r1=steps_r1(device))}
+               for index, device in enumerate(devices)]
 
     # A string of n equal units moves by one unit's sigma over the square
     # root of n, and the runs stepped the bodies alone by 1 %.
@@ -1038,7 +1055,7 @@ def check_model(model, corner, header, netlist, workdir):
 OPPOSITE = (("high", "low"), ("low", "high"))
 CROSSING_TEMPS = (-40, 85)
 CROSSING_VDDS = (1.62, 1.98)
-CROSSING_WORKERS = 3
+CROSSING_WORKERS = 2
 
 
 def crossing_points():

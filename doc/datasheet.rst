@@ -66,7 +66,7 @@ The section is built of seven cells, listed in the table below.
 |                 | 15 of them steered by qtrim3 to qtrim0, a DC pool that       |           |
 |                 | holds the current drawn from `in`, switches and inverters    |           |
 +-----------------+--------------------------------------------------------------+-----------+
-| pisplit_r1      | R1, 125 res_high_po units of W 0.69 um and L 4.7 um          | schematic |
+| pisplit_r1      | R1, 128 res_high_po units of W 0.69 um and L 4.7 um          | schematic |
 +-----------------+--------------------------------------------------------------+-----------+
 | pisplit_c1,     | 5-bit arrays of one cap_mim_m3_1 unit (3.52 um), 4 units per | schematic |
 | pisplit_c2      | LSB in C1 and 7 in C2, a fixed part of 24 LSB and 24 more C2 |           |

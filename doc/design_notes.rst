@@ -482,3 +482,17 @@ Raising `in` by 70 mV (vret lift 56 units) cut the third harmonic to
 lowering the inner drains by 56 mV (pair drain lift 62 units) gave 1.58%.
 The source of the second harmonic is not found yet, so the row stays
 listed as missed.
+
+39 Q word at its end code at ss_hot_lowrc
+=========================================
+
+With R1 at 125 units the CI run on 47815f0 trimmed ss_hot_lowrc to Q code
+15, the word's last, while ss_hot took code 5, so a mismatch draw at
+ss_hot_lowrc that needed more B had no code left. Fix: R1 at 128 units,
+which moves ss_hot_lowrc to Q code 13 with Q 4.01 (trim at ss_hot_lowrc)
+and every corner about two codes down. The corners alone still span about
+ten of the word's sixteen codes.
+
+The same run ended SIGNOFF FAIL on the THD row although the row was listed
+as missed, because signoff/pending named it by the row alone. A listed
+sign-off item takes the configuration, check and row (pisplit:spec:...).

@@ -8,7 +8,7 @@ from pathlib import Path
 
 # The count is centred on the loaded Q at the tt code, with OUTPB's output
 # resistance, the Q word's steered fingers and the 10 Mohm source in parallel.
-UNITS = 125
+UNITS = 128
 UNIT_WIDTH  = 0.69      # um, the R_B unit, so the head resistance ratios out
 UNIT_LENGTH = 4.7       # um
 PER_ROW     = 20

@@ -166,3 +166,11 @@ def test_mos_nodes_word_block_on_request():
     nodes = bench.mos_nodes(BLOCK_NETLIST, [("pisplit_core", "xcore"), bench.WORD_BLOCK])
     assert "xqtrim.leg" in nodes and "xqtrim.set" in nodes
     assert "xcore.string" not in nodes
+
+
+def test_r1_steps_kept_for_bias_and_follower():
+    assert bench.steps_r1({"group": "bias"})
+    assert bench.steps_r1({"group": "vref and vret"})
+    assert not bench.steps_r1({"group": "core pair"})
+    assert bench.spot_names("mb_d0", r1=False) == [
+        name for name in bench.spot_names("mb_d0") if "_y_r1_" not in name]

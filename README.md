@@ -121,7 +121,7 @@ and the top is hand-written SPICE. The blocks are listed in the table below.
 | pisplit_sources | xschem/pisplit_sources.sch, written by scripts/gen_bias.py | Cascoded pfet_01v8 sources, each IBIAS a 2 × 2 composite of the bias core's pMOS unit (IBIAS into amp, 2·IBIAS into in, 2·IBIAS into outpa, 4·IBIAS into outm), the cascoded nfet tail of seven units on a three-unit reference, the vref replica with a low-VT clamp, the vret follower 36 units above vref, and vcasn, a diode copy of the core's cascode 78 units above the tail |
 | pisplit_core | xschem/pisplit_core.sch, drawn by layout/pisplit_core.tcl | Six identical nfet_01v8 units of W 1.65 um and L 6 um in two fingers (M1A, M1B of two, M2A, M2B of two), the bias core's unit, each draining through its own cascode at vcasn (M1A as a cascoded diode, W 20 / L 1 for M1A and M1B); one finger each of M2A's and M2B's cascodes, whose other fingers sit in pisplit_qtrim |
 | pisplit_qtrim | xschem/pisplit_qtrim.sch, written by scripts/gen_qtrim.py | The Q word: 156 of M2A's single-finger W 0.42 / L 8 cascodes into outpa and 15 steered by qtrim0 to qtrim3 (1, 2, 4 and 8) into in or outpa, 43 of M2B's W 0.87 / L 1 fingers (one into outpa), a DC pool on a copy of one tail unit whose 15 steered fingers run the other way so the current drawn from in is the same at every code, and the gate switches with an inverter per bit |
-| pisplit_r1 | xschem/pisplit_r1.sch, written by scripts/gen_r1.py | R1, 125 res_high_po units of W 0.69 um and L 4.7 um in series |
+| pisplit_r1 | xschem/pisplit_r1.sch, written by scripts/gen_r1.py | R1, 128 res_high_po units of W 0.69 um and L 4.7 um in series |
 | pisplit_c1, pisplit_c2 | spice/pisplit_c1.spice and spice/pisplit_c2.spice, written by scripts/gen_arrays.py | 5-bit binary arrays of one cap_mim_m3_1 unit (3.52 um square), 4 units per LSB in C1 and 7 in C2, a fixed part of 24 LSB and 24 more C2 units, nfet_01v8 switches of 0.55 um per unit on the in side, per-unit parasitics from an extracted unit |
 | pisplit | spice/pisplit.spice | The section, with estimated wiring loads at in and amp |
 
