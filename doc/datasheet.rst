@@ -114,12 +114,12 @@ outside CI).
 3 Electrical characteristics
 ============================
 
-The table below holds the figures of `bash .ci/run` on commit 25bb30b,
-the revision before the pair's cascodes, the Q word and the K = 4 bias,
-where a row's last column names no commit. Rows that name b03e202 come
-from `signoff sim` of that bench on this revision at the five corners, with
-the core and the bias extracted, and rows that name 1e79092 from the Q
-word's design runs with every block a schematic. The core and the bias are
+The table below holds the figures of `bash .ci/run` on commit 8106772
+where a row's last column names that commit, with the core and the bias
+extracted. Rows that name no commit come from the CI run on 25bb30b, the
+revision before the pair's cascodes, the Q word and the K = 4 bias, and
+rows that name 1e79092 from the Q word's design runs with every block a
+schematic. The core and the bias are
 their extracted layouts (Magic, capacitance only) unless a row says
 schematic; the sources, the Q word, R1 and
 the arrays are schematics with junction areas and estimated wire loads. The
@@ -145,60 +145,60 @@ are the reference diodes unless a row says otherwise.
      - Bench, source
    * - Centre frequency after trim (kHz)
      - 96 to 104
-     - 99.82
-     - 99.51
-     - 99.49
-     - 99.20
-     - 100.06
-     - trim, both trims (b03e202)
+     - 99.50
+     - 101.50
+     - 101.31
+     - 99.72
+     - 100.28
+     - trim, both trims (8106772)
    * - Trimmed code (none clamped)
      - 0 to 31
-     - 11, Q code 7
-     - 3, Q code 8
-     - 1, Q code 7
+     - 11, Q code 5
+     - 2, Q code 5
+     - 0, Q code 3
      - 26, Q code 8
-     - 22, Q code 14
-     - trim (b03e202)
+     - 22, Q code 13
+     - trim (8106772)
    * - Q at the trimmed code
      - 3.0 to 5.5
-     - 3.98
-     - 4.02
-     - 3.96
-     - 4.06
-     - 4.07
-     - trim, both trims (b03e202)
+     - 3.94
+     - 4.05
+     - 3.97
+     - 4.05
+     - 4.01
+     - trim, both trims (8106772)
    * - Centre-band gain, OUTPA over the source's short-circuit current
      -
-     - 6.45
-     - 6.34
-     - 6.20
-     - 6.68
-     - 6.11
-     - trim (b03e202)
+     - 6.49
+     - 6.58
+     - 6.46
+     - 6.63
+     - 6.05
+     - trim (8106772)
    * - Q with 100 fF at in
      - 3.0 to 5.5
-     - 4.06
-     - 4.07
-     - 3.99
-     - 4.01
+     - 4.04
+     - 3.97
      - 4.02
-     - trim, both trims again (b03e202)
+     - 4.03
+     - 3.98
+     - trim, both trims again (8106772)
    * - Q with a 1 Gohm source
      - 3.0 to 5.5
-     - 4.46
-     - 4.55
-     - 4.51
-     - 4.46
+     - 4.41
+     - 4.61
      - 4.53
-     - trim, at the codes picked with 10 Mohm (b03e202)
+     - 4.46
+     - 4.44
+     - trim, at the codes picked with 10 Mohm (8106772)
    * - Q over the 32 codes, largest deviation from code 12 (%)
      - 5
-     - 0.42
-     - 0.62
-     - 1.43
-     - 0.68
-     - 3.43
-     - qcodes
+     - 2.27
+     - 2.98
+     - 1.46
+     - 1.84
+     - 3.83
+     - qcodes (8106772)
    * - Step decay, worst of the 32 codes (30 fF; 100 fF is lower)
      - 0.9
      - 0.053
@@ -225,12 +225,12 @@ are the reference diodes unless a row says otherwise.
      - step_ends (missed)
    * - OUTPB over OUTPA, both outputs held
      - 1.98 to 2.02
-     - 2.0009
-     - 1.9867
-     - 2.0095
-     - 1.9865
-     - 2.0150
-     - core, Q code 8, schematic (1e79092)
+     - 2.001
+     - 1.987
+     - 2.009
+     - 1.986
+     - 2.014
+     - core, Q code 8 (8106772)
    * - B, OUTPB over the current into amp, held and into R1
      -
      - 1.994
@@ -249,12 +249,12 @@ are the reference diodes unless a row says otherwise.
      - core, Q code 8, schematic (1e79092)
    * - OUTM bandwidth (MHz)
      - 5 at ss_hot
-     - 8.27
-     - 7.45
-     - 7.28
-     - 9.72
-     - 8.11
-     - core
+     - 7.20
+     - 6.37
+     - 6.21
+     - 8.48
+     - 7.08
+     - core (8106772)
    * - OUTPA and OUTM DC level (V)
      - 0.75
      - 0.90, 0.90
@@ -265,28 +265,28 @@ are the reference diodes unless a row says otherwise.
      - core
    * - IBIAS (uA)
      -
-     - 1.28
-     - 0.88
-     - 1.28
+     - 1.29
+     - 0.89
+     - 1.29
      - 1.24
-     - 2.20
-     - core
+     - 2.23
+     - core (8106772)
    * - OUTPA THD at f0, 0.4·IBIAS peak (%)
      - 1 at tt
-     - 0.800
+     - 1.76
+     - 1.56
+     - 2.02
+     - 1.37
      -
-     -
-     -
-     -
-     - thd
+     - thd, missed at tt (8106772)
    * - Supply current (uA)
      - 40 at tt
-     - 24.9
+     - 28.8
      - 17.1
      - 24.8
      - 24.2
      - 42.0
-     - supply at tt; startup's forced-on point elsewhere
+     - supply at tt (8106772); startup's forced-on point elsewhere (25bb30b)
    * - Start-up after a 1 us ramp (us)
      - 50
      - 5.30
@@ -305,76 +305,76 @@ are the reference diodes unless a row says otherwise.
      - startup
    * - vret follower step decay
      - 0.9
+     - 0.014
      - 0.007
-     - 0.007
-     - 0.007
-     - 0.007
-     - 0.005
-     - vret_step
+     - 0.022
+     - 0.009
+     - 0.023
+     - vret_step (8106772)
    * - Switch R_on·C, worst segment (ns)
      - 3
-     - 0.11
-     - 0.26
-     - 0.53
+     - 0.12
+     - 0.29
+     - 0.74
      - 0.04
-     - 1.36
-     - switches
+     - 2.09
+     - switches (8106772)
    * - Input noise at 100 kHz (pA/√Hz)
      - 5, stretch
-     - 3.10
-     - 2.70
-     - 3.09
-     - 3.35
-     - 4.42
-     - noise
+     - 3.41
+     - 2.81
+     - 3.41
+     - 3.42
+     - 4.66
+     - noise (8106772)
    * - Model against transistors on the trimmed f0 (%)
      - 2
-     - 0.03
-     - 0.34
-     - 0.01
-     - 0.13
-     - 0.00
-     - model
+     - 0.30
+     - 0.60
+     - 0.48
+     - 0.23
+     - 0.29
+     - model (8106772)
    * - Model against transistors on the trimmed Q (%)
      -
-     - 0.09
-     - 0.92
-     - 0.30
-     - 0.76
-     - 0.40
-     - model
+     - 5.31
+     - 6.19
+     - 6.38
+     - 4.98
+     - 4.65
+     - model (8106772)
    * - 3-sigma Q spread under mismatch (%)
      - 15, stretch
-     - 25.5
-     - 38.6
-     - 22.6
-     - 30.5
-     - 11.3
-     - model (missed)
+     - 20.3
+     - 29.5
+     - 18.2
+     - 24.6
+     - 7.6
+     - model, missed (8106772)
    * - OUTPA THD at f0, 0.4·IBIAS peak (%)
      -
-     - 0.73
-     - 0.83
-     - 0.68
-     - 0.81
-     - 0.46
-     - model
+     - 6.11
+     - 0.82
+     - 10.11
+     - 2.18
+     - 33.27
+     - model (8106772)
    * - Input noise at 100 kHz (pA/√Hz)
      -
-     - 2.90
-     - 2.32
-     - 2.92
-     - 2.81
-     - 3.94
-     - model
+     - 3.12
+     - 2.48
+     - 3.15
+     - 3.02
+     - 4.33
+     - model (8106772)
    * - Trimmed Q with res and cap at opposite corners, least and greatest
      -
-     - 3.66, 4.45
-     - 3.64, 4.39
-     - 3.64, 4.39
-     - 3.62, 4.53
-     - 3.64, 4.39
-     - model
+     - 3.93, 4.06
+     - 3.96, 4.05
+     - 3.96, 4.05
+     - 3.94, 4.07
+     - 3.96, 4.05
+     - model (8106772)
 
 The step decay is the peak deviation of the OUTPA current 70 to 100 us after
 an input step over that 10 to 40 us after it. The supply current over 40 uA
@@ -382,17 +382,18 @@ at ss_hot_lowrc is outside the specification's condition (typical corner);
 it follows IBIAS, which is 2.2 uA there.
 
 The model's noise misses the vret follower's noise, which reaches `in`
-through R1, so it reads 6% to 11% under the noise bench. Its σ of Q at tt is
-8.0% at code 0 and 8.5% at code 31, against 8.4% and 9.0% over the 20
-transistor-level draws of step_ends. The res-against-cap rows are the same
-at the three ss corners, because each corner's model bench predicts the
-eight crossings of its own process (res high with cap low and the reverse,
-at −40 and 85 C, 1.62 and 1.98 V).
+through R1, so it reads under the noise bench. Its Q error is the loaded
+Q at the model's codes against the section's, before the Q trim closes it.
+The res-against-cap rows come from each corner's model bench, which
+predicts the eight crossings of its own process (res high with cap low and
+the reverse, at −40 and 85 C, 1.62 and 1.98 V) after both trims.
 
-The crossing sweep (sweeps/crossings.toml, CI run on b03e202) runs the
-trim, startup and core benches at every combination of the five MOS
-corners, res and cap together low, typical or high, −40 and 85 C, and 1.62
-and 1.98 V. Its figures are summarised in the table below.
+The crossing sweep (sweeps/crossings.toml) runs the trim, startup and core
+benches at every combination of the five MOS corners, res and cap together
+low, typical or high, −40 and 85 C, and 1.62 and 1.98 V. Its figures are
+summarised in the table below, from the CI run on b03e202, where the arrays
+had 7 fixed C2 units and R1 136 units. The sweep has not run since the
+arrays took 24 fixed C2 units and R1 128 units (design notes 35 and 39).
 
 +----------------------------------------------+--------+----------+----------------------------------+
 | Figure (60 crossings)                        | Least  | Greatest | Where                            |
@@ -439,34 +440,36 @@ the fit of the two Q probes.
 +------------------------------+--------+-------+-----------+------------+
 
 These come from the trim bench with 20 samples in the crossing
-configuration (`signoff sim`, the circuit of b03e202). The model prints the
+configuration (`signoff sim`, the circuit of b03e202, before the 24 fixed
+C2 units and R1 at 128 units). The model prints the
 3-sigma spread of Q at each corner without the Q trim and after both trims
 (section 6).
 
 THD at each corner's trimmed codes is listed in the table below, from the
-thd bench and from the model. These come from design runs
-with a stand-in Q word on the cascoded core, before the K = 4 bias (thd
-bench and model bench, `signoff sim` at the five corners), not from the CI
-run. The model leaves out OUTPA's and OUTM's own swings and the array
-switches, so it reads low at the hot corners.
+thd bench and from the model, in the CI run on 8106772. At ss_hot_lowrc the
+bench's input scaling left the OUTPA peak outside 3% of 0.4·IBIAS, so it
+gave no value. The model's figure with the curve of `in` reads far above
+the bench at tt and the hot corners, and its amp curve alone reads under
+0.8% at every corner, so the model does not yet describe the distortion
+that the bench sees.
 
 +----------------+------------+-------------------+-------------------+
 | Corner         | Bench (%)  | Model, amp and in | Model, amp alone  |
 |                |            | (%)               | (%)               |
 +================+============+===================+===================+
-| tt             | 0.796      | 0.655             | 0.729             |
+| tt             | 1.76       | 6.11              | 0.72              |
 +----------------+------------+-------------------+-------------------+
-| ss_cold        | 0.836      | 0.778             | 0.831             |
+| ss_cold        | 1.56       | 0.82              | 0.78              |
 +----------------+------------+-------------------+-------------------+
-| ss_hot         | 1.013      | 0.652             | 0.678             |
+| ss_hot         | 2.02       | 10.11             | 0.69              |
 +----------------+------------+-------------------+-------------------+
-| ff_cold        | 0.811      | 0.733             | 0.809             |
+| ff_cold        | 1.37       | 2.18              | 0.76              |
 +----------------+------------+-------------------+-------------------+
-| ss_hot_lowrc   | 0.895      | 0.539             | 0.457             |
+| ss_hot_lowrc   | no value   | 33.27             | 0.71              |
 +----------------+------------+-------------------+-------------------+
 
-The specification holds THD at tt only (1% at most). ss_hot reads 1.01%,
-outside that condition.
+The specification holds THD at tt only (1% at most), where the bench misses
+it (signoff/pending, design note 38).
 
 4 Typical curves
 ================

@@ -490,8 +490,10 @@ With R1 at 125 units the CI run on 47815f0 trimmed ss_hot_lowrc to Q code
 15, the word's last, while ss_hot took code 5, so a mismatch draw at
 ss_hot_lowrc that needed more B had no code left. Fix: R1 at 128 units,
 which moves ss_hot_lowrc to Q code 13 with Q 4.01 (trim at ss_hot_lowrc)
-and every corner about two codes down. The corners alone still span about
-ten of the word's sixteen codes.
+and the other corners one or two codes down (CI run on 8106772: Q codes 5,
+5, 3, 8 and 13). The corners alone still span ten of the word's sixteen
+codes. The longer R1 also lowers f0 by about 1%, so ss_hot now takes
+capacitor code 0, unclamped, at 101.3 kHz.
 
 The same run ended SIGNOFF FAIL on the THD row although the row was listed
 as missed, because signoff/pending named it by the row alone. A listed

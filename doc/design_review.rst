@@ -61,9 +61,10 @@ and the bias are extracted, unless a row says otherwise.
      - serious
      - tt, 0.4·IBIAS peak. The pair's input voltage is not linear in its
        current and drives C2 inside the loop, so THD rises with gm/ID.
-     - gm/ID of 8.8 at tt (W 1.65 um, L 6 um). THD is 0.87%; the third
-       harmonic (about 0.7%) is this term, the rest comes from M2B's drain
-       swing (design notes, section 3).
+     - gm/ID of 8.8 at tt (W 1.65 um, L 6 um). THD was 0.87% before the
+       cascodes and the Q word; it is 1.76% in the CI run on 8106772, with
+       the second and third harmonics near 1% each, and the row is listed
+       as missed (design note 38).
      - thd bench (outpa_thd); the model's distortion term is pending
    * - R4
      - serious
@@ -214,9 +215,10 @@ and the bias are extracted, unless a row says otherwise.
        MIM's own corners (−15% and +17%), which the other parts do not.
      - Switches sized to R_on·C (0.55 um per unit, 1.25 ns at ss_hot_lowrc
        and 0.23 ns at ss_cold), per-unit plate parasitics that scale with
-       the code, and seven MIM units that balance the fixed remainder. The
-       code spread stays under 3.44% at the five corners, which include
-       both capacitor corners.
+       the code, and fixed MIM units that balance the fixed remainder,
+       24 since the Q word put its switches and drains on `in` (design note
+       35). The code spread stays under 3.83% at the five corners, which
+       include both capacitor corners (qcodes, CI run on 8106772).
      - qcodes at five corners; switch_time_constant
    * - R18
      - moderate

@@ -33,36 +33,41 @@ from the 90 nm design.
 
 ## 1 Status
 
-`bash .ci/run` was started on a fresh clone of commit b03e202 (2026-12-25,
-empty HOME, 8 cores). Its crossing sweep, then signoff/crossings.toml, ended
-SIGNOFF PASS after 34 minutes, because every AC operating point at the cold
-crossings falls back to gmin stepping with the Q word's 451 devices in the
-circuit. The sweep therefore moved out of CI to `make crossings`
-(sweeps/crossings.toml), as the mismatch sweep did to `make q-mismatch`, and
-its table from that run is committed in doc/crossings_table.md. The run of
-signoff/pisplit.toml, which holds every locked row, was still going when
-this file was last written, so its verdict and that of the drawn bias's
-configuration are not recorded here. signoff/pisplit_core.toml ended SIGNOFF
-PASS on its own on the same circuit. The main figures are listed in the
-table below, each with the run that made it.
+`bash .ci/run` ran on a fresh clone of commit 8106772 (2026-12-25, empty
+HOME, 8 cores) in 68 minutes. signoff/pisplit.toml, which holds every
+locked row, ended SIGNOFF OPEN: every row holds at the five corners except
+OUTPA THD at tt, 1.76% against 1%, which signoff/pending lists as missed
+with the design runs made on it (design note 38). signoff/pisplit_bias.toml
+and signoff/pisplit_core.toml ended SIGNOFF PASS. The crossing sweep and
+the sweep of Q under mismatch are make targets (`make crossings`, `make
+q-mismatch`) because of their run time. Their figures below come from runs
+on b03e202 and a00a8f4, whose arrays had 7 fixed C2 units and whose R1 had
+136 units, and neither sweep has run on this circuit. The main figures are
+listed in the table below, each with the run that made it.
 
 | Row | Limit | Least | Greatest | Run |
 | --- | --- | --- | --- | --- |
-| f0 after both trims, five corners (kHz) | 96 to 104 | 99.20 | 100.06 | trim, signoff sim at b03e202 |
-| Q after both trims, five corners | 3.0 to 5.5 (target 3.6 to 4.4) | 3.96 | 4.07 | trim, signoff sim at b03e202 |
-| Q after both trims, 60 crossings | 3.0 to 5.5 (target 3.6 to 4.4) | 3.932 | 4.073 | crossings, CI at b03e202 |
-| f0 after both trims, 60 crossings (kHz) | 96 to 104 | 98.78 | 101.55 | crossings, CI at b03e202 |
-| Q after both trims, 40 draws at sf, high R and C, −40 C, 1.62 V, 10 Mohm and 1 Gohm | 3.6 to 4.4 | 3.91 | 4.07 | trim, 20 samples, signoff sim at a00a8f4's circuit |
+| f0 after both trims, five corners (kHz) | 96 to 104 | 99.50 | 101.50 | trim, CI at 8106772 |
+| Q after both trims, five corners | 3.0 to 5.5 (target 3.6 to 4.4) | 3.94 | 4.05 | trim, CI at 8106772 |
+| Capacitor code and Q code, tt / ss_cold / ss_hot / ff_cold / ss_hot_lowrc | 0 to 31, 0 to 15 | 11, 5 / 2, 5 / 0, 3 / 26, 8 / 22, 13 | | trim, CI at 8106772 |
+| Q over the 32 codes, largest deviation from code 12, five corners (%) | ≤ 5 | 1.46 | 3.83 | qcodes, CI at 8106772 |
+| OUTPA THD at f0, 0.4·IBIAS peak, tt (%) | ≤ 1 | 1.76 | | thd, CI at 8106772 (missed) |
+| Supply current at tt (uA) | ≤ 40 | 28.8 | | supply, CI at 8106772 |
+| OUTPB over OUTPA, outputs held, Q code 8, five corners | 1.98 to 2.02 | 1.986 | 2.014 | core, CI at 8106772 |
+| OUTM bandwidth, five corners (MHz) | ≥ 5 at ss_hot | 6.21 | 8.48 | core, CI at 8106772 |
+| Step decay, worst of 32 codes, Q code 15, 30 and 100 fF, five corners | ≤ 0.9 | 0.000 | 0.344 | step, CI at 8106772 |
+| Step decay at Q code 15, codes 0 and 31, 20 draws at tt | ≤ 0.9 | 0.011 | 0.202 | step_ends, CI at 8106772 |
+| Model against transistors on the trimmed f0, five corners (%) | ≤ 2 | 0.23 | 0.60 | model, CI at 8106772 |
+| Input noise at 100 kHz, five corners (pA/√Hz) | ≤ 5 (stretch) | 2.81 | 4.66 | noise, CI at 8106772 |
+| Q after both trims, 60 crossings | 3.0 to 5.5 (target 3.6 to 4.4) | 3.932 | 4.073 | crossings, CI at b03e202 (earlier arrays and R1) |
+| f0 after both trims, 60 crossings (kHz) | 96 to 104 | 98.78 | 101.55 | crossings, CI at b03e202 (earlier arrays and R1) |
+| Q after both trims, 40 draws at sf, high R and C, −40 C, 1.62 V, 10 Mohm and 1 Gohm | 3.6 to 4.4 | 3.91 | 4.07 | trim, 20 samples, signoff sim at a00a8f4's circuit (earlier arrays and R1) |
 | OUTPB over OUTPA, outputs held, 60 crossings | 1.98 to 2.02 (target ±0.3%) | 1.983 | 2.015 | crossings, CI at b03e202 |
-| B held, Q code 8, five corners | ±0.5% of 2, target | 1.985 | 1.994 | core, schematic, Q word's design runs |
 | Start-up, 60 crossings, either ramp (us) | ≤ 50 | 0 | 35.9 | crossings, CI at b03e202 |
-| Supply current at tt (uA) | ≤ 40 | 28.8 | | supply, CI at b03e202 (bench finished) |
-| OUTPB over OUTPA, outputs held, Q code 8, five corners | 1.98 to 2.02 | 1.986 | 2.015 | core, CI at b03e202 (bench finished) |
-| OUTM bandwidth, five corners (MHz) | ≥ 5 at ss_hot | 6.21 | 8.49 | core, CI at b03e202 (bench finished) |
-| Step decay at Q code 15, codes 0 and 31, 20 draws at tt | ≤ 0.9 | 0.004 | 0.221 | step_ends, CI at b03e202 (bench finished) |
 
 signoff/pending lists every target that is not met and every part that is
-not built, with its reason; CI prints it. Among them are the Q rows under
+not built, with its reason; CI prints it. Among them are OUTPA THD at tt,
+the Q rows under
 mismatch at the four extreme crossings (a make target, `make q-mismatch`,
 because of their run time), the margins beyond the signal swing at
 ss_hot_lowrc, B held within 0.5% at the hot crossings, the ratio target of
