@@ -125,6 +125,12 @@ def group_of(path, instance, schematic):
     return "other"
 
 
+def mos_model(line):
+    """The kit MOS model that a device line instantiates, or None."""
+    return next((model for model in MOS_MODELS
+                 if re.search(rf"\bsky130_fd_pr__{model}\b", line)), None)
+
+
 def read_blocks(netlist_text):
     """MOS devices and resistor groups of the core's and R1's blocks.
 
@@ -147,8 +153,7 @@ def read_blocks(netlist_text):
             words = line.split()
             name = words[0]
             path = f"{instance}.{name.lower()}"
-            model = next((m for m in MOS_MODELS
-                          if re.search(rf"\bsky130_fd_pr__{m}\b", line)), None)
+            model = mos_model(line)
             if model is not None:
                 # a dummy, with drain, gate and source on one net, carries
                 # no current and moves nothing
@@ -603,7 +608,7 @@ def mos_nodes(netlist_text, blocks):
     nodes = set()
     for cell, instance in blocks:
         for line in cells.get(cell, []):
-            if any(re.search(rf"\bsky130_fd_pr__{model}\b", line) for model in MOS_MODELS):
+            if mos_model(line) is not None:
                 nodes.update(f"{instance}.{net.lower()}" for net in line.split()[1:5])
     return nodes
 
@@ -643,8 +648,13 @@ def held_nodesets(header, netlist, levels, workdir, tag):
     nodesets = {}
     for word in (True, False):
         wanted = mos_nodes(netlist_text, BLOCKS + ([WORD_BLOCK] if word else []))
-        chosen = {name: value for name, value in values.items()
-                  if (name in wanted if "." in name else word or not name.startswith("qtrim"))}
+
+        def kept(name):
+            if "." in name:
+                return name in wanted
+            return word or not name.startswith("qtrim")
+
+        chosen = {name: value for name, value in values.items() if kept(name)}
         if not any("." in name for name in chosen):
             raise BenchError("the held operating point printed no block node")
         pairs = [f"v({name})={value:.9g}" for name, value in sorted(chosen.items())]

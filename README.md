@@ -169,7 +169,7 @@ tests/faults/ that the sign-off applies to a copy.
 | Fault | Slip | Caught by |
 | --- | --- | --- |
 | no_startup | the start-up leg's gates tied to vss, in the bias generator and the bias layout | bias_startup, in signoff/pisplit.toml and signoff/pisplit_bias.toml |
-| c2_lsb_short | C2 generated with six units per LSB in place of seven | q_trimmed_target: the Q word clamps at code 15 and Q after both trims is 3.35 at tt (trim at tt on a patched copy with 24 fixed C2 units, outside CI); the model's fitted C2 step over C1 step falls from 1.68 to 1.44 (model bench at tt on the patched copy, before the Q word) |
+| c2_lsb_short | C2 generated with six units per LSB in place of seven | q_trimmed_target: the Q word clamps at code 15 and Q after both trims is 3.35 at tt (trim at tt on a patched copy with 24 fixed C2 units and R1 at 125 units, outside CI; the CI run on 8106772 caught the fault with R1 at 128); the model's fitted C2 step over C1 step falls from 1.68 to 1.44 (model bench at tt on the patched copy, before the Q word) |
 | outpb_half_on_outpa | one OUTPB half-unit's drain drawn on OUTPA in the core layout | LVS of pisplit_core |
 
 The project's own rows guard the ports and the design's own mechanisms:
