@@ -17,7 +17,13 @@ from pisplit.measure import trim_both  # noqa: E402
 from pisplit.section import SectionRuns  # noqa: E402
 from pisplit.spice import SPICEINIT, SpiceError, parse_figures, run_ngspice  # noqa: E402
 
-DECKS = {"thd": ROOT / "benches" / "thd.sp", "noise": ROOT / "benches" / "noise.sp"}
+DECKS = {"thd": ROOT / "benches" / "thd.sp", "noise": ROOT / "benches" / "noise.sp",
+         "ratio": ROOT / "benches" / "ratio.sp"}
+
+# Figures that each deck other than thd prints, every one required
+PRINTED = {"noise": ("in_pa_rthz",),
+           "ratio": ("ratio_pb_pa", "b_gain", "in_v", "outpa_v", "load_ua",
+                     "held_load_ua")}
 CODE_PARAMETERS = ("trim_code", "q_code")
 
 
@@ -85,10 +91,12 @@ def run(kind):
         import thd_post
         print(f"thd_pct = {thd_post.thd_pct(workdir, log):.4f}")
     else:
-        figures = parse_figures(log, names=("in_pa_rthz",))
-        if "in_pa_rthz" not in figures:
-            raise ValueError("the noise run printed no in_pa_rthz")
-        print(f"in_pa_rthz = {figures['in_pa_rthz']:.6g}")
+        names = PRINTED[kind]
+        figures = parse_figures(log, names=names)
+        for name in names:
+            if name not in figures:
+                raise ValueError(f"the {kind} run printed no {name}")
+            print(f"{name} = {figures[name]:.6g}")
     print(f"run_s = {time.monotonic() - started:.1f}")
 
 
