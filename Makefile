@@ -11,12 +11,11 @@ XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
             --tcl 'set undo_type memory; set top_is_subckt 1'
 
-LEAVES    = pisplit_bias pisplit_sources pisplit_core pisplit_r1 pisplit_qtrim
+LEAVES    = pisplit_bias pisplit_sources pisplit_core pisplit_r1
 NETLISTS  = $(LEAVES:%=build/netlist/%.spice)
 GENERATED = build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice \
             build/gen/pisplit_r1.sch build/gen/crossings.toml \
-            build/gen/pisplit_bias.sch build/gen/pisplit_sources.sch \
-            build/gen/pisplit_qtrim.sch
+            build/gen/pisplit_bias.sch build/gen/pisplit_sources.sch
 
 MAGICRC   = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -47,17 +46,13 @@ build/gen/pisplit_c1.spice build/gen/pisplit_c2.spice: scripts/gen_arrays.py
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_arrays.py --out build/gen
 
-build/gen/pisplit_r1.sch: scripts/gen_r1.py
+build/gen/pisplit_r1.sch: scripts/gen_r1.py scripts/gen_bias.py
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_r1.py --out $@
 
 build/gen/pisplit_bias.sch build/gen/pisplit_sources.sch: scripts/gen_bias.py
 	@mkdir -p build/gen
 	$(PYTHON) scripts/gen_bias.py --out build/gen
-
-build/gen/pisplit_qtrim.sch: scripts/gen_qtrim.py scripts/gen_bias.py
-	@mkdir -p build/gen
-	$(PYTHON) scripts/gen_qtrim.py --out build/gen
 
 # ---------------------------------------------------------------------------
 # Layout

@@ -12,13 +12,11 @@
 
 * Bias, sources and core as in the section, OUTPB into R1 to vret
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
-+        pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
 vampsrc  ampsrc amp 0
 xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
-xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate q3 q2 q1 q0 pisplit_qtrim
-xqword   q3 q2 q1 q0 0 pisplit_qword code=8 level={vdd}
-xr1      in vret 0 pisplit_r1
+xqword   q4 q3 q2 q1 q0 0 pisplit_qword code=18 level={vdd}
+xr1      in vret vdd 0 q4 q3 q2 q1 q0 pisplit_r1
 xlpa     outpa 0 pisplit_load
 xlm1     outm 0 pisplit_load
 xlm2     outm 0 pisplit_load

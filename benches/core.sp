@@ -15,12 +15,10 @@
 * ---------------------------------------------------------------------------
 
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
-+        pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
 xcore    ampcore outpacore incore outmcore vref tail 0 vcasn xa xb pisplit_core
-xqtrim   vdd 0 incore outpacore xa xb vcasn tailref tailgate q3 q2 q1 q0 pisplit_qtrim
-xqword   q3 q2 q1 q0 0 pisplit_qword code=8 level={vdd}
-xr1      in vret 0 pisplit_r1
+xqword   q4 q3 q2 q1 q0 0 pisplit_qword code=18 level={vdd}
+xr1      in vret vdd 0 q4 q3 q2 q1 q0 pisplit_r1
 vdd      vdd 0 {vdd}
 
 * amp source and core pins through ammeters
@@ -49,10 +47,8 @@ rsrc     sigc amp 10meg
 * ---------------------------------------------------------------------------
 
 xbias2    vdd 0 vbp2 vcasp2 pisplit_bias
-xsources2 vdd 0 vbp2 vcasp2 ampsrc2 pb2 pa2 outm2 tail2 vref2 vret2 vcasn2 tailref2
-+         tailgate2 pisplit_sources
+xsources2 vdd 0 vbp2 vcasp2 ampsrc2 pb2 pa2 outm2 tail2 vref2 vret2 vcasn2 pisplit_sources
 xcore2    ampcore2 pacore2 pbcore2 outm2 vref2 tail2 0 vcasn2 xa2 xb2 pisplit_core
-xqtrim2   vdd 0 pbcore2 pacore2 xa2 xb2 vcasn2 tailref2 tailgate2 q3 q2 q1 q0 pisplit_qtrim
 
 vampsrc2  ampsrc2 amp2 0
 vamp2     amp2 ampcore2 0
@@ -78,15 +74,15 @@ rsrc2     sigc2 amp2 10meg
 .nodeset v(amp2)=1.08 v(outm2)=0.9 v(tail2)=0.26 v(vref2)=1.09
 .nodeset v(vcasn2)=1.17 v(vret2)=0.66 v(xa2)=0.5 v(xb2)=0.5
 .nodeset v(xsources.shift)=1.18 v(xsources.level)=0.3 v(xsources.follow)=0.8
-.nodeset v(tailgate)=0.69 v(tailref)=0.61 v(xsources.tailmid)=0.07 v(xqtrim.xd)=0.5
+.nodeset v(xsources.tailgate)=0.69 v(xsources.tailref)=0.61 v(xsources.tailmid)=0.07
 .nodeset v(xsources.tailmidr)=0.07
 .nodeset v(xsources2.shift)=1.18 v(xsources2.level)=0.3 v(xsources2.follow)=0.8
-.nodeset v(tailgate2)=0.69 v(tailref2)=0.61 v(xsources2.tailmid)=0.07 v(xqtrim2.xd)=0.5
+.nodeset v(xsources2.tailgate)=0.69 v(xsources2.tailref)=0.61 v(xsources2.tailmid)=0.07
 .nodeset v(xsources2.tailmidr)=0.07
 
 * R1 on its own, for OUTPB's conductance against 1/R1
 vr1       r1top 0 dc {hold_pb} ac 0
-xr1test   r1top r1bottom 0 pisplit_r1
+xr1test   r1top r1bottom vdd 0 q4 q3 q2 q1 q0 pisplit_r1
 vr1b      r1bottom 0 dc {hold_pb}
 
 .control

@@ -21,8 +21,9 @@ vtrim0 trim0 vss {level*(code           - 2*floor(code/2))}
 .ends pisplit_word
 
 * Static Q word from the parameter code
-.subckt pisplit_qword qtrim3 qtrim2 qtrim1 qtrim0 vss
-+ code=8 level=1.8
+.subckt pisplit_qword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 vss
++ code=18 level=1.8
+vqtrim4 qtrim4 vss {level*(floor(code/16) - 2*floor(code/32))}
 vqtrim3 qtrim3 vss {level*(floor(code/8) - 2*floor(code/16))}
 vqtrim2 qtrim2 vss {level*(floor(code/4) - 2*floor(code/8))}
 vqtrim1 qtrim1 vss {level*(floor(code/2) - 2*floor(code/4))}

@@ -21,14 +21,13 @@ sys.path.insert(0, str(ROOT))
 
 from pisplit.measure import code_spread  # noqa: E402
 from pisplit.mismatch import mim_sigma, resistor_sigma, vth_sigma  # noqa: E402
-from pisplit.section import SOURCE_CAP_FF, SOURCE_RES_MOHM, centre  # noqa: E402
+from pisplit.section import (QCODES, Q_REFERENCE, SOURCE_CAP_FF,  # noqa: E402
+                             SOURCE_RES_MOHM, centre)
 from pisplit.spice import SPICEINIT, SpiceError, read_wrdata, run_ngspice  # noqa: E402
 
-FORMAT = "pisplit-corner-1"
+FORMAT = "pisplit-corner-2"
 CODES = range(32)
 MISMATCH_CODES = (0, 31)
-QCODES = range(16)
-Q_REFERENCE = 8
 SPOT_HZ = 100e3
 TARGET_HZ = 100e3
 TARGET_Q = 4.0
@@ -131,6 +130,13 @@ def mos_model(line):
                  if re.search(rf"\bsky130_fd_pr__{model}\b", line)), None)
 
 
+def shorted(path):
+    """Whether a resistor is in a Q word group that the word's switch
+    shorts at the reference Q code, where it carries no signal."""
+    match = re.match(r"xr1\.xrw(\d)", path)
+    return match is not None and not Q_REFERENCE >> int(match.group(1)) & 1
+
+
 def read_blocks(netlist_text):
     """MOS devices and resistor groups of the core's and R1's blocks.
 
@@ -166,6 +172,8 @@ def read_blocks(netlist_text):
                     "sigma": vth_sigma(model, length, width),
                     "group": group_of(path, instance, schematic[instance])})
             elif "sky130_fd_pr__res_high_po" in line:
+                if shorted(path):
+                    continue
                 # an extracted unit is the kit's fixed-width wrapper
                 # (res_high_po_0p69), with its width in the name and the
                 # resistor one level down
@@ -284,12 +292,10 @@ LEVELS = """* model bench, loaded core levels
 
 * Loaded copy, as in the section: OUTPB into R1, OUTPA and OUTM into loads
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
-+        pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
 xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
-xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate q3 q2 q1 q0 pisplit_qtrim
-xqword   q3 q2 q1 q0 0 pisplit_qword code=8 level={{vdd}}
-xr1      in vret 0 pisplit_r1
+xqword   q4 q3 q2 q1 q0 0 pisplit_qword code={qcode} level={{vdd}}
+xr1      in vret vdd 0 q4 q3 q2 q1 q0 pisplit_r1
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
 vpa      outpa pa 0
@@ -332,7 +338,7 @@ def settle(header, netlist, workdir, tag):
     node_saves = " ".join(f"v({node})" for node in STATE_NODES)
     node_meas = "\n".join(f"meas tran {state_name(node)} avg v({node}) from=150u to=200u\n"
                           f"print {state_name(node)}" for node in STATE_NODES)
-    deck = LEVELS.format(header=header, netlist=netlist, root=ROOT,
+    deck = LEVELS.format(header=header, netlist=netlist, root=ROOT, qcode=Q_REFERENCE,
                          node_saves=node_saves, node_meas=node_meas)
     log = run_ngspice(deck, workdir, f"levels_{tag}")
     names = [f"mb_{name}" for name in LEVEL_NAMES] + [state_name(node) for node in STATE_NODES]
@@ -361,10 +367,8 @@ HELD = """* model bench, core block with OUTPB and OUTPA held
 * Bias, sources and core, OUTPB (in) and OUTPA on DC sources at the loaded
 * copy's levels, OUTM on its two loads
 xbias    vdd 0 vbp vcasp pisplit_bias
-xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn tailref tailgate
-+        pisplit_sources
+xsources vdd 0 vbp vcasp ampsrc in outpa outm tail vref vret vcasn pisplit_sources
 xcore    amp outpa in outm vref tail 0 vcasn xa xb pisplit_core
-xqtrim   vdd 0 in outpa xa xb vcasn tailref tailgate qtrim3 qtrim2 qtrim1 qtrim0 pisplit_qtrim
 vdd      vdd 0 {{vdd}}
 vampsrc  ampsrc amp 0
 vholdin  in 0 dc {in_v} ac 0
@@ -372,12 +376,11 @@ vholdpa  outpa 0 dc {outpa_v} ac 0
 xlm1     outm 0 pisplit_load
 xlm2     outm 0 pisplit_load
 
-* Q word at the grid's code; each Q code is set in place for the spot runs
-xqword   qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={{vdd}}
-
-* R1 on a held node of its own, far end on the follower's vret
+* R1 on a held node of its own, far end on the follower's vret. The Q word
+* sits at the grid's code, and each Q code is set in place for R1's table.
 vr1      r1 0 dc {in_v} ac 0
-xr1      r1 vret 0 pisplit_r1
+xr1      r1 vret vdd 0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit_r1
+xqword   qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={qcode} level={{vdd}}
 
 * Test current into amp from a 10 Mohm source, DC blocked. The source is
 * noiseless so that .noise shows the block alone.
@@ -573,31 +576,27 @@ def resistor_handles(units):
 
 def qword_lines(qcode, vdd):
     return [f"alter @v.xqword.vqtrim{bit}[dc] = {vdd if qcode >> bit & 1 else 0:g}"
-            for bit in range(4)]
+            for bit in range(5)]
 
 
 def qword_runs(vdd):
-    """B and OUTPB's admittance at in at every Q code, at SPOT_HZ, the word
-    left at the reference code after."""
-    lines, names = [], []
-    for qcode in QCODES:
-        stem = f"mb_q{qcode}"
-        lines += qword_lines(qcode, vdd) + drive("vsig")
+    """R1's admittance at every Q code, at SPOT_HZ, the word left at the
+    reference code after."""
+    lines, names = drive("vr1"), []
+    for qcode in range(QCODES):
+        stem = f"mb_q{qcode}_y"
+        lines += qword_lines(qcode, vdd)
         lines += [f"ac lin 1 {SPOT_HZ:g} {SPOT_HZ:g}"]
-        lines += complex_print(f"{stem}_b", "i(vholdin) / i(vtest)")
-        lines += ["destroy all"] + drive("vholdin")
-        lines += [f"ac lin 1 {SPOT_HZ:g} {SPOT_HZ:g}"]
-        lines += complex_print(f"{stem}_y_in", "-i(vholdin)")
+        lines += complex_print(stem, "-i(vr1)")
         lines += ["destroy all"]
-        names += [f"{stem}_{key}_{part}" for key in ("b", "y_in") for part in "ri"]
+        names += [f"{stem}_r", f"{stem}_i"]
     lines += qword_lines(Q_REFERENCE, vdd)
     return lines, names
 
 
 def qword_entry(values):
-    return {"freq_hz": SPOT_HZ, "codes": list(QCODES),
-            "b": [as_pair(complex_pair(values, f"mb_q{qcode}_b")) for qcode in QCODES],
-            "y_in": [as_pair(complex_pair(values, f"mb_q{qcode}_y_in")) for qcode in QCODES]}
+    return {"freq_hz": SPOT_HZ, "codes": list(range(QCODES)),
+            "y": [as_pair(complex_pair(values, f"mb_q{qcode}_y")) for qcode in range(QCODES)]}
 
 
 def mos_nodes(netlist_text, blocks):
@@ -613,24 +612,33 @@ def mos_nodes(netlist_text, blocks):
     return nodes
 
 
-WORD_BLOCK = ("pisplit_qtrim", "xqtrim")
+# The held deck sets the Q code in place, so the word's gates and switch
+# nodes go without nodesets: a nodeset at the wrong rail sent every AC run
+# at another code into gmin stepping at -40 C.
+WORD_NETS = re.compile(r"qtrim\d|xr1\.(short|word)\d")
+
+
+def nodeset_kept(name, wanted):
+    """Whether the held deck nodesets a node that its operating point
+    printed: any top-level node and any block net in wanted, less the Q
+    word's nets."""
+    if WORD_NETS.fullmatch(name):
+        return False
+    return name in wanted if "." in name else True
 
 
 def held_nodesets(header, netlist, levels, workdir, tag):
     """Nodesets on the held deck's own operating point, every top-level
-    node and every block net on a MOS terminal: {True: with the Q word's
-    nodes, False: without them}.
+    node and every block net on a MOS terminal less the Q word's.
 
     Each of the held deck's several hundred AC runs solves its operating
     point afresh. From these nodesets Newton needs about 7 iterations in
     place of about 60. Resistor-string nodes are left out, because each
     nodeset adds a row scan to every held iteration and the strings are
-    linear. A deck that sets the Q code in place must go without the
-    word's nodes, because a nodeset at the wrong rail sent every AC run at
-    another code into gmin stepping at -40 C.
+    linear.
     """
     deck = HELD.format(header=header, netlist=netlist, root=ROOT, control="op\nprint all",
-                       test_res=TEST_RES, **levels)
+                       test_res=TEST_RES, qcode=Q_REFERENCE, **levels)
     log = run_ngspice(deck, Path(workdir), f"held_op_{tag}")
     values = {}
     for name, text in re.findall(r"^([\w.#\[\]]+) = (\S+)$", log, re.M):
@@ -644,27 +652,16 @@ def held_nodesets(header, netlist, levels, workdir, tag):
         if node not in values:
             raise BenchError(f"the held operating point printed no {node}")
 
-    netlist_text = Path(netlist).read_text()
-    nodesets = {}
-    for word in (True, False):
-        wanted = mos_nodes(netlist_text, BLOCKS + ([WORD_BLOCK] if word else []))
-
-        def kept(name):
-            if "." in name:
-                return name in wanted
-            return word or not name.startswith("qtrim")
-
-        chosen = {name: value for name, value in values.items() if kept(name)}
-        if not any("." in name for name in chosen):
-            raise BenchError("the held operating point printed no block node")
-        pairs = [f"v({name})={value:.9g}" for name, value in sorted(chosen.items())]
-        nodesets[word] = "\n+ ".join(" ".join(pairs[index:index + 6])
-                                     for index in range(0, len(pairs), 6))
-    return nodesets
+    wanted = mos_nodes(Path(netlist).read_text(), BLOCKS)
+    chosen = {name: value for name, value in values.items() if nodeset_kept(name, wanted)}
+    if not any("." in name for name in chosen):
+        raise BenchError("the held operating point printed no block node")
+    pairs = [f"v({name})={value:.9g}" for name, value in sorted(chosen.items())]
+    return "\n+ ".join(" ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6))
 
 
 def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, vdd,
-                 in_dc_file, word_runs):
+                 in_dc_file):
     """The control section of the held deck, and the names it must print.
 
     Values that must outlive a destroyed plot are kept in the const plot,
@@ -722,11 +719,10 @@ def held_control(levels, devices, resistors, plan, mismatch, amp_dc_file, tag, v
     lines += spot_runs("mb_n", SPOT_HZ)
     names += spot_names("mb_n")
 
-    # B against the Q code
-    if word_runs:
-        extra, extra_names = qword_runs(vdd)
-        lines += extra
-        names += extra_names
+    # R1 against the Q code
+    extra, extra_names = qword_runs(vdd)
+    lines += extra
+    names += extra_names
 
     # Current into in against v(in), OUTPA held, with the amp source's path
     # still open
@@ -772,25 +768,15 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
     """Simulate the held core block and R1; return (core, r1, spot results)."""
     nodesets = held_nodesets(header, netlist, levels, workdir, tag)
 
-    # With mismatch steps, the Q word's runs go in a deck of their own, so
-    # that the steps keep the word's nodesets
-    word_values = {}
-    if mismatch:
-        control, names = qword_runs(vdd)
-        deck = HELD.format(header=header, netlist=netlist, root=ROOT,
-                           control="\n".join(control), test_res=TEST_RES,
-                           **dict(levels, nodesets=nodesets[False]))
-        word_values = printed(run_ngspice(deck, Path(workdir), f"qword_{tag}"), names)
-
     amp_dc_file = f"amp_dc_{tag}.txt"
     in_dc_file = f"in_dc_{tag}.txt"
     control, names = held_control(levels, devices, resistors, plan, mismatch, amp_dc_file,
-                                  tag, vdd, in_dc_file, word_runs=not mismatch)
+                                  tag, vdd, in_dc_file)
     deck = HELD.format(header=header, netlist=netlist, root=ROOT, control=control,
-                       test_res=TEST_RES, **dict(levels, nodesets=nodesets[mismatch]))
+                       test_res=TEST_RES, qcode=Q_REFERENCE,
+                       **dict(levels, nodesets=nodesets))
     log = run_ngspice(deck, Path(workdir), f"core_{tag}")
     values = printed(log, names)
-    values.update(word_values)
 
     freq, grid = read_grid(workdir, tag)
     current, amp = read_wrdata(Path(workdir) / amp_dc_file, 2)[1:]
@@ -817,9 +803,8 @@ def core_block(header, netlist, levels, devices, resistors, plan, workdir, tag, 
         "in_dc": {"v_v": [float(x) for x in in_level], "i_a": [float(x) for x in in_current]},
         "noise": {"amp_a2_hz": amp_noise, "in_a2_hz": in_noise,
                   "outpa_a2_hz": outpa_noise},
-        "qword": qword_entry(values),
     }
-    r1 = {"y": [as_pair(value) for value in grid["y_r1"]]}
+    r1 = {"y": [as_pair(value) for value in grid["y_r1"]], "qword": qword_entry(values)}
     return core, r1, values, [float(value) for value in freq]
 
 
@@ -1015,8 +1000,10 @@ def check_model(model, corner, header, netlist, workdir):
         "clamped": int(trims.clamped),
         "qcode": qcode,
         "qclamped": int(trims.qclamped),
-        "retrimmed": int(trims.retrimmed),
+        "stepped": int(trims.stepped),
         "code_first": trims.first.code,
+        "qcode_fit": trims.q_fit.code,
+        "f0_ratio": trims.f0_ratio,
         "q_model_f0_trim_only": section.centre(trims.first.code).q,
         "f0_model_khz": predicted.f0 / 1e3,
         "f0_transistors_khz": transistors.f0 / 1e3,
@@ -1031,7 +1018,7 @@ def check_model(model, corner, header, netlist, workdir):
         "q_model_code31": q_by_code[-1],
         "q_model_code_spread_pct": code_spread(dict(zip(CODES, q_by_code)), 12),
     }
-    for qcode_end in (0, 15):
+    for qcode_end in (0, QCODES - 1):
         figures[f"q_model_qcode{qcode_end}"] = model.at_qcode(section, qcode_end).centre(code).q
 
     # Fitted parameters

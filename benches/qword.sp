@@ -1,4 +1,4 @@
-* qword.sp  pisplit Q, f0 and in at each of the 16 Q codes
+* qword.sp  pisplit Q, f0 and in at each of the 32 Q codes
 .include ../spice/pisplit.spice
 .include fixture.spice
 
@@ -9,9 +9,9 @@
 .param rsrc_mohm = 10
 
 * Section at one f0 code, next-stage loads
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={qcode} level={vdd}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={qcode} level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 dc {vin0} ac 1
 rsrc   sig in {rsrc_mohm*1meg}
@@ -34,9 +34,9 @@ xlm2   m 0 pisplit_load
 .nodeset v(xdut.amp)=1.08 v(in)=0.65 v(outpa)=0.9 v(outm)=0.9 v(xdut.tail)=0.26
 .nodeset v(xdut.vref)=1.09 v(xdut.vcasn)=1.17 v(xdut.vret)=0.66 v(xdut.xa)=0.5
 .nodeset v(xdut.xb)=0.5 v(xdut.xsources.shift)=1.18 v(xdut.xsources.level)=0.3
-.nodeset v(xdut.xsources.follow)=0.8 v(xdut.tailgate)=0.69 v(xdut.tailref)=0.61
-.nodeset v(xdut.xsources.tailmid)=0.07 v(xdut.xsources.tailmidr)=0.07
-.nodeset v(xdut.xqtrim.xd)=0.5
+.nodeset v(xdut.xsources.follow)=0.8 v(xdut.xsources.tailgate)=0.69
+.nodeset v(xdut.xsources.tailref)=0.61 v(xdut.xsources.tailmid)=0.07
+.nodeset v(xdut.xsources.tailmidr)=0.07
 
 * in from the operating point and OUTPA over the input from the AC sweep at
 * each Q code, read by qword_post.py. Newton, gmin and source stepping can all
@@ -48,7 +48,7 @@ xlm2   m 0 pisplit_load
 .control
 set num_threads=1
 optran 1 1 1 100n 100u 10u
-foreach qcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach qcode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam qcode = $qcode
   reset
   op

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# qword_post.py       Q, f0 and in over the 16 Q codes
+# qword_post.py       Q, f0 and in over the 32 Q codes
 # ---------------------------------------------------------------------------
 
 import os
@@ -15,15 +15,15 @@ sys.path.insert(0, str(ROOT))
 from pisplit.measure import peak_and_q  # noqa: E402
 from pisplit.spice import parse_figures, read_wrdata  # noqa: E402
 
-CODES = range(16)
+CODES = range(32)
 
 
 def word_figures(q, f0, in_v):
     """Figures of the Q word from Q, f0 (Hz) and in (V) at each code.
 
-    The step is the mean ratio of Q from one code to the next. 1/Q should be
-    linear in the code, and its largest distance from the least-squares line
-    is given in steps of that line.
+    The step is the mean ratio of Q from one code to the next. The word
+    steps R1, and the damping, 1/(f0 Q), is linear in R1, so its largest
+    distance from the least-squares line is given in steps of that line.
     """
     codes = sorted(q)
     if codes != sorted(f0) or codes != sorted(in_v) or len(codes) < 3:
@@ -35,16 +35,17 @@ def word_figures(q, f0, in_v):
     if (quality <= 0).any() or (centre <= 0).any():
         raise ValueError("Q and f0 must be positive")
 
-    # 1/Q against the code
-    slope, offset = np.polyfit(code, 1 / quality, 1)
-    if slope >= 0:
+    # damping against the code
+    if not (np.diff(quality) > 0).all():
         raise ValueError("Q does not rise with the code")
-    residual = 1 / quality - (offset + slope * code)
+    damping = 1 / (centre * quality)
+    slope, offset = np.polyfit(code, damping, 1)
+    residual = damping - (offset + slope * code)
 
     ratio = quality[-1] / quality[0]
     return {
         "q_step_pct": 100 * (ratio ** (1 / (code[-1] - code[0])) - 1),
-        "inverse_q_error_lsb": float(np.max(np.abs(residual)) / abs(slope)),
+        "damping_error_lsb": float(np.max(np.abs(residual)) / abs(slope)),
         "f0_moved_pct": float(100 * (centre.max() - centre.min()) / centre.mean()),
         "in_moved_mv": float(1e3 * (level.max() - level.min())),
     }

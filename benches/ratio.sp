@@ -16,9 +16,9 @@
 * Section at the codes, for the levels of in and outpa
 * ---------------------------------------------------------------------------
 
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={trim_code} level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={q_code} level={vdd}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={q_code} level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 dc {vin0}
 rsrc   sig in 10meg
@@ -30,15 +30,12 @@ xlm1   m 0 pisplit_load
 xlm2   m 0 pisplit_load
 
 * ---------------------------------------------------------------------------
-* Held copy: bias, sources, core and Q word as the top wires them
+* Held copy: bias, sources and core as the top wires them
 * ---------------------------------------------------------------------------
 
 xbias2    vdd 0 vbp2 vcasp2 pisplit_bias
-xsources2 vdd 0 vbp2 vcasp2 amp2 pb2 pa2 outm2 tail2 vref2 vret2 vcasn2 tailref2
-+         tailgate2 pisplit_sources
+xsources2 vdd 0 vbp2 vcasp2 amp2 pb2 pa2 outm2 tail2 vref2 vret2 vcasn2 pisplit_sources
 xcore2    ampcore2 pacore2 pbcore2 outm2 vref2 tail2 0 vcasn2 xa2 xb2 pisplit_core
-xqtrim2   vdd 0 pbcore2 pacore2 xa2 xb2 vcasn2 tailref2 tailgate2 qtrim3 qtrim2 qtrim1
-+         qtrim0 pisplit_qtrim
 
 * amp and the two held outputs through ammeters
 vamp2     amp2 ampcore2 0
@@ -55,8 +52,8 @@ isig      0 amp2 dc 0 ac 1
 .nodeset v(xbias2.kick)=0 v(amp2)=1.08 v(outm2)=0.9 v(tail2)=0.26 v(vref2)=1.09
 .nodeset v(vcasn2)=1.17 v(vret2)=0.66 v(xa2)=0.5 v(xb2)=0.5
 .nodeset v(xsources2.shift)=1.18 v(xsources2.level)=0.3 v(xsources2.follow)=0.8
-.nodeset v(tailgate2)=0.69 v(tailref2)=0.61 v(xsources2.tailmid)=0.07
-.nodeset v(xsources2.tailmidr)=0.07 v(xqtrim2.xd)=0.5
+.nodeset v(xsources2.tailgate)=0.69 v(xsources2.tailref)=0.61
+.nodeset v(xsources2.tailmid)=0.07 v(xsources2.tailmidr)=0.07
 
 .control
 set num_threads=1

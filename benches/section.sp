@@ -5,12 +5,13 @@
 
 .param vin0 = 0.6
 .param csrc_ff = 30
-.param code = 12
+.param code = 13
+.param q_code = 14
 
-* Section at the typical code, 10 Mohm source, next-stage loads
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+* Section at the codes the trims pick at tt, 10 Mohm source, next-stage loads
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={vdd}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={q_code} level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 dc {vin0} ac 1
 rsrc   sig in 10meg

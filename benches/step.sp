@@ -11,9 +11,9 @@
 .csparam vstep = {vstep}
 
 * Section, 10 Mohm source, next-stage loads
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=15 level={vdd}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=31 level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 pwl(0 {vin0} {tstep} {vin0} {tstep+100n} {vin0+vstep})
 rsrc   sig in 10meg

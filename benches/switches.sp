@@ -6,10 +6,11 @@
 .param vin0    = 0.6
 .param csrc_ff = 30
 
-* Section at code 31, every switch on, 10 Mohm source, next-stage loads
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+* Section at code 31 and Q code 0, every switch on, 10 Mohm source,
+* next-stage loads
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code=31 level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={vdd}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=0 level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 dc {vin0}
 rsrc   sig in 10meg
@@ -43,6 +44,12 @@ foreach bit 0 1 2 3 4
   echo "r_on_c2_kohm = $&r_on2"
   echo "tau_ns = $&tau_c1"
   echo "tau_ns = $&tau_c2"
+end
+
+* Q word switches in R1, each closed switch in series whatever its weight
+foreach bit 0 1 2 3 4
+  let r_on = 1 / @m.xdut.xr1.xms{$bit}.msky130_fd_pr__nfet_01v8_lvt[gds]
+  echo "r_on_q_ohm = $&r_on"
 end
 .endc
 .end

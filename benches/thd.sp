@@ -13,9 +13,9 @@
 .param q_code    = 8
 
 * Section at the trimmed codes, 10 Mohm source, next-stage loads
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={trim_code} level={vdd}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={q_code} level={vdd}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={q_code} level={vdd}
 vdd    vdd 0 {vdd}
 vsig   sig 0 dc {vin0} ac 1 sin({vin0} {vpeak} {fsig})
 rsrc   sig in 10meg

@@ -15,7 +15,7 @@ from pisplit.section import Q_REFERENCE, SOURCE_CAP_FF, SOURCE_RES_MOHM, Section
 from pisplit.spice import SPICEINIT, SpiceError  # noqa: E402
 
 F0_CODES = (8, 24)
-Q_CODES = (4, 12)
+Q_CODES = (8, 24)
 TARGET_HZ = 100e3
 TARGET_Q = 4.0
 DATASHEET_RES_MOHM = (100, 1000)
@@ -45,9 +45,9 @@ def trimmed(runs):
         "clamped_first": int(first.clamped),
         "f0_fit_khz": first.f0 / 1e3,
         "q_fit": result.q_fit.q,
-        "f0_step_khz": result.step_hz / 1e3,
-        "f0_moved_khz": result.moved_hz / 1e3,
-        "retrimmed": int(result.retrimmed),
+        "qcode_fit": result.q_fit.code,
+        "f0_ratio": result.f0_ratio,
+        "stepped": int(result.stepped),
         "code": result.code,
         "clamped": int(result.clamped),
         "qcode": result.qcode,

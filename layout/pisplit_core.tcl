@@ -38,24 +38,19 @@ dict set half guard 0
 dict set half topc 0
 dict set half botc 0
 
-# Cascode finger without gate contacts; the gates are joined by a poly bus
-# below the row. W and L are set per cell.
+# Cascode half-unit: one finger of the W 20 / L 1 cascode, without gate
+# contacts; the gates are joined by a poly bus below the row.
 set casc [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set casc w 10
+dict set casc l 1
 dict set casc nf 1
 dict set casc guard 0
 dict set casc topc 0
 dict set casc botc 0
 
-# Dummy cascodes at the row's ends keep the generator's gate contact below,
-# tied to the ring
+# Dummy cascodes keep the generator's gate contact below, tied to the ring
 set casc_dummy $casc
-dict set casc_dummy w 10
-dict set casc_dummy l 1
 dict set casc_dummy botc 1
-
-# Dummy cascodes inside the row take theirs above, clear of the bus
-set casc_inner_dummy $casc
-dict set casc_inner_dummy topc 1
 
 # Device cell as the generator places it, lower left at the box
 set cell_width 6.58
@@ -82,25 +77,17 @@ array set drain_net {M1A xd M1B1 xm M1B2 xm M2A xa M2B1 xb M2B2 xb}
 array set gate_net  {M1A amp M1B1 amp M1B2 amp M2A vref M2B1 vref M2B2 vref}
 array set output_net {M1A amp_top M1B1 outm M1B2 outm M2A outpa M2B1 outpb M2B2 outpb}
 
-# Cascode row, one cell over each pair half-unit. M1A's and M1B's cascodes
-# are W 20 / L 1 in two fingers, one over each half-unit. M2A's and M2B's
-# keep one finger each here, all on the left, so the OUTPA and OUTPB tracks
-# stay short. The positions mirroring them on the right hold dummies of the
-# same sizes, so the row stays symmetric about its centre.
-set casc_row {dummy MC2B1 MC2A MC2B2 MC1B1 MC1A MC1B2 MC1B2 MC1A MC1B1 dummy dummy dummy dummy}
-
-array set casc_size {MC1A  {10 1}   MC1B1 {10 1}   MC1B2 {10 1}
-                     MC2A  {0.42 8} MC2B1 {0.87 1} MC2B2 {0.87 1}}
-
-# Cascode cell, centred over the pair half-unit's gate, its diffusion at one
-# height in every cell. Its source faces the row's ends as the pair's does,
-# except MC2A's: its strips sit 4.145 um either side of the gate, and the
-# outer one would fall on the next pair drain strip.
-set casc_y        6.0
-set casc_diff_bot [expr {$casc_y + 0.13}]
-set source_inward {MC2A}
-set bus_y         5.6
-set bus_half      0.2
+# Cascode cell, centred over the pair half-unit's gate. Its source faces the
+# row's ends as the pair's does; the generator's strips sit 0.645 um either
+# side of the gate.
+set casc_y      6.0
+set casc_centre 5.13
+set casc_sd     0.645
+set casc_diff_bot [expr {$casc_y + $casc_centre - 5.0}]
+set casc_diff_top [expr {$casc_y + $casc_centre + 5.0}]
+set casc_half_x 0.79
+set bus_y       5.6
+set bus_half    0.2
 
 # Tracks on metal2, centre heights. Each track spans only the devices on
 # its net. The pair's drains run on metal1 up to the inner tracks, every
@@ -139,21 +126,6 @@ proc gate_tab {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Cascode at a position: its name, W and L. A dummy takes the size of the
-# cell mirroring it, or W 10 / L 1 where that is a dummy too.
-proc cascode_at {i} {
-    global casc_row casc_size
-    set name [lindex $casc_row $i]
-    set shape $name
-    if {$name eq "dummy"} {
-        set shape [lindex $casc_row end-$i]
-    }
-    if {$shape eq "dummy"} {
-        return [list dummy 10 1]
-    }
-    return [list $name {*}$casc_size($shape)]
-}
-
 set count [llength $row]
 for {set i 0} {$i < $count} {incr i} {
     set name [lindex $row $i]
@@ -169,27 +141,17 @@ for {set i 0} {$i < $count} {incr i} {
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $instance {*}$half
     gate_tab [expr {$x0 + $gate_x}] $tab_y
 
-    # cascode above, lower left at the box; the end dummy's gate contact
-    # adds 0.465 um below its diffusion
-    lassign [cascode_at $i] cname width length
-    set cx [expr {$x0 + $gate_x - $length / 2.0 - 0.29}]
+    # cascode above, lower left at the box; the dummy's gate contact adds
+    # 0.465 um below its diffusion
+    set cx [expr {$x0 + $gate_x - $casc_half_x}]
     if {$name eq "dummy"} {
         set cy [expr {$casc_y - 0.465}]
         box ${cx}um ${cy}um ${cx}um ${cy}um
         magic::gencell sky130::sky130_fd_pr__nfet_01v8 casc_$instance {*}$casc_dummy
-        continue
-    }
-    if {$cname eq "dummy"} {
-        set params $casc_inner_dummy
-        set cell casc_dummy_$i
     } else {
-        set params $casc
-        set cell ${cname}_[expr {$i < $count / 2 ? "left" : "right"}]
+        box ${cx}um ${casc_y}um ${cx}um ${casc_y}um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 casc_$instance {*}$casc
     }
-    dict set params w $width
-    dict set params l $length
-    box ${cx}um ${casc_y}um ${cx}um ${casc_y}um
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $cell {*}$params
 }
 
 # ---------------------------------------------------------------------------
@@ -202,22 +164,17 @@ for {set i 0} {$i < $count} {incr i} {
     set gate [expr {$x0 + $gate_x}]
 
     # Sources face the row's ends, drains its centre
-    lassign [cascode_at $i] cname width length
-    set casc_sd [expr {$length / 2.0 + 0.145}]
-    set casc_diff_top [expr {$casc_diff_bot + $width}]
-    set outward [expr {$i < $count / 2 ? -1 : 1}]
-    if {$outward < 0} {
+    if {$i < $count / 2} {
         set source [expr {$x0 + $sd_left}]
         set drain  [expr {$x0 + $sd_right}]
+        set casc_source [expr {$gate - $casc_sd}]
+        set casc_drain  [expr {$gate + $casc_sd}]
     } else {
         set source [expr {$x0 + $sd_right}]
         set drain  [expr {$x0 + $sd_left}]
+        set casc_source [expr {$gate + $casc_sd}]
+        set casc_drain  [expr {$gate - $casc_sd}]
     }
-    if {$cname in $source_inward} {
-        set outward [expr {-$outward}]
-    }
-    set casc_source [expr {$gate + $outward * $casc_sd}]
-    set casc_drain  [expr {$gate - $outward * $casc_sd}]
 
     # Dummies: every terminal to the ring. The cascode's gate contact sits
     # below its diffusion and reaches the pair dummy's source strip.
@@ -254,36 +211,21 @@ for {set i 0} {$i < $count} {incr i} {
     via1 $gate $track_y($gnet)
     lappend reach($gnet) $gate
 
-    # Inner dummy cascodes: every terminal up to the ring, the gate contact
-    # joined across to both strips
-    if {$cname eq "dummy"} {
-        foreach x [list $casc_source $casc_drain] {
-            rect m1 [expr {$x - 0.115}] $casc_diff_bot [expr {$x + 0.115}] $ring_top
-        }
-        rect m1 [expr {$gate - $casc_sd - 0.115}] [expr {$casc_diff_top + 0.16}] \
-            [expr {$gate + $casc_sd + 0.115}] [expr {$casc_diff_top + 0.39}]
-        continue
-    }
-    set device [string replace $cname 1 1]
-
-    # cascode source down to its inner track
-    set net $drain_net($device)
+    # cascode source down to the same inner track
     rect m1 [expr {$casc_source - 0.115}] [expr {$track_y($net) - $track_half}] \
-        [expr {$casc_source + 0.115}] [expr {min($casc_diff_bot + 0.5, $casc_diff_top)}]
+        [expr {$casc_source + 0.115}] [expr {$casc_diff_bot + 0.5}]
     via1 $casc_source $track_y($net)
     lappend reach($net) $casc_source
 
     # cascode drain up to its output track
-    set onet $output_net($device)
-    rect m1 [expr {$casc_drain - 0.115}] [expr {max($casc_diff_top - 0.5, $casc_diff_bot)}] \
-        [expr {$casc_drain + 0.115}] [expr {$track_y($onet) + $track_half}]
+    set onet $output_net($name)
+    rect m1 [expr {$casc_drain - 0.115}] [expr {$casc_diff_top - 0.5}] [expr {$casc_drain + 0.115}] \
+        [expr {$track_y($onet) + $track_half}]
     via1 $casc_drain $track_y($onet)
     lappend reach($onet) $casc_drain
 
-    # cascode gate down to the poly bus, as wide as the gate is long so that
-    # no narrow gap of poly is left between them
-    set stub [expr {max($length / 2.0, 0.5)}]
-    rect poly [expr {$gate - $stub}] [expr {$bus_y - $bus_half}] [expr {$gate + $stub}] $casc_diff_bot
+    # cascode gate down to the poly bus
+    rect poly [expr {$gate - 0.5}] [expr {$bus_y - $bus_half}] [expr {$gate + 0.5}] $casc_diff_bot
     lappend reach(bus) $gate
 }
 

@@ -31,11 +31,12 @@ class Trim(NamedTuple):
 
 
 class QTrim(NamedTuple):
-    code:    int
-    clamped: bool
-    a:       float
-    b:       float
-    q:       float
+    code:     int
+    clamped:  bool
+    damping:  tuple             # 1/(f0 Q) = a + b*qcode, in s
+    period:   tuple             # 1/f0^2 = a + b*qcode, in s^2
+    q:        float             # predicted at code
+    f0:       float
 
 
 class BothTrims(NamedTuple):
@@ -45,9 +46,8 @@ class BothTrims(NamedTuple):
     qclamped:  bool
     first:     Trim             # f0 fit at the reference Q code
     q_fit:     QTrim
-    retrimmed: bool
-    step_hz:   float            # f0 step at the first f0 code, from the fit
-    moved_hz:  float            # f0 after the Q trim less the fit's f0
+    f0_ratio:  float            # predicted f0 at the Q code over that at the reference
+    stepped:   bool             # the final check moved the Q code by one
     final:     Resonance
     probes:    dict             # (code, qcode): Resonance
 
@@ -172,37 +172,83 @@ def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     return Trim(code, code != nearest, a, b, 1 / period)
 
 
-def fit_q_trim(code_a, q_a, code_b, q_b, target_q=4.0, codes=16, least_step=0.01):
-    """Pick the Q code from Q measured at two Q codes.
+def _line(code_a, value_a, code_b, value_b):
+    """a and b of value = a + b*code through two points."""
+    b = (value_b - value_a) / (code_b - code_a)
+    return value_a - b * code_a, b
 
-    The damping is linear in B and the Q word steps B evenly, so
-    1/Q = a + b*code. A higher code gives a higher Q, so b must be negative,
-    and the fit must move Q by at least least_step of Q per code (the design
-    step is about 4%); anything less means that the word does not reach the
-    circuit, and no code is picked. The code returned is the integer nearest
-    to (1/target_q - a)/b, clamped to 0..codes-1, a tie going up.
+
+def _q_line(damping, period, code):
+    """Q and f0 at a code from the damping and period lines, or None where
+    either line is not positive."""
+    d = damping[0] + damping[1] * code
+    p = period[0] + period[1] * code
+    if not (d > 0 and p > 0):
+        return None
+    return math.sqrt(p) / d, 1 / math.sqrt(p)
+
+
+def fit_q_trim(code_a, probe_a, code_b, probe_b, target_q=4.0, codes=32, least_step=0.01):
+    """Pick the Q code from f0 and Q measured at two Q codes.
+
+    The Q word steps R1, and both the damping 1/(2 pi f0 Q) and 1/f0^2 are
+    linear in R1, so each is a line through the two probes (Resonance
+    tuples). Q at a code is then sqrt(1/f0^2)/(1/(f0 Q)). A higher code
+    gives a higher Q, and the fit must move Q by at least least_step of Q
+    per code (the design step is about 4%); anything less means that the
+    word does not reach the circuit, and no code is picked. The code taken
+    is the one of the two about the exact solution whose Q lies nearer
+    target_q, a tie going up, clamped to 0..codes-1.
     """
-    for label, value in (("q_a", q_a), ("q_b", q_b), ("target_q", target_q)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{label} must be positive and finite, not {value!r}")
+    for label, probe in (("probe_a", probe_a), ("probe_b", probe_b)):
+        for name in ("f0", "q"):
+            value = getattr(probe, name, None)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{label}.{name} must be positive and finite, not {value!r}")
+    if not (math.isfinite(target_q) and target_q > 0):
+        raise ValueError(f"target_q must be positive and finite, not {target_q!r}")
     if code_a == code_b:
         raise ValueError("the two Q probes share one code")
     if codes < 1:
         raise ValueError("there must be at least one code")
 
-    a, b = _reciprocal_line(code_a, q_a, code_b, q_b)
-    mean = (1 / q_a + 1 / q_b) / 2
-    if not -b / mean >= least_step:
-        raise ValueError(f"Q does not rise with the Q code (Q {q_a:.4g} at code {code_a}, "
-                         f"{q_b:.4g} at code {code_b}, {-100 * b / mean:.2f}% a code "
-                         f"against at least {100 * least_step:g}%)")
+    damping = _line(code_a, 1 / (probe_a.f0 * probe_a.q), code_b, 1 / (probe_b.f0 * probe_b.q))
+    period = _line(code_a, 1 / probe_a.f0 ** 2, code_b, 1 / probe_b.f0 ** 2)
+    per_code = (probe_b.q / probe_a.q) ** (1 / (code_b - code_a)) - 1
+    if not per_code >= least_step:
+        raise ValueError(f"Q does not rise with the Q code (Q {probe_a.q:.4g} at code "
+                         f"{code_a}, {probe_b.q:.4g} at code {code_b}, {100 * per_code:.2f}% "
+                         f"a code against at least {100 * least_step:g}%)")
 
-    code, nearest = _nearest_code((1 / target_q - a) / b, codes)
-    damping = a + b * code
-    if damping <= 0:
+    # Q = target where p = (target d)^2, a quadratic in the code; the root
+    # taken has a positive damping
+    d0, d1 = damping
+    p0, p1 = period
+    a = target_q ** 2 * d1 ** 2
+    b = 2 * target_q ** 2 * d0 * d1 - p1
+    c = target_q ** 2 * d0 ** 2 - p0
+    roots = np.roots([a, b, c]) if a else np.array([-c / b])
+    exact = [root.real for root in np.atleast_1d(roots)
+             if abs(root.imag) < 1e-9 * (1 + abs(root.real))
+             and d0 + d1 * root.real > 0 and p0 + p1 * root.real > 0]
+    if not exact:
+        raise ValueError(f"the Q fit reaches Q = {target_q:g} at no Q code")
+    ideal = exact[0]
+
+    # nearer of the two codes about the solution, a tie going up, then clamped
+    below = math.floor(ideal)
+    distances = []
+    for code in (below + 1, below):
+        predicted = _q_line(damping, period, code)
+        distance = math.inf if predicted is None else abs(predicted[0] - target_q)
+        distances.append((distance, -code))
+    nearest = -min(distances)[1]
+    code = min(max(nearest, 0), codes - 1)
+    predicted = _q_line(damping, period, code)
+    if predicted is None:
         raise ValueError(f"the Q fit gives no positive damping at Q code {code}")
-    return QTrim(code, code != nearest, a, b, 1 / damping)
+    return QTrim(code, code != nearest, damping, period, *predicted)
 
 
 def _checked(resonance, code, qcode):
@@ -214,22 +260,20 @@ def _checked(resonance, code, qcode):
     return resonance
 
 
-def trim_both(centre, f0_codes=(8, 24), q_codes=(4, 12), reference_qcode=8,
-              target_hz=100e3, target_q=4.0, codes=32, qcodes=16):
+def trim_both(centre, f0_codes=(8, 24), q_codes=(8, 24), reference_qcode=18,
+              target_hz=100e3, target_q=4.0, codes=32, qcodes=32):
     """The production trim of f0 and then of Q, on any section.
 
     centre(code, qcode) returns the Resonance of the section at one f0 code
     and one Q code, from transistors or from the model. f0 is trimmed at
-    the reference Q code by fit_trim, Q at that f0 code by fit_q_trim, and
-    the section is then measured at both codes.
+    the reference Q code by fit_trim, and Q at that f0 code by fit_q_trim.
 
-    The Q word may move f0 a little. The fit's f0 at the f0 code stands for
-    f0 before the Q trim, and when the measured f0 lies more than half an
-    f0 step from it, f0 is trimmed again: both f0 probes are scaled by the
-    measured over the fitted f0 (the Q word moves f0 by one ratio at every
-    code), fit_trim picks the code from the scaled probes, and the section
-    is measured there. The step is the fit's f0 at the f0 code less half a
-    code over that at the code plus half a code.
+    The Q word moves f0 by one ratio at every f0 code, which the Q fit
+    predicts, so both f0 probes are scaled by it and fit_trim picks the f0
+    code again. The section is measured at both codes. Where the Q code
+    next to the picked one, with the measured Q scaled by the fit's step
+    between them, lies nearer target_q, the Q code moves by one, f0 is
+    picked again for it, and the section is measured there.
     """
     probes = {}
 
@@ -245,23 +289,37 @@ def trim_both(centre, f0_codes=(8, 24), q_codes=(4, 12), reference_qcode=8,
 
     # Q at that f0 code
     qcode_a, qcode_b = q_codes
-    q_fit = fit_q_trim(qcode_a, at(first.code, qcode_a).q, qcode_b,
-                       at(first.code, qcode_b).q, target_q=target_q, codes=qcodes)
-    final = at(first.code, q_fit.code)
+    q_fit = fit_q_trim(qcode_a, at(first.code, qcode_a), qcode_b, at(first.code, qcode_b),
+                       target_q=target_q, codes=qcodes)
+    reference = _q_line(q_fit.damping, q_fit.period, reference_qcode)
+    if reference is None:
+        raise ValueError(f"the Q fit gives no f0 at reference Q code {reference_qcode}")
 
-    # f0 again if the Q word moved it
-    step = abs(1 / (first.a + first.b * (first.code - 0.5))
-               - 1 / (first.a + first.b * (first.code + 0.5)))
-    moved = final.f0 - first.f0
-    trim, retrimmed = first, abs(moved) > step / 2
-    if retrimmed:
-        ratio = final.f0 / first.f0
+    def picked(qcode):
+        predicted = _q_line(q_fit.damping, q_fit.period, qcode)
+        if predicted is None:
+            raise ValueError(f"the Q fit gives no positive damping at Q code {qcode}")
+        ratio = predicted[1] / reference[1]
         trim = fit_trim(code_a, f0_a * ratio, code_b, f0_b * ratio, target_hz=target_hz,
                         codes=codes)
-        final = at(trim.code, q_fit.code)
+        return trim, ratio, at(trim.code, qcode)
 
-    return BothTrims(trim.code, trim.clamped, q_fit.code, q_fit.clamped, first, q_fit,
-                     retrimmed, step, moved, final, probes)
+    trim, ratio, final = picked(q_fit.code)
+
+    # one Q step from the final measurement
+    qcode, qclamped, stepped = q_fit.code, q_fit.clamped, False
+    here = _q_line(q_fit.damping, q_fit.period, qcode)[0]
+    for neighbour in (qcode - 1, qcode + 1):
+        there = _q_line(q_fit.damping, q_fit.period, neighbour) \
+            if 0 <= neighbour < qcodes else None
+        if there is not None and abs(final.q * there[0] / here - target_q) \
+                < abs(final.q - target_q):
+            qcode, qclamped, stepped = neighbour, False, True
+            trim, ratio, final = picked(qcode)
+            break
+
+    return BothTrims(trim.code, trim.clamped, qcode, qclamped, first, q_fit, ratio,
+                     stepped, final, probes)
 
 
 # ---------------------------------------------------------------------------

@@ -15,12 +15,11 @@ from numpy.polynomial import Polynomial
 from scipy.optimize import least_squares
 
 from pisplit.measure import BothTrims, Resonance, Trim, fit_trim, peak_and_q, trim_both
+from pisplit.section import Q_REFERENCE, QCODES
 
-FORMAT    = "pisplit-corner-1"
+FORMAT    = "pisplit-corner-2"
 CODES     = 32
-QCODES    = 16
-Q_REFERENCE = 8             # Q code of the core runs on the grid
-ARRAY_HZ  = 100e3           # arrays, mismatch deltas and noise are given here
+ARRAY_HZ  = 100e3           # arrays, R1's word, mismatch deltas and noise are given here
 BOLTZMANN = 1.380649e-23
 KELVIN    = 273.15
 
@@ -154,29 +153,20 @@ def _entry(item, index):
 
 
 def _qword(table):
-    """B and OUTPB's admittance at in against the Q code, as (codes,
-    B over B at the reference code, and the change of conductance and of
-    capacitance at in from the reference code)."""
-    where = "core.qword"
+    """R1 against the Q code from its admittance Y at ARRAY_HZ, as the
+    resistances Re 1/Y and the capacitances Im Y / w at codes 0 to
+    QCODES - 1."""
+    where = "r1.qword"
     freq = _number(_key(table, "freq_hz", where), f"{where}.freq_hz")
     if not math.isclose(freq, ARRAY_HZ, rel_tol=1e-9):
         raise ModelError(f"{where}.freq_hz is {freq:g}, not {ARRAY_HZ:g}")
-    codes = _key(table, "codes", where)
-    if (not isinstance(codes, list) or len(codes) < 2
-            or any(isinstance(code, bool) or not isinstance(code, int) for code in codes)
-            or codes != sorted(set(codes)) or not 0 <= codes[0] <= codes[-1] < QCODES
-            or Q_REFERENCE not in codes):
-        raise ModelError(f"{where}.codes is not two or more rising Q codes 0 to "
-                         f"{QCODES - 1} with {Q_REFERENCE} among them: {codes!r}")
-    b = _series(_key(table, "b", where), len(codes), f"{where}.b")
-    y_in = _series(_key(table, "y_in", where), len(codes), f"{where}.y_in")
-    reference = codes.index(Q_REFERENCE)
-    if not b[reference].real > 0:
-        raise ModelError(f"{where}.b at Q code {Q_REFERENCE} is not positive")
-    w = 2 * np.pi * ARRAY_HZ
-    change = y_in - y_in[reference]
-    return (tuple(codes), tuple((b / b[reference]).real), tuple(change.real),
-            tuple(change.imag / w))
+    if _key(table, "codes", where) != list(range(QCODES)):
+        raise ModelError(f"{where}.codes is not 0 to {QCODES - 1} in order")
+    y = _series(_key(table, "y", where), QCODES, f"{where}.y")
+    for code, value in enumerate(y):
+        if not (value != 0 and (1 / value).real > 0):
+            raise ModelError(f"{where}.y at Q code {code} gives no positive resistance")
+    return tuple((1 / y).real), tuple(y.imag / (2 * np.pi * ARRAY_HZ))
 
 
 def _parse(data):
@@ -244,7 +234,6 @@ def _parse(data):
     if noise_amp < 0 or noise_in < 0 or noise_out < 0:
         raise ModelError("core.noise holds a negative density")
 
-    qword = _qword(core["qword"]) if "qword" in core else None
     in_dc_v = in_dc_i = None
     if "in_dc" in core:
         sweep = core["in_dc"]
@@ -258,7 +247,9 @@ def _parse(data):
             raise ModelError("core.in_dc.v_v is not increasing")
 
     # passives
-    y_r1 = _series(_key(_key(data, "r1", "corner file"), "y", "r1"), points, "r1.y")
+    r1 = _key(data, "r1", "corner file")
+    y_r1 = _series(_key(r1, "y", "r1"), points, "r1.y")
+    qword = _qword(r1["qword"]) if "qword" in r1 else None
     arrays = {}
     for array, keys in (("c1", ("y",)), ("c2", ("y11", "y12", "y22"))):
         table = _key(data, array, "corner file")
@@ -357,7 +348,7 @@ class Section:
     c2_amp_step:   float
     fit_error_pct: float = 0.0
     qcode:         int = Q_REFERENCE
-    qword:         tuple | None = None   # from the corner file, see _qword
+    qword:         tuple | None = None   # R1 at each Q code, see _qword
     c2_c1_step:    float = field(init=False)
     r1_over_r2:    float = field(init=False)
 
@@ -601,42 +592,29 @@ def production_trim(section, probe_codes=(8, 24), target_hz=100e3) -> Trim:
         raise ModelError(f"{section.name}: {error}") from None
 
 
-def _line_at(codes, values, code):
-    """Piecewise linear in the code, with the end segments extended."""
-    index = min(max(int(np.searchsorted(codes, code)), 1), len(codes) - 1)
-    left, right = index - 1, index
-    slope = (values[right] - values[left]) / (codes[right] - codes[left])
-    return values[left] + slope * (code - codes[left])
-
-
 def at_qcode(section, qcode):
     """The section with its Q word at qcode.
 
-    B scales by the held core's B at qcode over that at the section's own
-    Q code, and OUTPB's conductance and capacitance at in move by their
-    change between the two, each taken piecewise linearly between the Q
-    codes of the corner file.
+    The word steps R1 alone. With R(q) and C(q) the corner file's R1 at Q
+    code q (see _qword) and q0 the section's own Q code:
+
+        r1   -> r1 R(qcode) / R(q0)
+        c_r1 -> c_r1 + C(qcode) - C(q0)
     """
     if isinstance(qcode, bool) or not isinstance(qcode, (int, np.integer)) \
             or not 0 <= qcode < QCODES:
         raise ModelError(f"qcode must be an integer from 0 to {QCODES - 1}, not {qcode!r}")
     if section.qword is None:
-        raise ModelError(f"{section.name}: the corner file gives no B against the Q code "
-                         "(core.qword), so the model cannot trim Q")
-    codes, ratio, conductance, capacitance = section.qword
-
-    def change(values):
-        return _line_at(codes, values, qcode) - _line_at(codes, values, section.qcode)
-
-    scale = _line_at(codes, ratio, qcode) / _line_at(codes, ratio, section.qcode)
-    if not scale > 0:
-        raise ModelError(f"{section.name}: B at Q code {qcode} is not positive")
-    return dataclasses.replace(section, qcode=int(qcode), b0=section.b0 * scale,
-                               g_outpb=section.g_outpb + change(conductance),
-                               c_in_fixed=section.c_in_fixed + change(capacitance))
+        raise ModelError(f"{section.name}: the corner file gives no R1 against the Q code "
+                         "(r1.qword), so the model cannot trim Q")
+    resistance, capacitance = section.qword
+    return dataclasses.replace(
+        section, qcode=int(qcode),
+        r1=section.r1 * resistance[qcode] / resistance[section.qcode],
+        c_r1=section.c_r1 + capacitance[qcode] - capacitance[section.qcode])
 
 
-def production_trims(section, f0_codes=(8, 24), q_codes=(4, 12), target_hz=100e3,
+def production_trims(section, f0_codes=(8, 24), q_codes=(8, 24), target_hz=100e3,
                      target_q=4.0) -> BothTrims:
     """Both production trims on the model, by the procedure that the trim
     bench runs on transistors (pisplit.measure.trim_both)."""

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 SOURCE_CAP_FF = 30          # nominal source capacitance at in
 SOURCE_RES_MOHM = 10        # nominal source resistance, R1 is centred on it
-Q_REFERENCE = 8             # Q code of the design B
+Q_REFERENCE = 18            # Q code of Q = 4 at tt
+QCODES = 32
 
 # The band holds f0 and both half-power points at every code and corner
 # (f0 from 50 to 200 kHz, Q down to 3), with room for the parabola.
@@ -27,9 +28,9 @@ CIRCUIT = """* section run at code {code}, Q code {qcode}
 .include {root}/benches/fixture.spice
 .include {root}/benches/section_state.spice
 
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={qcode} level={{vdd}}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code={qcode} level={{vdd}}
 vdd    vdd 0 {{vdd}}
 vsig   sig 0 dc 0.6 ac 1
 rsrc   sig in {source_res}meg
@@ -70,7 +71,7 @@ def centre(code, header, netlist, workdir, source_cap=SOURCE_CAP_FF,
     prefix and hold the codes and the source resistance.
     """
     _check_code(code, 32, "code")
-    _check_code(qcode, 16, "qcode")
+    _check_code(qcode, QCODES, "qcode")
     name = f"code{code}_q{qcode}_rsrc{source_res:g}"
     data = Path(workdir) / f"gain_{prefix}_{name}.txt"
     analysis = ANALYSIS.format(sweep=SWEEP, source_res=f"{source_res:g}", data=data.name)
@@ -107,7 +108,7 @@ class SectionRuns:
         """Resonance at one code and Q code, at the session's source
         resistance unless another is given (in Mohm)."""
         _check_code(code, 32, "code")
-        _check_code(qcode, 16, "qcode")
+        _check_code(qcode, QCODES, "qcode")
         source_res = self.source_res if source_res is None else source_res
         if not source_res > 0:
             raise ValueError(f"source resistance {source_res} Mohm is not positive")
@@ -116,7 +117,7 @@ class SectionRuns:
         for bit in range(5):
             level = self.vdd if code >> bit & 1 else 0
             commands.append(f"alter @v.xword.vtrim{bit}[dc] = {level:g}")
-        for bit in range(4):
+        for bit in range(5):
             level = self.vdd if qcode >> bit & 1 else 0
             commands.append(f"alter @v.xqword.vqtrim{bit}[dc] = {level:g}")
         data = self.workdir / f"gain_{self.prefix}_code{code}_q{qcode}_rsrc{source_res:g}.txt"

@@ -10,17 +10,18 @@ from pathlib import Path
 # Array plan
 # ---------------------------------------------------------------------------
 
-UNIT_SIDE       = 3.52      # um, square cap_mim_m3_1 unit, f0 centred at code 14
+UNIT_SIDE       = 3.52      # um, square cap_mim_m3_1 unit, tt trims near code 13
 FIXED_LSB       = 24
 SEGMENT_BITS    = 5
 SWITCH_LENGTH   = 0.15      # um
 SWITCH_PER_UNIT = 0.55      # um of switch width per capacitor unit
 
 # Fixed C2 units that balance the capacitance at in and amp which the code
-# does not scale (source, R1, junctions, bottom plates, core gates, and the
-# Q word's switches and drains on in). The count flattens Q over the 32
-# codes at tt (qcodes bench).
-COMPENSATION_UNITS = 24
+# does not scale (source, R1, junctions, bottom plates, core gates and the
+# OUTPB cascode's drain). The count splits Q's tilt over the 32 codes between
+# tt, where it falls with the code, and ss_hot_lowrc, where it rises (qcodes
+# bench).
+COMPENSATION_UNITS = 18
 
 ARRAYS = {
     "pisplit_c1": {"units_per_lsb": 4, "bottom": "vss", "compensated": False,

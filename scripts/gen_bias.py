@@ -30,7 +30,7 @@ CASC_2X      = 6        # cascodes of the 2x side
 # Sources, every IBIAS a 2 x 2 composite of the pMOS unit
 SRC_SERIES   = 2
 SRC_PAR      = 2
-RX_UNITS     = 36
+RX_UNITS     = 30
 RS_UNITS     = 112
 RM_UNITS     = 10
 TAIL_UNITS   = 7        # 6 IBIAS for the core, one for the vcasn replica
@@ -249,7 +249,7 @@ def source(sheet, name, out, cascode_width=16, note=""):
 def sources_sheet():
     sheet = Sheet("pisplit_sources.sch", "core current sources and levels",
                   ["vdd", "vss", "vbp", "vcasp", "amp", "outpb", "outpa", "outm", "tail",
-                   "vref", "vret", "vcasn", "tailref", "tailgate"])
+                   "vref", "vret", "vcasn"])
     sheet.text(0, -330, "Edit scripts/gen_bias.py and rerun it rather than this file.",
                0.25)
 
@@ -304,7 +304,8 @@ def sources_sheet():
                     "2 x 2 composite at IBIAS with no cascode, which the lift above "
                     "vref leaves no room for;\nit stays over VDSAT at 1.62 V and 85 C")
     sheet.string("RX", RX_UNITS, "shift", "vref", "vret lift",
-                 "30 units lift shift above vref so in sits 0.45 V above the tail at tt")
+                 f"{RX_UNITS} units lift shift above vref so in sits 0.45 V above the "
+                 "tail at tt")
     sheet.devices("vref replica", "two core units in parallel at IBIAS put the tail "
                   "one bias-core drop under level,\nso it sits lowest where IBIAS "
                   "is highest", [

@@ -18,6 +18,9 @@ RULE = "# " + "-" * 75
 # ss_hot_lowrc
 MISMATCH_CROSSINGS = ("sf_lo_85c_1v98", "sf_hi_m40c_1v62", "ss_hi_m40c_1v62", "ss_lo_85c_1v62")
 
+# The crossings with the least damping at the top Q code
+DAMPING_CROSSINGS = ("sf_hi_m40c_1v62", "sf_hi_m40c_1v98")
+
 HEAD = f"""{RULE}
 # crossings.toml          trims, start-up and core ratio over the crossings
 {RULE}
@@ -58,16 +61,10 @@ bench     = "trim"
 reason    = "the analog current amplifier, with no logic, judged by the section's rows"
 
 [[cell]]
-name      = "pisplit_qtrim"
-schematic = "build/netlist/pisplit_qtrim.spice"
-bench     = "trim"
-reason    = "the Q word's steered cascode segments with a static word, judged by the section's rows"
-
-[[cell]]
 name      = "pisplit_r1"
 schematic = "build/netlist/pisplit_r1.spice"
 bench     = "trim"
-reason    = "a resistor string, judged by the section's rows"
+reason    = "a resistor string with the static Q word's switches, judged by the section's rows"
 
 [[cell]]
 name      = "pisplit_c1"
@@ -88,7 +85,7 @@ reason    = "a switched capacitor array with a static word, judged by the sectio
 [[bench]]
 name    = "trim"
 command = "python3 benches/trim.py"
-cell    = ["pisplit_bias", "pisplit_sources", "pisplit_core", "pisplit_qtrim", "pisplit_r1", "pisplit_c1", "pisplit_c2"]
+cell    = ["pisplit_bias", "pisplit_sources", "pisplit_core", "pisplit_r1", "pisplit_c1", "pisplit_c2"]
 
 [[bench]]
 name = "startup"
@@ -193,8 +190,8 @@ def configuration():
 # Mismatch sweep
 # ---------------------------------------------------------------------------
 
-# Each draw reruns both trims, up to two minutes at the cold crossings, so the
-# 168 runs take well over CI's budget and run as `make q-mismatch`.
+# Each draw reruns both trims, so the 168 runs take longer than CI's budget
+# allows and run as `make q-mismatch`.
 SWEEP_ROW = """# The draws run at the four crossings where Q under mismatch was found
 # furthest from 4 and the Q word has the most to correct. The 1 Gohm source
 # is the almost open interstage that a second section sees.
@@ -211,20 +208,43 @@ about   = "quality factor after both trims, every one of 20 fixed-seed mismatch 
 
 """
 
+DAMPING_BENCH = """
+[[bench]]
+name = "step_ends"
+deck = "benches/step_ends.sp"
+post = "python3 benches/step_post.py --codes 0,31 --q"
+"""
+
+DAMPING_ROW = """# The whole of R1 at Q code 31 leaves the least damping, and a 1 Gohm
+# source no longer shunts R1; a 10 nA step keeps the response linear.
+[[spec]]
+name    = "step_decay_open_source"
+figure  = "step_ends.decay"
+max     = 0.9
+samples = 20
+corners = [{names}]
+reason  = "the crossings with the least damping at the top Q code, both at sf, high R and C, -40 C"
+at      = {{ rsrc_mohm = 1000, vstep = 10 }}
+about   = "step decay at codes 0 and 31, Q code 31, a 10 nA step from a 1 Gohm source, every one of 20 fixed-seed draws"
+
+"""
+
 
 def sweep():
     head = HEAD.split("{RULE}\n# Generated view".replace("{RULE}", RULE))[0]
     head = head.replace("# crossings.toml          trims, start-up and core ratio over the crossings",
                         "# q_mismatch.toml         Q after both trims under mismatch")
-    head = head.split("[[bench]]\nname = \"startup\"")[0]
+    head = head.split("[[bench]]\nname = \"startup\"")[0] + DAMPING_BENCH.lstrip("\n") + "\n"
     keep = head.split(f"{RULE}\n# Rows, the specification's limits at every crossing")[0]
     names = ", ".join(f'"{name}"' for name in MISMATCH_CROSSINGS)
+    damped = ", ".join(f'"{name}"' for name in DAMPING_CROSSINGS)
     lines = [keep.rstrip("\n"), "", RULE, "# Rows", RULE, "",
-             SWEEP_ROW.format(names=names).rstrip("\n")]
+             SWEEP_ROW.format(names=names).rstrip("\n"), "",
+             DAMPING_ROW.format(names=damped).rstrip("\n")]
     for process, passive, temp, vdd in itertools.product(
             PROCESSES, PASSIVES, TEMPERATURES, SUPPLIES):
         block = corner(process, passive, temp, vdd)
-        if block[2].split('"')[1] in MISMATCH_CROSSINGS:
+        if block[2].split('"')[1] in MISMATCH_CROSSINGS + DAMPING_CROSSINGS:
             lines += block
     return "\n".join(lines) + "\n"
 
@@ -244,7 +264,7 @@ def main():
     if args.sweep:
         args.sweep.parent.mkdir(parents=True, exist_ok=True)
         args.sweep.write_text(sweep())
-        print(f"{args.sweep}: {len(MISMATCH_CROSSINGS)} crossings")
+        print(f"{args.sweep}: {len(set(MISMATCH_CROSSINGS + DAMPING_CROSSINGS))} crossings")
     count = len(PROCESSES) * len(PASSIVES) * len(TEMPERATURES) * len(SUPPLIES)
     print(f"{args.out}: {count} crossings")
 

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pisplit.model import (CODES, ModelError, at_qcode, fit,  # noqa: E402
+from pisplit.model import (CODES, Q_REFERENCE, ModelError, at_qcode, fit,  # noqa: E402
                            input_noise_a_rthz, load_corner, predict, production_trims,
                            q_budget, q_per_b, q_spread_trimmed_3sigma_pct, thd_pct)
 
@@ -74,14 +74,16 @@ def report(name, path, draws):
         print(f"   {label:<22} {number(getattr(section, attribute), scale)}")
     clamped = "clamped" if trims.clamped else "not clamped"
     qclamped = "clamped" if trims.qclamped else "not clamped"
-    again = ", f0 trimmed again" if trims.retrimmed else ""
-    print(f"   trimmed code           {trims.code} ({clamped}{again})")
-    print(f"   trimmed Q code         {trims.qcode} ({qclamped})")
+    stepped = ", one step from the fit's" if trims.stepped else ""
+    reference = f"q at Q code {Q_REFERENCE}"
+    print(f"   trimmed code           {trims.code} ({clamped})")
+    print(f"   trimmed Q code         {trims.qcode} ({qclamped}{stepped})")
     print(f"   trimmed f0_khz         {trims.final.f0 / 1e3:.3f}")
     print(f"   trimmed q              {trims.final.q:.4f}")
-    print(f"   q at Q code 8          {section.centre(trims.first.code).q:.4f} "
+    print(f"   {reference:<22} {section.centre(trims.first.code).q:.4f} "
           f"(code {trims.first.code})")
-    print(f"   q at codes 0, 31       {q[0]:.4f}, {q[-1]:.4f} (Q code 8)")
+    print(f"   q at codes 0, 31       {q[0]:.4f}, {q[-1]:.4f} (Q code {Q_REFERENCE})")
+    print(f"   f0 ratio of the Q code {trims.f0_ratio:.4f}")
     print(f"   q_per_b                {q_per_b(trimmed, trims.code):.3f}")
 
     # budget
@@ -125,7 +127,8 @@ def plot(curves, paths, output):
     axes.set_xlim(0, CODES - 1)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, ncol=3)
-    axes.set_title("Q against trim code from the model, dots at the trimmed code", fontsize=10)
+    axes.set_title(f"Q against trim code from the model at Q code {Q_REFERENCE}, dots at the "
+                   "f0 trim's code", fontsize=10)
     folder = paths[0].parent.resolve()
     shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     names = ", ".join(path.name for path in paths)

@@ -32,9 +32,9 @@ FRONT = """.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {root}/spice/pisplit.spice
 .include {root}/benches/fixture.spice
 
-xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
+xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
 xword  trim4 trim3 trim2 trim1 trim0 0 pisplit_word code={code} level={{vdd}}
-xqword qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=8 level={{vdd}}
+xqword qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 0 pisplit_qword code=18 level={{vdd}}
 vdd    vdd 0 {{vdd}}
 rsrc   sig in {rsrc}meg
 csrc   in 0 30f

@@ -6,22 +6,17 @@
 * the sign-off or the deck that uses this file supplies.
 
 .subckt pisplit vdd vss in outpa outm trim4 trim3 trim2 trim1 trim0
-+ qtrim3 qtrim2 qtrim1 qtrim0
++ qtrim4 qtrim3 qtrim2 qtrim1 qtrim0
 
 * Bias and sources
 xbias    vdd vss vbp vcasp pisplit_bias
-xsources vdd vss vbp vcasp amp in outpa outm tail vref vret vcasn tailref tailgate
-+        pisplit_sources
+xsources vdd vss vbp vcasp amp in outpa outm tail vref vret vcasn pisplit_sources
 
 * Split-pair core, OUTPB fed back into in
 xcore    amp outpa in outm vref tail vss vcasn xa xb pisplit_core
 
-* Q word, steering part of M2A's drain current between in and outpa
-xqtrim   vdd vss in outpa xa xb vcasn tailref tailgate qtrim3 qtrim2 qtrim1 qtrim0
-+        pisplit_qtrim
-
-* Biquad passives
-xr1      in vret vss pisplit_r1
+* Biquad passives, the Q word in R1
+xr1      in vret vdd vss qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit_r1
 xc1      in vss trim4 trim3 trim2 trim1 trim0 pisplit_c1
 xc2      in amp vss trim4 trim3 trim2 trim1 trim0 pisplit_c2
 

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -85,14 +86,81 @@ def test_arrays_reject_small_side(tmp_path):
 # gen_r1.py
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("units", [1, 37])
-def test_r1_units(tmp_path, units):
-    path = tmp_path / "r1.sch"
-    generate("gen_r1.py", "--units", str(units), "--out", str(path))
-    text = path.read_text()
-    assert text.count("res_high_po.sym") == units
-    assert f"lab=node{units - 1}" in text or units == 1
-    assert f"lab=node{units}}}" not in text
+def devices(text):
+    """Devices of a generated sheet: name -> (symbol, W, L, top, bottom, gate)."""
+    found = {}
+    pattern = re.compile(r"C \{sky130_fd_pr/(\w+)\.sym\} [^{]*\{name=(\w+)\n"
+                         r"W=([\d.]+)\nL=([\d.]+)\n.*?\}\n"
+                         r"((?:C \{devices/lab_pin\.sym\}[^\n]*\n){3,4})", re.S)
+    for symbol, name, width, length, labels in pattern.findall(text):
+        nets = re.findall(r"lab=(\w+)", labels)
+        if symbol == "res_high_po":
+            found[name] = (symbol, float(width), float(length), nets[0], nets[1], None)
+        else:
+            top, gate, bottom = nets[:3]
+            found[name] = (symbol, float(width), float(length), top, bottom, gate)
+    return found
+
+
+def string_resistance(resistors, plus, minus):
+    """Units between plus and minus of a string of unit resistors, from
+    node voltages with plus at 1 and minus at 0."""
+    edges = [(top, bottom) for _, _, _, top, bottom, _ in resistors]
+    inner = sorted({net for edge in edges for net in edge} - {plus, minus})
+    index = {net: number for number, net in enumerate(inner)}
+    matrix = np.zeros((len(inner), len(inner)))
+    drive = np.zeros(len(inner))
+    for one, other in edges + [(b, a) for a, b in edges]:
+        if one in index:
+            matrix[index[one], index[one]] += 1
+            if other in index:
+                matrix[index[one], index[other]] -= 1
+            elif other == plus:
+                drive[index[one]] += 1
+    voltage = dict(zip(inner, np.linalg.solve(matrix, drive))) if inner else {}
+    voltage.update({plus: 1.0, minus: 0.0})
+    current = sum(voltage[a] - voltage[b] for a, b in edges if a == plus) \
+        + sum(voltage[b] - voltage[a] for a, b in edges if b == plus)
+    return 1 / current
+
+
+@pytest.fixture(scope="module")
+def r1(tmp_path_factory):
+    path = tmp_path_factory.mktemp("r1") / "r1.sch"
+    generate("gen_r1.py", "--units", "37", "--out", str(path))
+    return devices(path.read_text())
+
+
+def test_r1_fixed_string(r1):
+    resistors = [device for name, device in r1.items() if name.startswith("RF")]
+    assert len(resistors) == 37
+    assert all(device[:3] == ("res_high_po", 0.69, 4.7) for device in resistors)
+    assert string_resistance(resistors, "p", "word0") == pytest.approx(37)
+
+
+@pytest.mark.parametrize("bit", range(5))
+def test_r1_word_groups(r1, bit):
+    top = f"word{bit}"
+    bottom = "m" if bit == 4 else f"word{bit + 1}"
+    resistors = [device for name, device in r1.items()
+                 if re.fullmatch(rf"RW{bit}\w*", name)]
+    assert string_resistance(resistors, top, bottom) == pytest.approx(1.5 * 2 ** bit)
+
+    # the switch shorts the group while its bit is low, through the inverter
+    switch = r1[f"MS{bit}"]
+    assert switch[0] == "nfet_01v8_lvt" and {switch[3], switch[4]} == {top, bottom}
+    assert switch[5] == f"short{bit}"
+    assert r1[f"MIN{bit}"][0] == "nfet_01v8" and r1[f"MIP{bit}"][0] == "pfet_01v8"
+    for inverter in (r1[f"MIN{bit}"], r1[f"MIP{bit}"]):
+        assert inverter[5] == f"qtrim{bit}" and f"short{bit}" in inverter[3:5]
+
+
+def test_r1_rejects_no_units(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_r1.py"),
+                             "--units", "0", "--out", str(tmp_path / "r1.sch")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not list(tmp_path.iterdir())
 
 
 # ---------------------------------------------------------------------------
@@ -112,98 +180,3 @@ def test_crossings(tmp_path):
     assert all(res == cap for _, res, cap, _, _ in combinations)
     assert {vdd for *_, vdd in combinations} == {1.62, 1.98}
     assert {temp for _, _, _, temp, _ in combinations} == {-40, 85}
-
-
-# ---------------------------------------------------------------------------
-# gen_qtrim.py
-# ---------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def qtrim(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("qtrim")
-    generate("gen_qtrim.py", "--out", str(folder))
-    text = (folder / "pisplit_qtrim.sch").read_text()
-
-    # each device is followed by its top, gate, bottom and body labels
-    devices = {}
-    pattern = re.compile(r"C \{sky130_fd_pr/(\w+)\.sym\} [^{]*\{name=(\w+)\n"
-                         r"W=([\d.]+)\nL=([\d.]+)\nnf=(\d+)\n.*?\}\n"
-                         r"((?:C \{devices/lab_pin\.sym\}[^\n]*\n){4})", re.S)
-    for model, name, width, length, fingers, labels in pattern.findall(text):
-        top, gate, bottom, _ = re.findall(r"lab=(\w+)", labels)
-        drain, source = (bottom, top) if model.startswith("pfet") else (top, bottom)
-        devices[name] = {"model": model, "w": float(width), "l": float(length),
-                         "nf": int(fingers), "d": drain, "g": gate, "s": source}
-    return devices
-
-
-def fingers(qtrim, prefix, finger):
-    """Instances named prefix + number, each one finger of the given size."""
-    found = {name: device for name, device in qtrim.items()
-             if re.fullmatch(rf"{prefix}\d+", name)}
-    assert all((device["w"], device["l"], device["nf"]) == finger
-               for device in found.values())
-    return found
-
-
-def nets(devices):
-    return {(device["d"], device["g"], device["s"]) for device in devices.values()}
-
-
-POOL_FINGER = (0.42, 8, 1)
-CORE_FINGER = (0.87, 1, 1)
-
-
-def test_qtrim_binary_pools(qtrim):
-    for bit in range(4):
-        for prefix, drain, gate, source in ((f"MSI{bit}_", "in", f"set{bit}", "xa"),
-                                            (f"MSA{bit}_", "outpa", f"clear{bit}", "xa"),
-                                            (f"MDI{bit}_", "in", f"clear{bit}", "xd"),
-                                            (f"MDA{bit}_", "outpa", f"set{bit}", "xd")):
-            devices = fingers(qtrim, prefix, POOL_FINGER)
-            assert len(devices) == 2 ** bit
-            assert nets(devices) == {(drain, gate, source)}
-
-
-def test_qtrim_cascodes(qtrim):
-    # one finger of each of M2A's and M2B's cascodes sits in the core
-    main_a = fingers(qtrim, "MA", POOL_FINGER)
-    assert len(main_a) + 1 + 15 == 172
-    assert nets(main_a) == {("outpa", "vcasn", "xa")}
-    main_b = fingers(qtrim, "MB", CORE_FINGER)
-    diverted = fingers(qtrim, "MX", CORE_FINGER)
-    assert len(main_b) + 2 + len(diverted) == 45
-    assert len(diverted) == 1
-    assert nets(main_b) == {("in", "vcasn", "xb")}
-    assert nets(diverted) == {("outpa", "vcasn", "xb")}
-    dc_main = fingers(qtrim, "MDM", POOL_FINGER)
-    assert len(dc_main) + 15 == 172
-    assert nets(dc_main) == {("vdd", "vcasn", "xd")}
-
-
-@pytest.mark.parametrize("code", range(16))
-def test_qtrim_in_draw_holds(qtrim, code):
-    # pool fingers drawing from in, with set{bit} at vcasn for a high bit
-    high = {f"set{bit}" if code >> bit & 1 else f"clear{bit}" for bit in range(4)}
-    pool = {name: device for name, device in qtrim.items()
-            if re.fullmatch(r"M[SD][IA]\d_\d+", name)}
-    into_in = [name for name, device in pool.items()
-               if device["d"] == "in" and device["g"] in high]
-    assert len(into_in) == 15
-    assert sum(name.startswith("MSI") for name in into_in) == code
-
-
-def test_qtrim_switches(qtrim):
-    for bit in range(4):
-        pin, inverse = f"qtrim{bit}", f"qtrim{bit}_n"
-        gates = {name: (device["d"], device["g"], device["s"])
-                 for name, device in qtrim.items() if name.endswith(str(bit))
-                 and name.startswith(("MI", "MT", "MP"))}
-        assert gates == {
-            f"MIN{bit}": (inverse, pin, "vss"), f"MIP{bit}": (inverse, pin, "vdd"),
-            f"MTSN{bit}": (f"set{bit}", pin, "vcasn"),
-            f"MTSP{bit}": (f"set{bit}", inverse, "vcasn"),
-            f"MPS{bit}": (f"set{bit}", inverse, "vss"),
-            f"MTCN{bit}": (f"clear{bit}", inverse, "vcasn"),
-            f"MTCP{bit}": (f"clear{bit}", pin, "vcasn"),
-            f"MPC{bit}": (f"clear{bit}", pin, "vss")}

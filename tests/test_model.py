@@ -59,7 +59,7 @@ def make_corner(name="tt", r1=R1, r2=R2, b=2.0, a=1.0, c1_offset=26 * LSB, c1_st
     in_v = 0.7 + np.linspace(-0.25, 0.25, 33)
     in_current = -g_outpb * (in_v - 0.7) if in_i is None else in_i(in_v - 0.7)
     return {
-        "format": "pisplit-corner-1",
+        "format": "pisplit-corner-2",
         "note": "built by tests/test_model.py from lumped values",
         "corner": {"name": name, "process": "tt", "vdd": 1.8, "temp": temp,
                    "res": res, "cap": cap},
@@ -340,6 +340,7 @@ def test_wrong_length(tmp_path, keys, cut):
 
 @pytest.mark.parametrize("keys, value, message", [
     (("format",), "pisplit-corner-0", "format"),
+    (("format",), "pisplit-corner-1", "format"),
     (("c1", "codes"), list(range(1, 33)), "codes"),
     (("core", "b", 4), [2.0], "pair"),
     (("core", "ibias_a"), "1.3e-6", "not a number"),
@@ -643,10 +644,10 @@ def report(*arguments):
 
 
 def with_q_word(corner):
-    corner["core"]["qword"] = {
-        "freq_hz": 100e3, "codes": [4, 8, 12],
-        "b": [[2.0 * (1 + 0.0025 * (code - 8)), 0.0] for code in (4, 8, 12)],
-        "y_in": [[0.0, 0.0]] * 3}
+    # 96 fixed units and 1.5 a Q code, R1 at Q code 18
+    corner["r1"]["qword"] = {
+        "freq_hz": 100e3, "codes": list(range(32)),
+        "y": [[123 / (R1 * (96 + 1.5 * qcode)), 0.0] for qcode in range(32)]}
     return corner
 
 
@@ -659,7 +660,9 @@ def test_report(tmp_path):
                     "--draws", "10")
     assert result.returncode == 0, result.stderr
     assert "code" in result.stdout and "ss_hot_lowrc" in result.stdout
-    assert "trimmed Q code         8 (not clamped)" in result.stdout
+    assert "trimmed code           12 (not clamped)" in result.stdout
+    assert "trimmed Q code         18 (not clamped)" in result.stdout
+    assert "q at Q code 18         4.0000 (code 12)" in result.stdout
     assert (tmp_path / "q.png").stat().st_size > 0
 
 

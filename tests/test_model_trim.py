@@ -9,139 +9,219 @@ import numpy as np
 import pytest
 from test_model import LSB, PAIR_ENTRY, R1, R2, RS, approx, closed_form, make_corner
 
-from pisplit.model import (ModelError, at_qcode, fit, load_corner, production_trims,
-                           q_per_b, q_spread_3sigma_pct, q_spread_trimmed,
-                           q_spread_trimmed_3sigma_pct)
+from pisplit.model import (Q_REFERENCE, QCODES, ModelError, at_qcode, fit, load_corner,
+                           production_trims, q_per_b, q_spread_3sigma_pct,
+                           q_spread_trimmed, q_spread_trimmed_3sigma_pct)
 
-# B rises 0.25% a Q code from the design B at code 8
-STEP = 0.0025
-
-
-def qword(step=STEP, codes=range(16), b=2.0):
-    return {"freq_hz": 100e3, "codes": list(codes),
-            "b": [[b * (1 + step * (code - 8)), 0.0] for code in codes],
-            "y_in": [[0.0, 0.0] for _ in codes]}
+# R1 as the string: 96 fixed units and 1.5 units a Q code, the grid's R1
+# at the reference Q code
+FIXED_UNITS = 96
+UNITS_PER_CODE = 1.5
+W = 2 * math.pi * 100e3
 
 
-def corner_with(step=STEP, b=2.0, codes=range(16), **values):
+def r1_at(qcode, r1=R1, per_code=UNITS_PER_CODE):
+    return r1 * (FIXED_UNITS + per_code * qcode) / (FIXED_UNITS + per_code * Q_REFERENCE)
+
+
+def qword(r1=R1, per_code=UNITS_PER_CODE, c_r1=0.0, c_per_code=0.0):
+    return {"freq_hz": 100e3, "codes": list(range(QCODES)),
+            "y": [[1 / r1_at(qcode, r1, per_code), W * (c_r1 + c_per_code * qcode)]
+                  for qcode in range(QCODES)]}
+
+
+def corner_with(b=2.0, per_code=UNITS_PER_CODE, **values):
     corner = make_corner(b=b, **values)
-    corner["core"]["qword"] = qword(step, codes, b)
+    corner["r1"]["qword"] = qword(per_code=per_code)
     return corner
 
 
-def inverse_q(code, qcode, b=2.0, step=STEP):
-    return 1 / closed_form(code, b=b * (1 + step * (qcode - 8)))[1]
+def q_at(qcode, b=2.0, per_code=UNITS_PER_CODE, code=12):
+    return closed_form(code, r1=r1_at(qcode, per_code=per_code), b=b)[1]
 
 
-def expected_qcode(code, b=2.0, step=STEP, target=4.0):
-    """Nearest Q code on the exact line 1/Q = a + slope*qcode."""
-    slope = inverse_q(code, 1, b, step) - inverse_q(code, 0, b, step)
-    ideal = (1 / target - inverse_q(code, 0, b, step)) / slope
-    return ideal, min(max(math.floor(ideal + 0.5), 0), 15)
+def nearest_qcode(b=2.0, target=4.0):
+    """Q code whose exact Q lies nearest target, and the distance of the
+    runner-up over that of the winner."""
+    ranked = sorted((abs(q_at(qcode, b) - target), qcode) for qcode in range(QCODES))
+    return ranked[0][1], ranked[1][0] / max(ranked[0][0], 1e-12)
+
+
+def nearest_code(qcode, b=2.0):
+    """f0 code nearest 100 kHz with the Q word at qcode; C1 is (26 + code)
+    LSB and f0 goes as 1/C1."""
+    f0 = closed_form(12, r1=r1_at(qcode), b=b)[0]
+    ideal = 38 * f0 / 100e3 - 26
+    return math.floor(ideal + 0.5), abs(ideal - round(ideal))
 
 
 # ---------------------------------------------------------------------------
 # Q word
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("qcode", [0, 5, 8, 15])
-def test_q_word_steps_b(qcode):
+@pytest.mark.parametrize("qcode", [0, 5, 18, 31])
+def test_q_word_steps_r1(qcode):
     section = at_qcode(fit(corner_with()), qcode)
-    assert section.b0 == approx(2 * (1 + STEP * (qcode - 8)), rel=1e-9)
-    assert section.centre(12).q == approx(1 / inverse_q(12, qcode), rel=1e-5)
+    assert section.r1 == approx(r1_at(qcode), rel=1e-9)
+    assert section.qcode == qcode
+    assert section.centre(12).q == approx(q_at(qcode), rel=1e-5)
 
 
-def test_q_word_between_given_codes_and_beyond():
-    section = fit(corner_with(codes=(4, 8, 12)))
-    for qcode in (0, 6, 15):
-        assert at_qcode(section, qcode).b0 == approx(2 * (1 + STEP * (qcode - 8)), rel=1e-9)
-    # from one Q code to another, not only from the reference
-    assert at_qcode(at_qcode(section, 3), 11).b0 == approx(2 * (1 + 3 * STEP), rel=1e-9)
+def test_q_word_from_one_code_to_another():
+    section = fit(corner_with())
+    assert at_qcode(at_qcode(section, 3), 27).r1 == approx(r1_at(27), rel=1e-9)
+    assert at_qcode(at_qcode(section, 27), 3).r1 == approx(r1_at(3), rel=1e-9)
 
 
-def test_q_word_moves_outpb_admittance():
-    corner = corner_with()
-    corner["core"]["qword"]["y_in"] = [[1e-9 * code, 2 * math.pi * 100e3 * 1e-15 * code]
-                                       for code in range(16)]
+def test_q_word_q_rises_with_the_code():
+    section = fit(corner_with())
+    low, high = at_qcode(section, 17).centre(12).q, at_qcode(section, 19).centre(12).q
+    assert low < 4 < high
+    # 1.26% of R1 a code, and Q goes as R1 to the power 3.5 at the design point
+    assert (high / low) ** 0.5 - 1 == approx(0.044, rel=0.05)
+
+
+def test_q_word_scales_the_fitted_r1():
+    # the grid's R1 is 3% above the table's at the reference code, as the
+    # follower's output resistance would put it; the word keeps that ratio
+    corner = corner_with(r1=1.03 * R1)
+    section = at_qcode(fit(corner), 20)
+    assert section.r1 == approx(1.03 * r1_at(20), rel=1e-9)
+
+
+def test_q_word_moves_r1_capacitance():
+    corner = corner_with(c_r1=35e-15)
+    corner["r1"]["qword"] = qword(c_r1=30e-15, c_per_code=0.2e-15)
     section = fit(corner)
-    moved = at_qcode(section, 12)
-    assert moved.g_outpb - section.g_outpb == approx(4e-9, rel=1e-9)
-    assert moved.c_in_fixed - section.c_in_fixed == approx(4e-15, rel=1e-9)
+    assert at_qcode(section, 20).c_r1 == approx(35e-15 + 2 * 0.2e-15, rel=1e-9)
+    assert at_qcode(section, 3).c_r1 == approx(35e-15 - 15 * 0.2e-15, rel=1e-9)
+    # the table's resistance is Re 1/Y, so its capacitance moves R1 by (w R C)^2
+    ratio = (1 / complex(*corner["r1"]["qword"]["y"][20])).real \
+        / (1 / complex(*corner["r1"]["qword"]["y"][Q_REFERENCE])).real
+    assert at_qcode(section, 20).r1 == approx(section.r1 * ratio, rel=1e-12)
+    assert ratio != approx(r1_at(20) / R1, rel=1e-9)
+
+
+def test_q_word_leaves_the_core_alone():
+    section = fit(corner_with(g_outpb=1e-8, c_in=40e-15))
+    moved = at_qcode(section, 31)
+    for name in ("b0", "g_outpb", "c_in_fixed", "r2", "c1_offset", "c2_step"):
+        assert getattr(moved, name) == getattr(section, name), name
+
+
+@pytest.mark.parametrize("qcode", [-1, 32, 13.0, True, None])
+def test_q_word_rejects_codes(qcode):
+    with pytest.raises(ModelError, match="qcode must be an integer"):
+        at_qcode(fit(corner_with()), qcode)
 
 
 # ---------------------------------------------------------------------------
 # Both trims
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("b", [1.97, 2.0, 2.02])
-@pytest.mark.parametrize("q_codes", [(4, 12), (12, 4)])
-def test_both_trims_pick_the_nearest_q_code(b, q_codes):
-    section = fit(corner_with(b=b))
-    trims = production_trims(section, q_codes=q_codes)
-    ideal, qcode = expected_qcode(12, b=b)
-    assert abs(ideal - round(ideal)) < 0.4
-    assert (trims.code, trims.clamped) == (12, False)
+@pytest.mark.parametrize("b, expected", [(1.97, 23), (2.0, 18), (2.02, 15)])
+@pytest.mark.parametrize("q_codes", [(8, 24), (24, 8)])
+def test_both_trims_pick_the_nearest_q_code(b, expected, q_codes):
+    qcode, margin = nearest_qcode(b)
+    code, off_tie = nearest_code(qcode, b)
+    assert qcode == expected and margin > 1.5 and off_tie < 0.4
+    trims = production_trims(fit(corner_with(b=b)), q_codes=q_codes)
     assert (trims.qcode, trims.qclamped) == (qcode, False)
-    assert trims.final.q == approx(1 / inverse_q(12, qcode, b=b), rel=1e-5)
-    assert trims.final.f0 == approx(closed_form(12)[0], rel=1e-5)
-    assert not trims.retrimmed
+    assert (trims.code, trims.clamped) == (code, False)
+    assert trims.first.code == 12
+    assert trims.final.q == approx(q_at(qcode, b, code=code), rel=1e-5)
+    assert abs(trims.final.f0 / 100e3 - 1) < 0.5 / 38
+
+
+def test_both_trims_design_point():
+    trims = production_trims(fit(corner_with()))
+    assert (trims.code, trims.qcode) == (12, Q_REFERENCE)
+    assert not trims.stepped
+    assert trims.f0_ratio == approx(1.0, rel=1e-9)
+    assert trims.final.f0 == approx(100e3, rel=1e-5)
+    assert trims.final.q == approx(4.0, rel=1e-5)
+
+
+def test_both_trims_move_f0_code_with_q_code():
+    # a higher Q code is a longer R1 and a lower f0, so fewer C1 units
+    trims = production_trims(fit(corner_with(b=1.97)))
+    assert trims.qcode == 23 and trims.code == 11
+    assert trims.f0_ratio == approx(math.sqrt(r1_at(18) / r1_at(23)), rel=2e-3)
+    assert trims.f0_ratio < 1
 
 
 def test_both_trims_q_codes_in_both_orders_agree():
     section = fit(corner_with(b=1.985))
-    forward = production_trims(section, f0_codes=(8, 24), q_codes=(4, 12))
-    backward = production_trims(section, f0_codes=(24, 8), q_codes=(12, 4))
+    forward = production_trims(section, f0_codes=(8, 24), q_codes=(8, 24))
+    backward = production_trims(section, f0_codes=(24, 8), q_codes=(24, 8))
     assert (forward.code, forward.qcode) == (backward.code, backward.qcode)
-    assert forward.q_fit.b == approx(backward.q_fit.b, rel=1e-6)
+    assert forward.q_fit.damping == approx(backward.q_fit.damping, rel=1e-9)
+    assert forward.q_fit.period == approx(backward.q_fit.period, rel=1e-9)
 
 
-@pytest.mark.parametrize("b, qcode", [(1.94, 15), (2.06, 0)])
-def test_both_trims_clamp(b, qcode):
-    ideal, _ = expected_qcode(12, b=b)
-    assert ideal < -0.5 or ideal > 15.5
-    trims = production_trims(fit(corner_with(b=b)))
+@pytest.mark.parametrize("b, per_code, qcode", [(1.90, 1.5, 31), (2.06, 0.5, 0)])
+def test_both_trims_clamp(b, per_code, qcode):
+    q_end = q_at(qcode, b, per_code)
+    assert (q_end < 3.8) if qcode else (q_end > 4.2)
+    trims = production_trims(fit(corner_with(b=b, per_code=per_code)))
     assert (trims.qcode, trims.qclamped) == (qcode, True)
-    assert trims.final.q == approx(1 / inverse_q(12, qcode, b=b), rel=1e-5)
+    assert trims.final.q == approx(q_end, rel=1e-5)
 
 
 def test_missing_q_word_cannot_trim_q(tmp_path):
     corner = make_corner()
-    assert "qword" not in corner["core"]
+    assert "qword" not in corner["r1"]
     path = tmp_path / "model_tt.json"
     path.write_text(json.dumps(corner))
     section = fit(load_corner(path))
-    with pytest.raises(ModelError, match="no B against the Q code"):
+    with pytest.raises(ModelError, match="no R1 against the Q code"):
         production_trims(section)
     with pytest.raises(ModelError, match="cannot trim Q"):
-        at_qcode(section, 8)
+        at_qcode(section, Q_REFERENCE)
 
 
 def test_dead_q_word_fails():
     with pytest.raises(ModelError, match="does not rise"):
-        production_trims(fit(corner_with(step=0.0)))
+        production_trims(fit(corner_with(per_code=0.0)))
+
+
+def test_reversed_q_word_fails():
+    corner = corner_with()
+    corner["r1"]["qword"]["y"].reverse()
+    with pytest.raises(ModelError, match="does not rise"):
+        production_trims(fit(corner))
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"codes": [4, 12]}, "with 8 among them"),
-    ({"codes": [8]}, "two or more"),
-    ({"codes": [12, 8, 4]}, "rising"),
-    ({"codes": [0, 8, 16]}, "0 to 15"),
+    ({"codes": list(range(16))}, "0 to 31 in order"),
+    ({"codes": list(range(31, -1, -1))}, "0 to 31 in order"),
     ({"freq_hz": 1e3}, "not 100000"),
-    ({"b": [[2.0, 0.0]] * 15}, "holds 15 values"),
-    ({"y_in": None}, "not a list"),
-    ({"b": [[2.0, 0.0]] * 8 + [[0.0, 0.0]] + [[2.0, 0.0]] * 7}, "not positive"),
+    ({"y": [[1 / R1, 0.0]] * 31}, "holds 31 values"),
+    ({"y": None}, "not a list"),
+    ({"y": [[1 / R1, 0.0]] * 5 + [[0.0, 0.0]] + [[1 / R1, 0.0]] * 26},
+     "Q code 5 gives no positive"),
+    ({"y": [[1 / R1, 0.0]] * 31 + [[-1 / R1, 0.0]]}, "Q code 31 gives no positive"),
+    ({"y": [[1 / R1, 0.0]] * 31 + [[1 / R1, math.nan]]}, "not finite"),
 ])
 def test_garbled_q_word(change, message):
     corner = corner_with()
-    corner["core"]["qword"].update(change)
+    corner["r1"]["qword"].update(change)
     with pytest.raises(ModelError, match=message):
         fit(corner)
 
 
-def test_q_word_missing_key():
+@pytest.mark.parametrize("key", ["y", "codes", "freq_hz"])
+def test_q_word_missing_key(key):
     corner = corner_with()
-    del corner["core"]["qword"]["b"]
-    with pytest.raises(ModelError, match="missing key core.qword.b"):
+    del corner["r1"]["qword"][key]
+    with pytest.raises(ModelError, match=f"missing key r1.qword.{key}"):
+        fit(corner)
+
+
+def test_q_word_not_an_object():
+    corner = corner_with()
+    corner["r1"]["qword"] = [1, 2]
+    with pytest.raises(ModelError, match="r1.qword is not an object"):
         fit(corner)
 
 
@@ -160,18 +240,19 @@ def test_q_per_b_known_answer():
 
 
 def test_trimmed_spread_within_half_a_step():
-    # sigma of B 0.28%, so no draw needs a Q code beyond 0 to 15
+    # sigma of B 0.28%, so no draw needs a Q code beyond 0 to 31
     entry = dict(PAIR_ENTRY, delta={"b": [0.004, 0.0]})
     corner = corner_with(mismatch=[entry, dict(entry, element="xcore.x4")])
     section = fit(corner)
     values = q_spread_trimmed(section, corner, draws=40)
     assert values.shape == (40,)
     # untrimmed, Q moves by about 4% a sigma; trimmed, every draw lies
-    # within half a Q step (about 3.5% of Q) of 4
+    # within half a Q step (about 2.2% of Q) of 4
+    step = q_at(Q_REFERENCE + 1) / q_at(Q_REFERENCE) - 1
     assert 10 < q_spread_3sigma_pct(section, corner) < 14
-    assert np.all(np.abs(1 / values - 0.25) <= 0.55 * 0.25 * 14 * STEP)
+    assert np.all(np.abs(values / 4 - 1) <= 0.55 * step)
     spread = q_spread_trimmed_3sigma_pct(section, corner, draws=40)
-    assert 0.5 < spread < 0.6 * 3 * 100 * 14 * STEP
+    assert 0.5 < spread < 0.6 * 3 * 100 * step
     assert spread == approx(300 * np.std(values, ddof=1) / np.mean(values), rel=1e-12)
 
 

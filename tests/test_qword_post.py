@@ -15,7 +15,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 QWORD_POST = ROOT / "benches" / "qword_post.py"
 SWEEP = 20e3 * 10 ** (np.arange(281) / 200)
-CODES = range(16)
+CODES = range(32)
 
 spec = importlib.util.spec_from_file_location("qword_post", QWORD_POST)
 qword_post = importlib.util.module_from_spec(spec)
@@ -28,10 +28,16 @@ def bandpass(q, f0):
     return np.abs(7 * s * w0 / q / (s * s + s * w0 / q + w0 * w0))
 
 
-def word(inverse_q=lambda c: 0.34 - 0.009 * c, f0=lambda c: 100e3 * (1 - 2e-4 * c),
-         in_v=lambda c: 0.7 - 3e-4 * c):
-    return ({c: 1 / inverse_q(c) for c in CODES}, {c: f0(c) for c in CODES},
-            {c: in_v(c) for c in CODES})
+def r1_at(code):
+    return 1 + 0.012 * (code - 13)
+
+
+def word(damping=lambda c: 0.4375 - 0.75 * 1.75 * (r1_at(c) - 1),
+         f0=lambda c: 100e3 / math.sqrt(r1_at(c)), in_v=lambda c: 0.7 - 3e-4 * c):
+    """Q, f0 and in at each code of an R1 word; damping is D over R2 C1 and
+    f0 sets the time scale, so Q = 1.75 sqrt(R1/1.75 R2) / D."""
+    q = {c: 1.75 * math.sqrt(r1_at(c)) / damping(c) for c in CODES}
+    return q, {c: f0(c) for c in CODES}, {c: in_v(c) for c in CODES}
 
 
 def write_run(folder, q, f0, in_v):
@@ -57,31 +63,41 @@ def printed(stdout):
 # ---------------------------------------------------------------------------
 
 def test_known_word():
-    figures = qword_post.word_figures(*word())
-    step = ((0.34) / (0.34 - 0.135)) ** (1 / 15) - 1
+    q, f0, in_v = word()
+    assert q[13] == pytest.approx(4.0, rel=1e-9)
+    figures = qword_post.word_figures(q, f0, in_v)
+    step = (q[31] / q[0]) ** (1 / 31) - 1
     assert figures["q_step_pct"] == pytest.approx(100 * step, rel=1e-6)
-    assert figures["inverse_q_error_lsb"] < 1e-6
-    assert figures["f0_moved_pct"] == pytest.approx(0.3, rel=2e-3)
-    assert figures["in_moved_mv"] == pytest.approx(4.5, rel=1e-6)
+    assert figures["damping_error_lsb"] < 1e-6
+    spread = (f0[0] - f0[31]) / np.mean(list(f0.values()))
+    assert figures["f0_moved_pct"] == pytest.approx(100 * spread, rel=1e-6)
+    assert figures["in_moved_mv"] == pytest.approx(9.3, rel=1e-6)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_spreads_in_both_orders(sign):
     figures = qword_post.word_figures(*word(f0=lambda c: 100e3 * (1 + sign * 1e-4 * c),
                                             in_v=lambda c: 0.7 + sign * 2e-4 * c))
-    assert figures["f0_moved_pct"] == pytest.approx(0.15, rel=2e-3)
-    assert figures["in_moved_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["f0_moved_pct"] == pytest.approx(0.31, rel=2e-3)
+    assert figures["in_moved_mv"] == pytest.approx(6.2, rel=1e-6)
 
 
-def test_bent_inverse_q():
-    figures = qword_post.word_figures(
-        *word(inverse_q=lambda c: 0.34 - 0.009 * c + (0.0045 if c == 7 else 0)))
-    assert 0.4 < figures["inverse_q_error_lsb"] < 0.5
+def test_bent_damping():
+    # Q from the bent damping, with f0 held at the straight word's
+    q, f0, in_v = word()
+    bent = dict(q)
+    damping = 1 / (f0[7] * q[7])
+    slope = (1 / (f0[31] * q[31]) - 1 / (f0[0] * q[0])) / 31
+    bent[7] = 1 / (f0[7] * (damping + 0.45 * abs(slope)))
+    figures = qword_post.word_figures(bent, f0, in_v)
+    assert 0.4 < figures["damping_error_lsb"] < 0.5
 
 
 def test_falling_q_fails():
-    with pytest.raises(ValueError):
-        qword_post.word_figures(*word(inverse_q=lambda c: 0.2 + 0.009 * c))
+    q, f0, in_v = word()
+    q[20], q[21] = q[21], q[20]
+    with pytest.raises(ValueError, match="rise"):
+        qword_post.word_figures(q, f0, in_v)
 
 
 def test_codes_must_agree():
@@ -100,10 +116,11 @@ def test_records(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-    assert figures["q_qcode0"] == pytest.approx(1 / 0.34, rel=1e-3)
-    assert figures["q_qcode15"] == pytest.approx(1 / 0.205, rel=1e-3)
-    assert figures["f0_qcode15_khz"] == pytest.approx(99.7, rel=1e-4)
-    assert figures["in_moved_mv"] == pytest.approx(4.5, rel=1e-3)
+    q, f0, _ = word()
+    assert figures["q_qcode13"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["q_qcode31"] == pytest.approx(q[31], rel=1e-3)
+    assert figures["f0_qcode31_khz"] == pytest.approx(f0[31] / 1e3, rel=1e-4)
+    assert figures["in_moved_mv"] == pytest.approx(9.3, rel=1e-3)
 
 
 def test_missing_record_fails(tmp_path):

@@ -8,98 +8,126 @@ import pytest
 
 from pisplit.measure import Resonance, fit_q_trim, trim_both
 
-# C = C0 + code*dC with f0 = K/C, so f0 code 12 gives exactly 100 kHz
-C0 = 3.6e-12
+# The plan's biquad: C2 = 1.75 C1, C1 = C0 + code*dC, R1 stepped by the Q
+# word, D = R2 C2 + R1 (C1 + C2 - B C2). With B = 2 the reference Q code 18
+# gives R1 = 1.75 R2, Q = 4, and f0 code 12 exactly 100 kHz.
+R2 = 150e3
+R1_REFERENCE = 1.75 * R2
+R1_STEP = 0.012                 # of R1_REFERENCE per Q code
+REFERENCE = 18
 DC = 0.2e-12
-K = 100e3 * 6e-12
-
-# 1/Q = DAMPING - SLOPE*qcode, 4% of Q a code; Q code 8 gives Q = 4
-SLOPE = 0.01
-DAMPING = 0.25 + 8 * SLOPE
+C0 = 1 / (2 * math.pi * 100e3 * 1.75 * R2) - 12 * DC
 
 
-def f0_at(code):
-    return K / (C0 + code * DC)
+def r1_at(qcode):
+    return R1_REFERENCE * (1 + R1_STEP * (qcode - REFERENCE))
 
 
-def q_at(qcode):
-    return 1 / (DAMPING - SLOPE * qcode)
+def resonance(code, qcode, b=2.0):
+    c1 = C0 + code * DC
+    c2 = 1.75 * c1
+    r1 = r1_at(qcode)
+    f0 = 1 / (2 * math.pi * math.sqrt(r1 * R2 * c1 * c2))
+    damping = R2 * c2 + r1 * (c1 + c2 - b * c2)
+    return Resonance(f0, 1 / (2 * math.pi * f0 * damping), 7.0)
 
 
-def qcode_for(q):
-    return (DAMPING - 1 / q) / SLOPE
+def q_at(qcode, b=2.0):
+    return resonance(12, qcode, b).q
 
 
 class Biquad:
-    """A section whose 1/f0 is linear in the code and 1/Q in the Q code.
+    """The plan's biquad at any code and Q code, with a relative error of B,
+    an optional tilt of Q over the f0 code, and the calls counted."""
 
-    f_shift is the relative move of f0 per Q code away from code 8, and
-    the calls are counted.
-    """
-
-    def __init__(self, q_scale=1.0, f_shift=0.0, missing=None):
-        self.q_scale = q_scale
-        self.f_shift = f_shift
+    def __init__(self, b_error=0.0, q_tilt=0.0, missing=None):
+        self.b = 2 * (1 + b_error)
+        self.q_tilt = q_tilt
         self.missing = missing
         self.calls = []
 
     def __call__(self, code, qcode):
         self.calls.append((code, qcode))
-        f0 = f0_at(code) * (1 + self.f_shift * (qcode - 8))
-        q = q_at(qcode) * self.q_scale
+        result = resonance(code, qcode, self.b)
+        q = result.q * (1 + self.q_tilt * (code - 12))
         if self.missing == "nan":
             q = math.nan
         elif self.missing == "none":
             q = None
-        elif self.missing == "no point" and qcode != 8:
+        elif self.missing == "no point" and qcode != REFERENCE:
             raise ValueError("the sweep has no -3 dB point above the peak")
-        return Resonance(f0, q, 7.0)
+        return result._replace(q=q)
 
 
 # ---------------------------------------------------------------------------
 # fit_q_trim
 # ---------------------------------------------------------------------------
 
-def fit_both_ways(target, codes=(4, 12)):
-    a, b = codes
-    forward = fit_q_trim(a, q_at(a), b, q_at(b), target_q=target)
-    backward = fit_q_trim(b, q_at(b), a, q_at(a), target_q=target)
+def fit_both_ways(target, codes=(8, 24), b=2.0):
+    a, c = codes
+    forward = fit_q_trim(a, resonance(12, a, b), c, resonance(12, c, b), target_q=target)
+    backward = fit_q_trim(c, resonance(12, c, b), a, resonance(12, a, b), target_q=target)
     assert forward.code == backward.code and forward.clamped == backward.clamped
-    assert forward.b == pytest.approx(backward.b, rel=1e-9)
+    for got, expected in zip(forward.damping + forward.period,
+                             backward.damping + backward.period):
+        assert got == pytest.approx(expected, rel=1e-9)
     return forward
 
 
 def test_q_fit_exact():
     fit = fit_both_ways(4.0)
-    assert fit.code == 8 and not fit.clamped
-    assert fit.a == pytest.approx(DAMPING, rel=1e-9)
-    assert fit.b == pytest.approx(-SLOPE, rel=1e-9)
+    assert fit.code == REFERENCE and not fit.clamped
     assert fit.q == pytest.approx(4.0, rel=1e-9)
+    assert fit.f0 == pytest.approx(100e3, rel=1e-9)
+
+    # the lines in s and s^2: 2 pi D and 4 pi^2 R1 R2 C1 C2
+    c1 = C0 + 12 * DC
+    step = 2 * math.pi * R1_REFERENCE * R1_STEP * (c1 - 1.75 * c1)
+    assert fit.damping[1] == pytest.approx(step, rel=1e-9)
+    assert fit.period[1] == pytest.approx(
+        4 * math.pi ** 2 * R1_REFERENCE * R1_STEP * R2 * 1.75 * c1 ** 2, rel=1e-9)
 
 
-@pytest.mark.parametrize("ideal, code", [(10.3, 10), (10.7, 11), (2.4, 2), (13.6, 14)])
+@pytest.mark.parametrize("ideal, code", [(10.3, 10), (10.7, 11), (2.4, 2), (28.6, 29)])
 def test_q_fit_nearest(ideal, code):
     fit = fit_both_ways(q_at(ideal))
     assert (fit.code, fit.clamped) == (code, False)
     assert fit.q == pytest.approx(q_at(code), rel=1e-9)
+    assert fit.f0 == pytest.approx(resonance(12, code).f0, rel=1e-9)
 
 
-@pytest.mark.parametrize("ideal, code", [(-2.0, 0), (-0.6, 0), (15.6, 15), (19.0, 15)])
+def test_q_fit_nearest_in_q():
+    # Q grows faster than linearly with the code, so just above the middle
+    # between codes 20 and 21 the lower code's Q is still the nearer
+    target = q_at(20.505)
+    assert abs(q_at(20) - target) < abs(q_at(21) - target)
+    assert fit_both_ways(target).code == 20
+
+
+@pytest.mark.parametrize("ideal, code", [(-2.0, 0), (-0.6, 0), (31.6, 31), (34.0, 31)])
 def test_q_fit_clamps(ideal, code):
     fit = fit_both_ways(q_at(ideal))
     assert (fit.code, fit.clamped) == (code, True)
     assert fit.q == pytest.approx(q_at(code), rel=1e-9)
 
 
+def test_q_fit_follows_b():
+    # 2% less B lowers Q by about a quarter, and the word must add R1
+    fit = fit_both_ways(4.0, b=1.96)
+    exact = [code for code in range(32) if q_at(code, 1.96) < 4.0 < q_at(code + 1, 1.96)]
+    assert fit.code in (exact[0], exact[0] + 1) and fit.code > REFERENCE + 5
+
+
 @pytest.mark.parametrize("arguments, message", [
-    ((4, 4.0, 12, 4.0), "does not rise"),                # b of zero
-    ((4, 4.5, 12, 3.6), "does not rise"),                # wrong sign
-    ((4, 4.0, 12, 4.1), "does not rise"),                # 0.3% a code
-    ((4, 4.0, 4, 5.0), "one code"),
-    ((4, math.nan, 12, 5.0), "q_a"),
-    ((4, 3.5, 12, math.inf), "q_b"),
-    ((4, None, 12, 5.0), "q_a"),
-    ((4, 3.5, 12, -5.0), "q_b"),
+    ((8, Resonance(100e3, 4.0, 7), 24, Resonance(95e3, 4.0, 7)), "does not rise"),
+    ((8, Resonance(100e3, 4.5, 7), 24, Resonance(95e3, 3.6, 7)), "does not rise"),
+    ((8, Resonance(100e3, 4.0, 7), 24, Resonance(95e3, 4.3, 7)), "does not rise"),
+    ((8, Resonance(100e3, 4.0, 7), 8, Resonance(95e3, 5.0, 7)), "one code"),
+    ((8, Resonance(100e3, math.nan, 7), 24, Resonance(95e3, 5.0, 7)), "probe_a.q"),
+    ((8, Resonance(100e3, 3.5, 7), 24, Resonance(math.inf, 5.0, 7)), "probe_b.f0"),
+    ((8, Resonance(100e3, None, 7), 24, Resonance(95e3, 5.0, 7)), "probe_a.q"),
+    ((8, Resonance(100e3, 3.5, 7), 24, Resonance(95e3, -5.0, 7)), "probe_b.q"),
+    ((8, (100e3, 3.5), 24, Resonance(95e3, 5.0, 7)), "probe_a"),
 ])
 def test_q_fit_rejects(arguments, message):
     with pytest.raises(ValueError, match=message):
@@ -110,49 +138,75 @@ def test_q_fit_rejects(arguments, message):
 # trim_both
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("f0_codes, q_codes", [((8, 24), (4, 12)), ((24, 8), (12, 4)),
-                                               ((8, 24), (12, 4)), ((24, 8), (4, 12))])
+def expected_codes(b_error):
+    """The Q code whose Q is nearest 4 and the f0 code nearest 100 kHz there."""
+    b = 2 * (1 + b_error)
+    qcode = min(range(32), key=lambda code: (abs(q_at(code, b) - 4), -code))
+    code = min(range(32), key=lambda code: abs(resonance(code, qcode, b).f0 - 100e3))
+    return code, qcode
+
+
+@pytest.mark.parametrize("f0_codes, q_codes", [((8, 24), (8, 24)), ((24, 8), (24, 8)),
+                                               ((8, 24), (24, 8)), ((24, 8), (8, 24))])
 def test_both_trims_pick_the_right_codes(f0_codes, q_codes):
-    # Q 10% low: the Q code must rise by about 2.5 codes from 8
-    biquad = Biquad(q_scale=0.9)
+    # 1% less B: Q about 13% low, so the word adds R1 and f0 falls with it
+    biquad = Biquad(b_error=-0.01)
     result = trim_both(biquad, f0_codes=f0_codes, q_codes=q_codes)
-    ideal = qcode_for(4.0 / 0.9)
-    assert result.qcode == round(ideal) == 11 and not result.qclamped
-    assert result.code == 12 and not result.clamped and not result.retrimmed
-    assert result.final.f0 == pytest.approx(100e3, rel=1e-9)
-    assert result.final.q == pytest.approx(0.9 * q_at(11), rel=1e-9)
-    assert result.q_fit.b == pytest.approx(-SLOPE / 0.9, rel=1e-9)
-    assert set(biquad.calls) == {(8, 8), (24, 8), (12, 4), (12, 12), (12, 11)}
+    code, qcode = expected_codes(-0.01)
+    assert (result.code, result.qcode) == (code, qcode)
+    assert qcode > REFERENCE + 2 and code < 12
+    assert not (result.clamped or result.qclamped or result.stepped)
+    assert result.first.code == 12
+    assert result.f0_ratio == pytest.approx(math.sqrt(r1_at(REFERENCE) / r1_at(qcode)),
+                                            rel=1e-9)
+    assert result.final == resonance(code, qcode, biquad.b)
+    assert set(biquad.calls) == {(8, REFERENCE), (24, REFERENCE), (12, 8), (12, 24),
+                                 (code, qcode)}
 
 
-@pytest.mark.parametrize("q_scale, qcode", [(0.7, 15), (1.4, 0)])
-def test_both_trims_clamp_the_q_code(q_scale, qcode):
-    result = trim_both(Biquad(q_scale=q_scale))
+# A part with 8% more B has no positive damping at Q code 18, so its
+# probes sit at the low end
+@pytest.mark.parametrize("b_error, q_codes, reference, qcode", [
+    (-0.06, (8, 24), REFERENCE, 31), (0.08, (0, 4), 2, 0)])
+def test_both_trims_clamp_the_q_code(b_error, q_codes, reference, qcode):
+    result = trim_both(Biquad(b_error=b_error), q_codes=q_codes, reference_qcode=reference)
     assert (result.qcode, result.qclamped) == (qcode, True)
-    assert result.final.q == pytest.approx(q_scale * q_at(qcode), rel=1e-9)
+    assert not result.stepped
 
 
-def test_q_word_that_moves_f0_trims_f0_again():
-    # 0.6% of f0 a Q code, and the Q trim goes 4 codes up: f0 rises 2.4%,
-    # more than half a step (1.7%), so f0 is trimmed again
-    biquad = Biquad(q_scale=0.84, f_shift=0.006)
+def b_error_for(qcode):
+    """The error of B that puts Q = 4 exactly at qcode, by bisection."""
+    low, high = -0.05, 0.02
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if q_at(qcode, 2 * (1 + middle)) < 4 else (low, middle)
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("tilt, move", [(-0.03, -1), (0.03, 1)])
+def test_final_check_steps_the_q_code(tilt, move):
+    # Q exactly 4 at Q code 23 on the probes' f0 code. Q tilts by 3% a
+    # code over the f0 code, and the f0 code falls by one at Q codes 22 to
+    # 24, so the measured Q is 3% off, more than half a step, and the Q
+    # code moves one step toward 4
+    biquad = Biquad(b_error=b_error_for(23), q_tilt=tilt)
     result = trim_both(biquad)
-    assert result.qcode == 12
-    assert result.first.code == 12 and result.retrimmed
-    assert result.moved_hz == pytest.approx(0.024 * 100e3, rel=1e-6)
-    assert result.step_hz == pytest.approx(f0_at(11.5) - f0_at(12.5), rel=1e-9)
+    fitted = result.q_fit.code
+    assert fitted == 23 and result.q_fit.q == pytest.approx(4.0, rel=1e-9)
+    assert result.stepped and result.qcode == fitted + move
 
-    ideal = (K * 1.024 / 100e3 - C0) / DC
-    assert result.code == round(ideal) == 13
-    assert result.final.f0 == pytest.approx(f0_at(13) * 1.024, rel=1e-9)
-    assert result.final.q == pytest.approx(0.84 * q_at(12), rel=1e-9)
-    assert (13, 12) in biquad.calls
+    code = min(range(32), key=lambda code: abs(resonance(code, result.qcode, biquad.b).f0
+                                               - 100e3))
+    assert result.code == code
+    assert result.final.q == pytest.approx(
+        resonance(code, result.qcode, biquad.b).q * (1 + tilt * (code - 12)), rel=1e-9)
+    assert abs(result.final.q - 4) < abs(biquad(code, fitted).q - 4)
 
 
-def test_small_move_keeps_the_f0_code():
-    result = trim_both(Biquad(q_scale=0.84, f_shift=0.001))
-    assert not result.retrimmed and result.code == 12
-    assert result.moved_hz == pytest.approx(0.004 * 100e3, rel=1e-6)
+def test_small_tilt_keeps_the_q_code():
+    result = trim_both(Biquad(b_error=b_error_for(23), q_tilt=0.01))
+    assert result.code != 12
+    assert not result.stepped and result.qcode == result.q_fit.code == 23
 
 
 @pytest.mark.parametrize("missing, message", [("nan", "no q figure"), ("none", "no q figure"),
@@ -164,11 +218,10 @@ def test_missing_q_figure_fails(missing, message):
 
 def test_dead_q_word_fails():
     biquad = Biquad()
-    biquad_q = {4: 4.0, 12: 4.0}
 
     def centre(code, qcode):
-        resonance = biquad(code, qcode)
-        return resonance._replace(q=biquad_q.get(qcode, 4.0))
+        return biquad(code, REFERENCE)
 
     with pytest.raises(ValueError, match="does not rise"):
         trim_both(centre)
+

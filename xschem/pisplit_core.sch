@@ -13,10 +13,7 @@ Each unit drains through its own cascode at vcasn, so all six pair
 drains sit at one level and the 1:2 ratios do not depend on the
 output levels. The cascodes are W 20 / L 1 in two fingers, one per
 half-unit: short for the OUTM bandwidth, and wide for a low VDSAT
-under in and a low vcasn, whose source has no cascode.
-M2A's and M2B's cascodes are one finger each here (W 0.42 / L 8 and
-W 0.87 / L 1). Their other fingers are in the Q word's block
-(pisplit_qtrim), so that its steps are ratios of finger counts.} -200 -430 0 0 0.25 0.25 {}
+under in and a low vcasn, whose source has no cascode.} -200 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MC1A
 W=20
 L=1
@@ -129,9 +126,9 @@ C {devices/lab_pin.sym} 540 30 0 1 {name=l5s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l5b sig_type=std_logic lab=vss}
 T {OUTM, unit 2 of 2} 480 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -160 0 0 {name=MC2A
-W=0.42
-L=8
-nf=1
+W=20
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,9 +163,9 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l7s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l7b sig_type=std_logic lab=vss}
 T {OUTPA, 1 unit} 740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -160 0 0 {name=MC2B1
-W=0.87
+W=20
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -203,9 +200,9 @@ C {devices/lab_pin.sym} 1060 30 0 1 {name=l9s sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l9b sig_type=std_logic lab=vss}
 T {OUTPB, unit 1 of 2} 1000 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -160 0 0 {name=MC2B2
-W=0.87
+W=20
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
