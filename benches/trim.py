@@ -60,6 +60,21 @@ def trimmed(runs):
     return result, figures
 
 
+def held_codes():
+    """The codes to hold in place of the trims, from SIGNOFF_HOLD_CODE and
+    SIGNOFF_HOLD_QCODE, or None where neither is set."""
+    texts = [os.environ.get(name, "") for name in ("SIGNOFF_HOLD_CODE", "SIGNOFF_HOLD_QCODE")]
+    if not any(texts):
+        return None
+    try:
+        codes = [int(float(text)) for text in texts]
+    except ValueError:
+        sys.exit(f"trim: held codes must both be integers, not {texts}")
+    if any(float(text) != code for text, code in zip(texts, codes)):
+        sys.exit(f"trim: held codes must both be integers, not {texts}")
+    return tuple(codes)
+
+
 def main():
     started = time.monotonic()
     header = environment("SIGNOFF_HEADER")
@@ -71,6 +86,22 @@ def main():
     source_res = float(os.environ.get("SIGNOFF_RSRC_MOHM", SOURCE_RES_MOHM))
     if not source_res > 0:
         sys.exit(f"trim: source resistance {source_res} Mohm is not positive")
+
+    # A section trimmed elsewhere and held at its codes, for the drift of
+    # f0 and Q with temperature or supply between trims
+    held = held_codes()
+    if held is not None:
+        try:
+            with SectionRuns(header, netlist, workdir, vdd, source_cap, source_res) as runs:
+                resonance = runs.centre(*held)
+        except (ValueError, SpiceError) as error:
+            sys.exit(f"trim: no run at the held codes: {error}")
+        print(f"held_code = {held[0]}")
+        print(f"held_qcode = {held[1]}")
+        print(f"f0_held_khz = {resonance.f0 / 1e3:.6g}")
+        print(f"q_held = {resonance.q:.6g}")
+        print(f"trim_s = {time.monotonic() - started:.2f}")
+        return
 
     try:
         with SectionRuns(header, netlist, workdir, vdd, source_cap, source_res) as runs:

@@ -225,3 +225,32 @@ def test_dead_q_word_fails():
     with pytest.raises(ValueError, match="does not rise"):
         trim_both(centre)
 
+
+# ---------------------------------------------------------------------------
+# Held codes of the trim bench
+# ---------------------------------------------------------------------------
+
+def trim_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "trim.py"
+    spec = importlib.util.spec_from_file_location("trim_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("code, qcode, held", [("", "", None), ("12", "19", (12, 19)),
+                                                ("19.0", "12", (19, 12))])
+def test_held_codes(monkeypatch, code, qcode, held):
+    monkeypatch.setenv("SIGNOFF_HOLD_CODE", code)
+    monkeypatch.setenv("SIGNOFF_HOLD_QCODE", qcode)
+    assert trim_bench().held_codes() == held
+
+
+@pytest.mark.parametrize("code, qcode", [("12", ""), ("", "19"), ("12.5", "19"), ("a", "1")])
+def test_held_codes_rejects(monkeypatch, code, qcode):
+    monkeypatch.setenv("SIGNOFF_HOLD_CODE", code)
+    monkeypatch.setenv("SIGNOFF_HOLD_QCODE", qcode)
+    with pytest.raises(SystemExit):
+        trim_bench().held_codes()
