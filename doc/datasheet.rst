@@ -41,12 +41,14 @@ ratios and the trim moves f0 alone.
 
 Q is trimmed too. Each of the six pair units drains through its own cascode,
 so every pair drain sits at one level and B holds near 2 whatever the output
-levels. A static 4-bit Q word steers a binary number of single-finger
-cascodes, out of the 172 that carry M2A's current, between `outpa` and `in`,
-so B moves in steps of about 0.29% and Q in steps of about 4% of itself. The
-host trims f0 first and then Q, in the same two-point way.
+levels. A static 5-bit Q word shorts binary groups of R1's units at the
+`vret` end, where the node barely moves. The damping is linear in R1, so a
+code moves R1 by 1.5 units (about 1.2%) and Q by 3% to 4.5% of itself,
+and the core's outputs keep their 1:2 ratio at every code. Code 31 shorts
+nothing and gives the highest Q. The host trims f0 first and then Q, in the
+same two-point way.
 
-The section is built of seven cells, listed in the table below.
+The section is built of six cells, listed in the table below.
 
 +-----------------+--------------------------------------------------------------+-----------+
 | Cell            | Contents                                                     | View      |
@@ -60,16 +62,16 @@ The section is built of seven cells, listed in the table below.
 |                 | vcasn replica built on the tail                              |           |
 +-----------------+--------------------------------------------------------------+-----------+
 | pisplit_core    | Split pair, six nfet_01v8 units of W 1.65 um and L 6 um,     | drawn     |
-|                 | each with its own cascode at vcasn (M1A a cascoded diode)    |           |
+|                 | each with its own W 20 / L 1 cascode at vcasn (M1A a         |           |
+|                 | cascoded diode)                                              |           |
 +-----------------+--------------------------------------------------------------+-----------+
-| pisplit_qtrim   | The Q word: 171 of M2A's and 43 of M2B's cascode fingers,    | schematic |
-|                 | 15 of them steered by qtrim3 to qtrim0, a DC pool that       |           |
-|                 | holds the current drawn from `in`, switches and inverters    |           |
-+-----------------+--------------------------------------------------------------+-----------+
-| pisplit_r1      | R1, 128 res_high_po units of W 0.69 um and L 4.7 um          | schematic |
+| pisplit_r1      | R1 and the Q word: 96 fixed res_high_po units of W 0.69 um   | schematic |
+|                 | and L 4.7 um, then groups of 1.5 to 24 units toward vret,    |           |
+|                 | each shorted by a W 80 um nfet_01v8_lvt switch through an    |           |
+|                 | inverter while its bit (qtrim4 to qtrim0) is low             |           |
 +-----------------+--------------------------------------------------------------+-----------+
 | pisplit_c1,     | 5-bit arrays of one cap_mim_m3_1 unit (3.52 um), 4 units per | schematic |
-| pisplit_c2      | LSB in C1 and 7 in C2, a fixed part of 24 LSB and 24 more C2 |           |
+| pisplit_c2      | LSB in C1 and 7 in C2, a fixed part of 24 LSB and 18 more C2 |           |
 |                 | units, nfet_01v8 switches on the `in` side                   |           |
 +-----------------+--------------------------------------------------------------+-----------+
 
@@ -85,25 +87,26 @@ them.
 +================+===========+=========================+============================================+
 | vdd, vss       | supply    | 1.62 to 1.98 V          | Supply and ground                          |
 +----------------+-----------+-------------------------+--------------------------------------------+
-| in             | input     | vret, 0.61 to 0.81 V    | Signal current from a source of 10 Mohm or |
+| in             | input     | vret, 0.62 to 0.83 V    | Signal current from a source of 10 Mohm or |
 |                |           |                         | more and 30 fF (100 fF at most). R1 is     |
 |                |           |                         | centred on 10 Mohm; Q rises toward an open |
 |                |           |                         | source (section 4)                         |
 +----------------+-----------+-------------------------+--------------------------------------------+
-| outpa          | output    | 0.86 to 1.08 V          | +7 centre-band current on IBIAS of DC.     |
+| outpa          | output    | 0.86 to 1.09 V          | +7 centre-band current on IBIAS of DC.     |
 |                |           |                         | Load: one diode-connected nfet_01v8 of     |
 |                |           |                         | W 0.5 um and L 5 um per IBIAS, holding     |
 |                |           |                         | OUTPA at 0.75 V or more                    |
 +----------------+-----------+-------------------------+--------------------------------------------+
-| outm           | output    | 0.87 to 1.09 V          | −14 centre-band current on 2·IBIAS of DC.  |
+| outm           | output    | 0.86 to 1.09 V          | −14 centre-band current on 2·IBIAS of DC.  |
 |                |           |                         | Load: two such devices in parallel         |
 +----------------+-----------+-------------------------+--------------------------------------------+
 | trim4 to trim0 | input     | 0 or vdd, static        | Capacitor code, trim4 the MSB. Code 0      |
 |                |           |                         | gives the highest f0                       |
 +----------------+-----------+-------------------------+--------------------------------------------+
-| qtrim3 to      | input     | 0 or vdd, static        | Q code, qtrim3 the MSB. Code 8 is the      |
-| qtrim0         |           |                         | design B of 2, and a higher code gives a   |
-|                |           |                         | higher Q, about 4% a step near Q = 4       |
+| qtrim4 to      | input     | 0 or vdd, static        | Q code, qtrim4 the MSB. A higher code      |
+| qtrim0         |           |                         | keeps more of R1 and gives a higher Q,     |
+|                |           |                         | 3% to 4.5% a step near Q = 4. Code 31 is   |
+|                |           |                         | the whole of R1                            |
 +----------------+-----------+-------------------------+--------------------------------------------+
 
 A short, wide next-stage diode (W 5 um, L 0.5 um) pulls OUTPA and OUTM down
@@ -114,17 +117,12 @@ outside CI).
 3 Electrical characteristics
 ============================
 
-The table below holds the figures of `bash .ci/run` on commit 8106772
-where a row's last column names that commit, with the core and the bias
-extracted. Rows that name no commit come from the CI run on 25bb30b, the
-revision before the pair's cascodes, the Q word and the K = 4 bias, and
-rows that name 1e79092 from the Q word's design runs with every block a
-schematic. The core and the bias are
-their extracted layouts (Magic, capacitance only) unless a row says
-schematic; the sources, the Q word, R1 and
-the arrays are schematics with junction areas and estimated wire loads. The
-sign-off prints such rows as "on the schematic" because part of the section
-is a schematic. Rows marked "model" come from pisplit/model.py fitted to the
+The table below holds the figures of `signoff sim` of each bench at the
+five corners on commit b7488ac, with the core and the bias extracted
+(Magic, capacitance only); the sources, R1 with the Q word and the arrays
+are schematics with junction areas and estimated wire loads. The sign-off
+prints such rows as "on the schematic" because part of the section is a
+schematic. Rows marked "model" come from pisplit/model.py fitted to the
 model bench's block simulations on the same netlists. The corners are tt
 (1.80 V, 27 C), ss_cold (1.62 V, −40 C, high R and C), ss_hot (1.62 V, 85 C,
 high R and C), ff_cold (1.98 V, −40 C, low R and C) and ss_hot_lowrc
@@ -145,123 +143,131 @@ are the reference diodes unless a row says otherwise.
      - Bench, source
    * - Centre frequency after trim (kHz)
      - 96 to 104
-     - 99.50
-     - 101.50
-     - 101.31
-     - 99.72
-     - 100.28
-     - trim, both trims (8106772)
+     - 100.94
+     - 101.17
+     - 101.02
+     - 100.38
+     - 100.44
+     - trim, both trims
    * - Trimmed code (none clamped)
      - 0 to 31
-     - 11, Q code 5
-     - 2, Q code 5
-     - 0, Q code 3
-     - 26, Q code 8
-     - 22, Q code 13
-     - trim (8106772)
+     - 12, Q code 19
+     - 4, Q code 17
+     - 2, Q code 17
+     - 27, Q code 20
+     - 21, Q code 28
+     - trim
    * - Q at the trimmed code
      - 3.0 to 5.5
+     - 4.06
+     - 4.02
+     - 3.95
      - 3.94
-     - 4.05
-     - 3.97
-     - 4.05
-     - 4.01
-     - trim, both trims (8106772)
+     - 4.00
+     - trim, both trims
    * - Centre-band gain, OUTPA over the source's short-circuit current
      -
-     - 6.49
-     - 6.58
+     - 6.57
+     - 6.35
+     - 6.21
      - 6.46
-     - 6.63
-     - 6.05
-     - trim (8106772)
+     - 6.49
+     - trim
    * - Q with 100 fF at in
      - 3.0 to 5.5
+     - 3.96
+     - 3.94
+     - 4.01
+     - 4.05
      - 4.04
-     - 3.97
-     - 4.02
-     - 4.03
-     - 3.98
-     - trim, both trims again (8106772)
+     - trim, both trims again
    * - Q with a 1 Gohm source
      - 3.0 to 5.5
-     - 4.41
-     - 4.61
+     - 4.54
      - 4.53
-     - 4.46
-     - 4.44
-     - trim, at the codes picked with 10 Mohm (8106772)
+     - 4.47
+     - 4.31
+     - 4.42
+     - trim, at the codes picked with 10 Mohm
    * - Q over the 32 codes, largest deviation from code 12 (%)
      - 5
-     - 2.27
-     - 2.98
-     - 1.46
-     - 1.84
-     - 3.83
-     - qcodes (8106772)
-   * - Step decay, worst of the 32 codes (30 fF; 100 fF is lower)
+     - 2.80
+     - 3.11
+     - 1.85
+     - 2.40
+     - 1.74
+     - qcodes
+   * - Step decay, worst of the 32 codes, Q code 31 (30 fF; 100 fF is lower)
      - 0.9
-     - 0.053
-     - 0.127
-     - 0.120
-     - 0.013
-     - 0.010
+     - 0.168
+     - 0.294
+     - 0.345
+     - 0.071
+     - 0.029
      - step
-   * - Step decay, codes 0 and 31, 20 mismatch draws
+   * - Step decay, codes 0 and 31, Q code 31, 20 mismatch draws
      - 0.9
-     - 0.084
+     - 0.242
      -
      -
      -
      -
      - step_ends
-   * - σ/mean of Q over 20 draws, code 0 and code 31 (%)
+   * - Step decay, codes 0 and 31, Q code 31, 10 nA from 1 Gohm, 20 draws
+     - 0.9
+     - 0.325
+     - 0.621
+     -
+     -
+     -
+     - step_ends
+   * - σ/mean of Q over 20 draws at Q code 18, code 0 and code 31 (%)
      - 7.5, target
-     - 8.4, 9.0
+     - 5.40, 5.42
      -
      -
      -
      -
-     - step_ends (missed)
-   * - OUTPB over OUTPA, both outputs held
+     - step_ends
+   * - OUTPB over OUTPA, both outputs held, at the trimmed codes
      - 1.98 to 2.02
-     - 2.001
-     - 1.987
-     - 2.009
-     - 1.986
-     - 2.014
-     - core, Q code 8 (8106772)
-   * - B, OUTPB over the current into amp, held and into R1
+     - 1.9986
+     - 1.9974
+     - 1.9987
+     - 1.9979
+     - 1.9991
+     - ratio
+   * - B, OUTPB over the current into amp, held
      -
-     - 1.994
+     - 1.993
+     - 1.993
      - 1.989
      - 1.993
-     - 1.990
-     - 1.985
-     - core, held, Q code 8, schematic (1e79092)
+     - 1.978
+     - core, held
    * - OUTPB's output conductance times R1
      -
-     - 0.022
-     - 0.016
-     - 0.025
-     - 0.019
-     - 0.042
-     - core, Q code 8, schematic (1e79092)
+     - 0.0008
+     - 0.0008
+     - 0.0009
+     - 0.0008
+     - 0.0012
+     - core
    * - OUTM bandwidth (MHz)
      - 5 at ss_hot
-     - 7.20
-     - 6.37
-     - 6.21
-     - 8.48
-     - 7.08
-     - core (8106772)
+     - 7.27
+     - 6.50
+     - 6.27
+     - 8.63
+     - 7.10
+     - core
    * - OUTPA and OUTM DC level (V)
-     - 0.75
-     - 0.90, 0.90
-     - 0.88, 0.89
-     - 0.94, 0.94
-     - 0.86, 0.87
-     - 1.08, 1.09
+     -
+     - 0.91, 0.90
+     - 0.89, 0.89
+     - 0.95, 0.94
+     - 0.86, 0.86
+     - 1.09, 1.09
      - core
    * - IBIAS (uA)
      -
@@ -270,30 +276,30 @@ are the reference diodes unless a row says otherwise.
      - 1.29
      - 1.24
      - 2.23
-     - core (8106772)
+     - core
    * - OUTPA THD at f0, 0.4·IBIAS peak (%)
      - 1 at tt
-     - 1.76
-     - 1.56
-     - 2.02
-     - 1.37
-     -
-     - thd, missed at tt (8106772)
+     - 0.83
+     - 0.93
+     - 1.23
+     - 0.85
+     - no value
+     - thd, at each corner's trimmed codes
    * - Supply current (uA)
      - 40 at tt
-     - 28.8
-     - 17.1
-     - 24.8
-     - 24.2
-     - 42.0
-     - supply at tt (8106772); startup's forced-on point elsewhere (25bb30b)
+     - 27.6
+     - 18.9
+     - 27.6
+     - 26.7
+     - 46.9
+     - supply
    * - Start-up after a 1 us ramp (us)
      - 50
-     - 5.30
-     - 6.30
-     - 6.27
-     - 4.41
-     - 5.10
+     - 3.52
+     - 3.91
+     - 3.98
+     - 3.00
+     - 3.14
      - startup
    * - Start-up after a 1 ms ramp (us)
      - 50
@@ -301,80 +307,96 @@ are the reference diodes unless a row says otherwise.
      - 0
      - 0
      - 0
-     - 31.1
+     - 31.7
      - startup
    * - vret follower step decay
      - 0.9
-     - 0.014
-     - 0.007
-     - 0.022
-     - 0.009
-     - 0.023
-     - vret_step (8106772)
-   * - Switch R_on·C, worst segment (ns)
+     - 0.013
+     - 0.010
+     - 0.017
+     - 0.011
+     - 0.013
+     - vret_step
+   * - Array switch R_on·C, worst segment (ns)
      - 3
      - 0.12
-     - 0.29
-     - 0.74
+     - 0.28
+     - 0.73
      - 0.04
-     - 2.09
-     - switches (8106772)
+     - 2.15
+     - switches
+   * - Q word switch R_on, each (ohm)
+     -
+     - 18
+     - 22
+     - 56
+     - 8
+     - 134
+     - switches, Q code 0
    * - Input noise at 100 kHz (pA/√Hz)
      - 5, stretch
-     - 3.41
-     - 2.81
-     - 3.41
-     - 3.42
-     - 4.66
-     - noise (8106772)
+     - 3.37
+     - 2.75
+     - 3.40
+     - 3.34
+     - 4.60
+     - noise
    * - Model against transistors on the trimmed f0 (%)
      - 2
-     - 0.30
-     - 0.60
-     - 0.48
-     - 0.23
-     - 0.29
-     - model (8106772)
+     - 0.03
+     - 0.21
+     - 0.00
+     - 0.03
+     - 0.00
+     - model
    * - Model against transistors on the trimmed Q (%)
      -
-     - 5.31
-     - 6.19
-     - 6.38
-     - 4.98
-     - 4.65
-     - model (8106772)
-   * - 3-sigma Q spread under mismatch (%)
+     - 0.46
+     - 1.49
+     - 0.62
+     - 0.86
+     - 0.69
+     - model
+   * - 3-sigma Q spread under mismatch without the Q trim (%)
      - 15, stretch
-     - 20.3
-     - 29.5
-     - 18.2
-     - 24.6
-     - 7.6
-     - model, missed (8106772)
+     - 19.0
+     - 29.0
+     - 17.1
+     - 23.0
+     - 7.3
+     - model, missed
+   * - 3-sigma Q spread under mismatch after both trims (%)
+     -
+     - 3.3
+     - 3.5
+     - 3.1
+     - 3.0
+     - 2.7
+     - model
    * - OUTPA THD at f0, 0.4·IBIAS peak (%)
      -
-     - 6.11
+     - 0.74
      - 0.82
-     - 10.11
-     - 2.18
-     - 33.27
-     - model (8106772)
+     - 0.74
+     - 0.79
+     - 0.39
+     - model
    * - Input noise at 100 kHz (pA/√Hz)
      -
-     - 3.12
-     - 2.48
-     - 3.15
-     - 3.02
-     - 4.33
-     - model (8106772)
+     - 3.10
+     - 2.45
+     - 3.14
+     - 2.97
+     - 4.27
+     - model
    * - Trimmed Q with res and cap at opposite corners, least and greatest
      -
-     - 3.93, 4.06
-     - 3.96, 4.05
-     - 3.96, 4.05
-     - 3.94, 4.07
-     - 3.96, 4.05
-     - model (8106772)
+     - 3.94, 4.05
+     - 3.94, 4.04
+     - 3.94, 4.04
+     - 3.90, 4.09
+     - 3.94, 4.04
+     - model
 
 The step decay is the peak deviation of the OUTPA current 70 to 100 us after
 an input step over that 10 to 40 us after it. The supply current over 40 uA
@@ -383,7 +405,7 @@ it follows IBIAS, which is 2.2 uA there.
 
 The model's noise misses the vret follower's noise, which reaches `in`
 through R1, so it reads under the noise bench. Its Q error is the loaded
-Q at the model's codes against the section's, before the Q trim closes it.
+Q at the model's codes against the section's.
 The res-against-cap rows come from each corner's model bench, which
 predicts the eight crossings of its own process (res high with cap low and
 the reverse, at −40 and 85 C, 1.62 and 1.98 V) after both trims.
@@ -391,94 +413,104 @@ the reverse, at −40 and 85 C, 1.62 and 1.98 V) after both trims.
 The crossing sweep (sweeps/crossings.toml) runs the trim, startup and core
 benches at every combination of the five MOS corners, res and cap together
 low, typical or high, −40 and 85 C, and 1.62 and 1.98 V. Its figures are
-summarised in the table below, from the CI run on b03e202, where the arrays
-had 7 fixed C2 units and R1 136 units. The sweep has not run since the
-arrays took 24 fixed C2 units and R1 128 units (design notes 35 and 39).
+summarised in the table below, from `make crossings` on commit
+b7488ac (SIGNOFF PASS, doc/crossings_table.md).
 
 +----------------------------------------------+--------+----------+----------------------------------+
 | Figure (60 crossings)                        | Least  | Greatest | Where                            |
 +==============================================+========+==========+==================================+
-| f0 after both trims (kHz)                    | 98.78  | 101.55   | sf, high R and C, 85 C, 1.62 V;  |
-|                                              |        |          | ff, high R and C, 85 C, 1.98 V   |
+| f0 after both trims (kHz)                    | 98.69  | 101.36   | sf, high R and C, −40 C, 1.98 V  |
+|                                              |        |          | (greatest)                       |
 +----------------------------------------------+--------+----------+----------------------------------+
-| Q after both trims (limit 3.0 to 5.5)        | 3.932  | 4.073    | sf, high R and C, 85 C, 1.62 V;  |
-|                                              |        |          | ss, low R and C, 85 C, 1.62 V    |
+| Q after both trims (limit 3.0 to 5.5)        | 3.913  | 4.084    | tt, typical R and C, −40 C,      |
+|                                              |        |          | 1.62 V (least)                   |
 +----------------------------------------------+--------+----------+----------------------------------+
-| Change of Q from 1.62 V to 1.98 V (%)        |        | 3.22     | tt, typical R and C, −40 C       |
+| Capacitor code and Q code after both trims   | 2, 16  | 28, 28   | none clamped                     |
 +----------------------------------------------+--------+----------+----------------------------------+
-| OUTPB over OUTPA, outputs held, Q code 8     | 1.983  | 2.015    | ff, high R and C, −40 C, 1.62 V; |
-|                                              |        |          | ss, low R and C, 85 C, 1.98 V    |
+| OUTPB over OUTPA, outputs held, Q code 18    | 1.9972 | 1.9991   | fs, high R and C, −40 C, 1.62 V  |
+|                                              |        |          | (least)                          |
 +----------------------------------------------+--------+----------+----------------------------------+
-| Start-up, either ramp (us)                   | 0      | 35.9     | sf, low R and C, −40 C, 1.62 V,  |
+| B held                                       | 1.973  | 1.994    | sf, low R and C, 85 C, 1.62 V    |
+|                                              |        |          | (least)                          |
++----------------------------------------------+--------+----------+----------------------------------+
+| Start-up, either ramp (us)                   | 0      | 36.1     | sf, low R and C, −40 C, 1.62 V,  |
 |                                              |        |          | 1 ms ramp                        |
 +----------------------------------------------+--------+----------+----------------------------------+
 
 Q after both trims stays inside the design target of 3.6 to 4.4 at every
-crossing, and no code clamps. The Q word takes codes 6 to 14, the highest
-at the hot, low-resistance crossings where IBIAS reaches 2.2 uA. The change
-of Q with the supply is a change of Q code between the two supplies, within
-one step of the word. Two crossings (ff, high R and C, 85 C) take capacitor
-code 0 without clamping, so the high-f0 end has no code to spare there.
+crossing, OUTPB over OUTPA inside 2 ± 0.3%, and no code clamps. The Q word
+takes codes 16 to 28, the highest at the hot, low-resistance crossings where
+IBIAS reaches 2.2 uA. The host does not trim again on a change of supply.
+With both codes held, Q moves by at most 0.8% between 1.62 V and 1.98 V at
+tt, ss_cold, ss_hot and ff_cold, and by 10.3% at ss_hot_lowrc, where the
+amp source's cascode keeps 21 mV of margin at 1.62 V (trim with held codes;
+listed in signoff/pending).
 
-Q under mismatch after both trims is run by `make q-mismatch` (20
-fixed-seed draws at four extreme crossings with 10 Mohm and 1 Gohm sources,
-too long for CI). One crossing has been run over the draws, with the result
-in the table below; the figures without the Q trim are Q at Q code 8 from
-the fit of the two Q probes.
+Q under mismatch after both trims and the damping at the top Q code are
+run by `make q-mismatch` (20 fixed-seed draws at extreme crossings, too
+long for CI). Its figures are listed in the table below, from the run on
+commit b7488ac (SIGNOFF PASS).
 
-+------------------------------+--------+-------+-----------+------------+
-| sf, high R and C, −40 C,     | Mean   | σ/mean| Least     | Greatest   |
-| 1.62 V, 20 draws             |        | (%)   |           |            |
-+==============================+========+=======+===========+============+
-| 10 Mohm, Q code 8            | 4.375  | 8.8   | 3.693     | 4.915      |
-+------------------------------+--------+-------+-----------+------------+
-| 10 Mohm, both trims          | 3.985  | 1.2   | 3.925     | 4.061      |
-+------------------------------+--------+-------+-----------+------------+
-| 1 Gohm, Q code 8             | 5.022  | 10.4  | 4.108     | 5.741      |
-+------------------------------+--------+-------+-----------+------------+
-| 1 Gohm, both trims           | 3.986  | 1.2   | 3.912     | 4.074      |
-+------------------------------+--------+-------+-----------+------------+
++--------------------------------------------------+-------------+-----------+--------------------+
+| Figure (20 draws each)                           | Least       | Greatest  | Q codes            |
++==================================================+=============+===========+====================+
+| Q after both trims, sf, low R and C, 85 C,       | 3.910       | 4.078     | 21 to 29           |
+| 1.98 V, 10 Mohm and 1 Gohm                       |             |           |                    |
++--------------------------------------------------+-------------+-----------+--------------------+
+| Q after both trims, sf, high R and C, −40 C,     | 3.910       | 4.073     | 9 to 19            |
+| 1.62 V, 10 Mohm and 1 Gohm                       |             |           |                    |
++--------------------------------------------------+-------------+-----------+--------------------+
+| Q after both trims, ss_cold, 10 Mohm and 1 Gohm  | 3.897       | 4.092     | 10 to 20           |
++--------------------------------------------------+-------------+-----------+--------------------+
+| Q after both trims, ss_hot_lowrc, 10 Mohm and    | 3.929       | 4.076     | 23 to 30           |
+| 1 Gohm                                           |             |           |                    |
++--------------------------------------------------+-------------+-----------+--------------------+
+| Step decay at Q code 31, codes 0 and 31, 10 nA   |             | 0.704     |                    |
+| from 1 Gohm, sf, high R and C, −40 C, 1.62 and   |             |           |                    |
+| 1.98 V                                           |             |           |                    |
++--------------------------------------------------+-------------+-----------+--------------------+
 
-These come from the trim bench with 20 samples in the crossing
-configuration (`signoff sim`, the circuit of b03e202, before the 24 fixed
-C2 units and R1 at 128 units). The model prints the
-3-sigma spread of Q at each corner without the Q trim and after both trims
-(section 6).
+The whole of R1 (Q code 31) is set so that a part with a +3.3σ pair at the
+least damped crossing keeps positive damping with a 1 Gohm source, and the
+lowest-Q corner, ss_hot_lowrc, takes Q code 28 (design note 42). The model
+prints the 3-sigma spread of Q at each corner without the Q trim and after
+both trims (section 6).
 
 THD at each corner's trimmed codes is listed in the table below, from the
-thd bench and from the model, in the CI run on 8106772. At ss_hot_lowrc the
-bench's input scaling left the OUTPA peak outside 3% of 0.4·IBIAS, so it
-gave no value. The model's figure with the curve of `in` reads far above
-the bench at tt and the hot corners, and its amp curve alone reads under
-0.8% at every corner, so the model does not yet describe the distortion
-that the bench sees.
+thd bench and from the model, in the runs of the table above. At
+ss_hot_lowrc the bench's input scaling leaves the OUTPA peak outside 3% of
+0.4·IBIAS, because the section compresses where `in` nears 1.05 V and the
+array switches lose their drive, so it gives no value. The model leaves out
+the outputs' own swings, their sources' compliance and the array switches,
+so it reads under the bench at ss_hot and ss_hot_lowrc.
 
 +----------------+------------+-------------------+-------------------+
 | Corner         | Bench (%)  | Model, amp and in | Model, amp alone  |
 |                |            | (%)               | (%)               |
 +================+============+===================+===================+
-| tt             | 1.76       | 6.11              | 0.72              |
+| tt             | 0.83       | 0.74              | 0.76              |
 +----------------+------------+-------------------+-------------------+
-| ss_cold        | 1.56       | 0.82              | 0.78              |
+| ss_cold        | 0.93       | 0.82              | 0.83              |
 +----------------+------------+-------------------+-------------------+
-| ss_hot         | 2.02       | 10.11             | 0.69              |
+| ss_hot         | 1.23       | 0.74              | 0.73              |
 +----------------+------------+-------------------+-------------------+
-| ff_cold        | 1.37       | 2.18              | 0.76              |
+| ff_cold        | 0.85       | 0.79              | 0.80              |
 +----------------+------------+-------------------+-------------------+
-| ss_hot_lowrc   | no value   | 33.27             | 0.71              |
+| ss_hot_lowrc   | no value   | 0.39              | 0.69              |
 +----------------+------------+-------------------+-------------------+
 
-The specification holds THD at tt only (1% at most), where the bench misses
-it (signoff/pending, design note 38).
+The specification holds THD at tt only (1% at most), where the bench
+meets it.
 
 4 Typical curves
 ================
 
 Each curve below names its corner and view. The four section curves are
-written by `make plots` (scripts/plot_curves.py) at tt with every block as
-its schematic, including the core and the bias, on commit 25bb30b; Q against
-code and corner is written by `make model`
-(scripts/model_report.py) from the committed corner files.
+written by `make plots` (scripts/plot_curves.py) at tt and Q code 18 with
+every block as its schematic, including the core and the bias, on commit
+b7488ac; Q against code and corner at Q code 18 is written by `make
+model` (scripts/model_report.py) from the committed corner files of the
+same commit.
 
 .. figure:: response_tt.png
 
@@ -486,13 +518,13 @@ code and corner is written by `make model`
 
 .. figure:: model_q.png
 
-   Q against code at the five corners, from the model; the dots mark each
-   corner's trimmed code.
+   Q against code at the five corners at Q code 18, from the model; the
+   dots mark each corner's f0 trim at that Q code.
 
 .. figure:: q_source_tt.png
 
    Q against source resistance at code 12, 30 fF, tt, schematic. R1 is
-   centred with 10 Mohm; an open source raises Q by about 13%.
+   centred with 10 Mohm; a 1 Gohm source raises Q by about 12%.
 
 .. figure:: step_tt.png
 
@@ -505,27 +537,30 @@ code and corner is written by `make model`
 5 Trim
 ======
 
-The host runs two trims, f0 first. With the Q word at code 8 it measures
+The host runs two trims, f0 first. With the Q word at code 18 it measures
 f0 at capacitor codes 8 and 24, fits 1/f0 = a + b·code, which is exact for
 C = C0 + code·ΔC, and picks the code nearest 100 kHz, clamped to 0 to 31. A
 step is 1.8% to 3.8% of f0, so the nearest code lands within 1.9%. The
 arrays span 2.2:1 against an R·C spread of 0.705 to 1.365 of nominal over
 the kit's corners. The fixed part of 24 LSB leaves two codes at the high-f0
-end, and the tt point sits at code 11.
+end, and the tt point sits at code 12.
 
-At that capacitor code the host then measures Q, from the peak and the two
-−3 dB points, at Q codes 4 and 12. The damping is linear in B and B is
-linear in the Q code, so it fits 1/Q = a + b·code and picks the code
-nearest Q = 4, clamped to 0 to 15. A fit whose Q does not rise by at least
-1% a code is refused, because it cannot come from a working word. If the Q
-code moved f0 by more than half a capacitor step, the capacitor code is
-picked again. The Q word moves f0 by 0.2% to 0.46% over its 16 codes and
-`in` by at most 2.3 mV (qword bench, schematic Q word), far inside half a
-step, so the second pick has not been needed at any corner run.
+At that capacitor code the host then measures f0 and Q, from the peak and
+the two −3 dB points, at Q codes 8 and 24. The damping 1/(2π·f0·Q) and
+1/f0² are both linear in R1, and so in the Q code, so two lines through the
+probes predict f0 and Q at every Q code, and the host takes the code whose
+predicted Q lies nearest 4, clamped to 0 to 31. A fit whose Q does not rise
+by at least 1% a code is refused, because it cannot come from a working
+word. The Q word moves f0 by about 19% over its 32 codes (qword at tt), so
+the host scales both f0 probes by the ratio that the lines predict between
+Q code 18 and the picked code, and picks the capacitor code again. It then measures
+the section at both codes. Where the next Q code, with the measured Q scaled
+by the fit's step, lies nearer 4, the host moves the Q code by one and picks
+the capacitor code for it once more.
 
 The trim bench and the model run both procedures. The bench prints both
-codes, both clamps and whether f0 was picked again, and every Q and f0 row
-reads the section after both trims.
+codes, both clamps, the predicted f0 ratio and whether the final check moved
+the Q code, and every Q and f0 row reads the section after both trims.
 
 6 Model
 =======
@@ -546,8 +581,10 @@ file per corner; `make corner-files` copies them to tests/cases/, and
 - B = B0/(1 + jf/f_B), A = A0/(1 + jf/f_A), from tail and output conductance.
 - i_OUTPA = A·Ya·v_amp; f0 and Q come from the peak and the half-power points
   of the magnitude of i_OUTPA over i_s.
-- B against the Q code: B and OUTPB's admittance at `in` from the held core
-  at every one of the 16 Q codes at 100 kHz.
+- R1 against the Q code: R1's admittance at every one of the 32 Q codes at
+  100 kHz, from R1 on its held node and the vret follower. At a Q code the
+  fitted R1 is scaled by R1 there over R1 at Q code 18, and C_R1 moves by
+  the change of R1's capacitance.
 - THD: v(amp) = v0 + R·i + k2·i² + k3·i³ fitted over the signal's swing, with
   k2·I²/2 at 2f0 and k3·I³/4 at 3f0 carried to OUTPA as voltages in series
   with R2, and the same for the current into `in` against v(in) with OUTPB
@@ -587,12 +624,11 @@ netlists. The pictures are written by `make layout-png`
 +--------------+-----------------+------------+-------------------------------------------------+
 | Cell         | Size (um)       | Wiring (fF)| Arrangement                                     |
 +==============+=================+============+=================================================+
-| pisplit_core | 100.2 × 25.1    | 105        | Pair row of twelve half-units, each device's    |
+| pisplit_core | 100.2 × 25.1    | 139        | Pair row of twelve half-units, each device's    |
 |              |                 |            | halves mirrored about the centre, a dummy at    |
 |              |                 |            | each end; a cascode row above it in the same    |
-|              |                 |            | order (M1A and M1B W 10 / L 1 halves, one       |
-|              |                 |            | finger each of M2A's and M2B's cascodes,        |
-|              |                 |            | mirrored dummies), vcasn poly bus, tap ring     |
+|              |                 |            | order of W 10 / L 1 halves, one over each pair  |
+|              |                 |            | half-unit, vcasn poly bus, tap ring             |
 +--------------+-----------------+------------+-------------------------------------------------+
 | pisplit_bias | 229.7 × 62.5    | 900        | Fifteen nMOS columns with the 1x strings in     |
 |              |                 |            | columns 2, 7 and 12, five pMOS strings a side   |
@@ -601,9 +637,6 @@ netlists. The pictures are written by `make layout-png`
 |              |                 |            | dummy ends, twelve L 1 cascode fingers,         |
 |              |                 |            | start-up and cascode-gate branch, tap rings     |
 +--------------+-----------------+------------+-------------------------------------------------+
-
-The Q word's block, pisplit_qtrim, is not drawn yet, so the sizes above
-leave out the 171 and 43 cascode fingers that it holds.
 
 .. figure:: pisplit_core.png
 
@@ -632,26 +665,26 @@ corners (amp less tail, core bench), and every source is cascoded
 chain from vdd to vss is therefore the amp source (two devices), the pair's
 VGS, and the cascoded 6·IBIAS tail (two devices), and the levels are set so
 that each keeps a margin at the worst corner. The levels are listed in the
-table below (core bench, same run as section 3).
+table below (core bench, same runs as section 3).
 
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
 | Node              | tt    | ss_cold | ss_hot | ff_cold | ss_hot_lowrc | Set by                                  |
 +===================+=======+=========+========+=========+==============+=========================================+
-| tail (V)          | 0.271 | 0.255   | 0.245  | 0.276   | 0.261        | vref less the VGS of M2                 |
+| tail (V)          | 0.287 | 0.258   | 0.269  | 0.279   | 0.286        | vref less the VGS of M2                 |
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
-| in (V)            | 0.689 | 0.606   | 0.709  | 0.643   | 0.806        | vret follower, 30 units above vref      |
+| in (V)            | 0.712 | 0.615   | 0.741  | 0.650   | 0.832        | vret follower, 30 units above vref      |
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
-| amp (V)           | 1.082 | 1.078   | 1.060  | 1.083   | 1.156        | the pair's VGS above the tail           |
+| amp (V)           | 1.105 | 1.085   | 1.093  | 1.090   | 1.192        | the pair's VGS above the tail           |
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
-| vdd less amp (V)  | 0.718 | 0.542   | 0.560  | 0.897   | 0.464        | headroom of the cascoded IBIAS source   |
+| vdd less amp (V)  | 0.695 | 0.535   | 0.527  | 0.890   | 0.428        | headroom of the cascoded IBIAS source   |
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
-| outpa (V)         | 0.901 | 0.884   | 0.941  | 0.862   | 1.084        | the next-stage load                     |
+| outpa (V)         | 0.905 | 0.888   | 0.947  | 0.865   | 1.090        | the next-stage load                     |
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
-| Least VDS less    | 0.021 | 0.019   | 0.020  | 0.020   | 0.034        | the tail and its reference, core bench  |
+| Least VDS less    | 0.021 | 0.019   | 0.022  | 0.020   | 0.021        | the tail and its reference, core bench  |
 | VDSAT, sources (V)|       |         |        |         |              |                                         |
 +-------------------+-------+---------+--------+---------+--------------+-----------------------------------------+
 
-`in` sits 0.35 to 0.55 V above the tail, which keeps M2B out of its low-VDS
+`in` sits 0.36 to 0.55 V above the tail, which keeps M2B out of its low-VDS
 region and leaves the C2 switches, which sit on the `in` side, enough gate
 drive at ss_cold. The least margin of the bias devices is 7 mV at
 ss_hot_lowrc (the bias core's 2x cascode, bias_margins bench on the
@@ -670,12 +703,11 @@ biquad OUTPB's output conductance sits at `in` beside R1: it is an R1 term,
 on which Q moves 3.5 times as fast, not a B term (14 times). With a
 single-device source its conductance would be a sizeable part of 1/R1 and
 would move with the corner. Here every IBIAS source is a cascoded composite
-of the bias core's pMOS unit, so OUTPB's conductance is 1.65% to 1.93% of
+of the bias core's pMOS unit, so OUTPB's conductance is 0.08% to 0.12% of
 1/R1 over the five corners (core bench), and R1 is centred with it included.
-Its spread over the corners moves R1 by ±0.14% and Q by about ±0.5%. The
-tail is a cascoded 6·IBIAS sink at 0.25 V or more, so that its conductance
-pulls B down by only 1.7% (B 1.958 to 1.966 held), which R1's centring also
-absorbs.
+Its spread over the corners moves R1 by ±0.02%. The tail is a cascoded
+6·IBIAS sink at 0.25 V or more, so that its conductance pulls B down by
+0.4% to 1.1% (B 1.978 to 1.993 held), which the Q word takes up.
 
 8.3 Temperature drift of R2
 ---------------------------
@@ -699,19 +731,20 @@ differ only in temperature, are listed in the table below.
 | gm·R_B of the bias core's 1x | 0.4766         | 0.4710        | −1.2%  | bias_margins, schematic bias |
 | side                         |                |               |        |                              |
 +------------------------------+----------------+---------------+--------+------------------------------+
-| R2 (kohm)                    | 182.8          | 192.4         | +5.3%  | model, extracted core, bias  |
+| R2 (kohm)                    | 189.6          | 198.3         | +4.6%  | model, extracted core, bias  |
 +------------------------------+----------------+---------------+--------+------------------------------+
-| R1 (kohm)                    | 408.5          | 432.3         | +5.8%  | model                        |
+| R1 at Q code 18 (kohm)       | 369.7          | 393.3         | +6.4%  | model                        |
 +------------------------------+----------------+---------------+--------+------------------------------+
-| R1/R2                        | 2.234          | 2.247         | +0.5%  | model                        |
+| R1/R2                        | 1.950          | 1.984         | +1.7%  | model                        |
 +------------------------------+----------------+---------------+--------+------------------------------+
 
-R1/R2 moves 0.5% over the temperature range, which moves Q by about 2%, and
-the trim takes up the 5% drift of f0. gm·R_B falls as the inversion level
-rises, so R1/R2 drifts most with IBIAS itself: at ss_hot_lowrc (IBIAS
-2.2 uA) it is 2.175 against 2.234 at tt (model). The bias_margins figures come
-from `signoff sim signoff/pisplit_core.toml bias_margins` at the five corners
-on commit 25bb30b.
+R1/R2 moves 1.7% over the temperature range, which moves Q by about 6%,
+and the host's two trims take up that and the drift of f0. gm·R_B falls as
+the inversion level rises, so R1/R2 drifts with IBIAS itself: at
+ss_hot_lowrc (IBIAS 2.2 uA) it is 1.939 against 1.957 at tt (model, same
+runs as section 3). The bias_margins figures come from `signoff sim
+signoff/pisplit_core.toml bias_margins` at the five corners on commit
+25bb30b.
 
 9 Open items
 ============
@@ -719,17 +752,18 @@ on commit 25bb30b.
 The items that are open are listed in signoff/pending, which CI prints.
 They are:
 
-- Q under mismatch after both trims is run over the draws at one of the
-  four extreme crossings only (`make q-mismatch` holds all four).
-- The 3-sigma Q spread without the Q trim (stretch row, 15%) and σ/mean of
-  Q at most 7.5% (a design target) are missed. The pair alone gives σ of Q
-  near 6.8%, and a pair unit of twice the area takes the OUTM bandwidth under
-  5 MHz at ss_hot. The Q trim takes the spread out for the host.
-- B held within 0.5% of 2 is missed at the hot crossings (1.973), and OUTPB
-  over OUTPA within 0.3% of 2 with the Q word at code 8 (1.983 to 2.015).
-  Both meet the specification's ratio row of 1.98 to 2.02.
+- The 3-sigma Q spread without the Q trim (stretch row, 15%) is missed. The
+  pair sets the floor, and a pair unit of twice the area takes the OUTM
+  bandwidth under 5 MHz at ss_hot. The Q trim takes the spread out for the
+  host.
+- B held within 0.5% of 2 is missed at the hot crossings (1.973), which the
+  Q word takes up.
 - The sources and the tail keep less than 50 mV of margin beyond the signal
-  swing at ss_hot_lowrc.
-- Two hot crossings take capacitor code 0.
-- pisplit_sources, pisplit_qtrim, R1 and the arrays are not drawn, and the
-  whole section is not assembled in layout.
+  swing at ss_hot_lowrc, and there Q at held codes moves by 10.3% from
+  1.62 V to 1.98 V.
+- OUTPA THD is over 1% at ss_hot and gives no value at ss_hot_lowrc at the
+  trimmed codes (the specification holds THD at tt).
+- The crossing sweep and the sweep under mismatch run outside CI.
+- pisplit_sources, R1 with the Q word and the arrays are not drawn, the whole
+  section is not assembled in layout, the views a user integrates are not
+  built, and the fourth-order mode is not designed.

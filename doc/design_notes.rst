@@ -498,3 +498,64 @@ capacitor code 0, unclamped, at 101.3 kHz.
 The same run ended SIGNOFF FAIL on the THD row although the row was listed
 as missed, because signoff/pending named it by the row alone. A listed
 sign-off item takes the configuration, check and row (pisplit:spec:...).
+
+40 OUTPB over OUTPA at the trimmed Q codes
+==========================================
+
+The first Q word moved one of M2A's 172 cascode fingers from `outpa` to
+`in` per code, so OUTPB over OUTPA moved about 0.9% a code and was 2 only
+near Q code 8, where the core bench held the word. At the codes that both
+trims pick the ratio was 1.950 at tt (capacitor code 11, Q code 5; ratio at
+tt, extracted core), outside 1.98 to 2.02. No bench took the ratio at the
+trimmed codes, and the own row core_ratio_trimmed now does. Fix: the word
+moved into R1, on which the damping is linear, and the pair's cascodes are
+one W 20 / L 1 device a unit again, so nothing of the word is on `in` or on
+the inner drains. The word's DC pool went with it, and the vret lift is
+back at 30 units.
+
+R1 is a fixed part from `in` and groups of 1.5, 3, 6, 12 and 24 units
+toward `vret`, each shorted by a switch while its bit is low, so code 31 is
+the whole string. A one-unit LSB (31 units in all) covered the five corners
+(Q = 4 at Q codes 12.6 to 22.7 at capacitor code 13, qword at each) but not
+the pair's 3 sigma about them, about 11 units each way, so the LSB is 1.5
+units. Every node of the word sits at vret's level, 0.61 V at ss_cold and
+0.83 V at ss_hot_lowrc, where a standard-VT nfet_01v8 of W 10 um had 6.8
+kohm at 0.85 V and 1.62 V (ss, 85 C) against 400 ohm at 0.6 V. The
+switches are nfet_01v8_lvt of W 80 um.
+
+With nothing of the word on `in` or `xa`, OUTPA THD at tt fell from 1.76%
+to 0.84% (thd at tt), which bears out note 38's reading that the steered
+fingers' drains on `in` and their load on `xa` carried the distortion.
+
+41 Q over the codes without the Q word's block
+==============================================
+
+Taking the word's fingers and switches off `in` left the 24 fixed C2 units
+of note 35 balancing capacitance that was no longer there, and Q fell with
+the f0 code at every corner but ss_hot_lowrc: 4.16 at code 0 to 3.74 at
+code 28 at tt, a spread of 6.4% to 6.6% at tt and ss_cold against 5%
+(qcodes at each). Fix: 18 fixed C2 units, which leave 1.2% to 3.2% over the
+five corners (qcodes at each; 1.7% to 3.1% on the circuit as it stands).
+C2/C1 fell with them by about 2% at code 12, which moved every corner two
+Q codes up, and R1's fixed part went from 100 to 104 units to bring tt
+back to Q code 13 before note 42 set it.
+
+42 Damping at the top Q code
+============================
+
+On the first cut of the R1 word (100 fixed units, the whole string 146.5
+units) 4 of 20 draws at sf, high R and C, −40 C, 1.62 V had negative
+damping at Q code 31 with a 1 Gohm source, and one oscillated at 101 kHz
+(design review W1). A Q code moves 1/Q by about 0.009, so 31 codes span
+more than the whole damping at Q = 4, and the top codes of a high-Q part
+reach zero. Fix: the whole string is set by the damping at that crossing.
+AC runs of the section at Q codes 16 to 31 with a 1 Gohm source over 20
+draws (a probe deck outside the project) gave 1/Q at code 31 of 0.036 mean
+and 0.023 sigma with a string of 150.5 units, and 0.078 mean and 0.023
+sigma with 142.5 units (96 fixed), 3.4 sigma. The lowest-Q corner,
+ss_hot_lowrc, then trims to Q code 28, and its 20 draws to codes 23 to 30
+(make q-mismatch). The step at Q code 31, 10 nA from 1 Gohm, decays to
+0.621 at worst at ss_cold and 0.704 at the two sf, high R and C, −40 C
+crossings over 20 draws each, and the own row step_decay_open_source holds
+it at ss_cold in CI. The reference Q code of the f0 probes moved with it
+to 18, where tt has Q near 4.

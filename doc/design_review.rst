@@ -30,6 +30,13 @@ bench and branch of work that gave them; "schematic" there means that the
 sources, R1, the arrays and the Q word's block are schematics while the core
 and the bias are extracted, unless a row says otherwise.
 
+The Q word then moved into R1 (Q8). Its first cut, with 100 fixed units,
+24 fixed C2 units and the whole string at 146.5 units, was read and run by
+one reviewer who had no part in it, with the specification and the plan
+beside it, by hand calculation, `signoff sim` and decks of its own on the
+sign-off's cells (W1 to W7). The rows give the reviewer's figures on that
+cut and, under the fix, the figures of the circuit as it stands.
+
 1 Findings
 ==========
 
@@ -62,9 +69,8 @@ and the bias are extracted, unless a row says otherwise.
      - tt, 0.4·IBIAS peak. The pair's input voltage is not linear in its
        current and drives C2 inside the loop, so THD rises with gm/ID.
      - gm/ID of 8.8 at tt (W 1.65 um, L 6 um). THD was 0.87% before the
-       cascodes and the Q word; it is 1.76% in the CI run on 8106772, with
-       the second and third harmonics near 1% each, and the row is listed
-       as missed (design note 38).
+       cascodes and the Q word, 1.76% with the first Q word on `in` (design
+       note 38), and is 0.83% with the word in R1 (thd at tt on b7488ac).
      - thd bench (outpa_thd); the model's distortion term is pending
    * - R4
      - serious
@@ -198,8 +204,10 @@ and the bias are extracted, unless a row says otherwise.
      - Bias core and sources in composites of the units, two deep, and the
        σ of Q split by device group (make mismatch). Not reached: σ/mean is
        9.4% and 10.0%, Q 3.40 to 5.01 over the draws, every draw decays.
+       With the K = 4 bias and the Q word in R1, σ/mean at Q code 18 is
+       5.40% and 5.42% (step_ends, 20 draws at tt on b7488ac).
      - step_ends (q per draw, q_sigma_code0 and q_sigma_code31); the
-       model's Q budget by group; pending (q_sigma)
+       model's Q budget by group
    * - R16
      - moderate
      - Any code. A dead signal path leaves both decay windows at numerical
@@ -215,10 +223,10 @@ and the bias are extracted, unless a row says otherwise.
        MIM's own corners (−15% and +17%), which the other parts do not.
      - Switches sized to R_on·C (0.55 um per unit, 1.25 ns at ss_hot_lowrc
        and 0.23 ns at ss_cold), per-unit plate parasitics that scale with
-       the code, and fixed MIM units that balance the fixed remainder,
-       24 since the Q word put its switches and drains on `in` (design note
-       35). The code spread stays under 3.83% at the five corners, which
-       include both capacitor corners (qcodes, CI run on 8106772).
+       the code, and fixed MIM units that balance the fixed remainder, 18
+       since the Q word left `in` (design notes 35 and 41). The code spread
+       stays under 3.11% at the five corners, which include both capacitor
+       corners (qcodes on b7488ac).
      - qcodes at five corners; switch_time_constant
    * - R18
      - moderate
@@ -226,9 +234,9 @@ and the bias are extracted, unless a row says otherwise.
        at their limits fall outside 3.6 to 4.4.
      - The pair's share is 6.6% and 7.1% of Q at codes 0 and 31 (model
        bench, tt). A pair unit of twice the area takes the OUTM bandwidth
-       under 5 MHz at ss_hot, so the floor stands and the 7.5% target is
-       recorded as missed.
-     - step_ends; the model's Q budget; pending (q_sigma)
+       under 5 MHz at ss_hot, so the floor stands. The 7.5% target is met
+       at tt with the word in R1 (5.40% and 5.42%, step_ends on b7488ac).
+     - step_ends; the model's Q budget
    * - R19
      - moderate
      - A larger drop on R_B costs headroom or doubles the supply current.
@@ -260,28 +268,23 @@ and the bias are extracted, unless a row says otherwise.
        and C, 85 C, 1.98 V (code 22) 28 had Q under 3.0, at sf, high R and C,
        −40 C, 1.62 V σ/mean was 15.2%, and 52 of 300 draws at the six extreme
        crossings fell outside 3.0 to 5.5.
-     - The repairs of R23 and R25, then a 4-bit Q word that the host trims
-       like f0 (Q codes 4 and 12, 1/Q fitted linear in the code, nearest to
-       4). At sf, high R and C, −40 C, 1.62 V all 40 draws (20 with a 10 Mohm
-       and 20 with a 1 Gohm source) end within 3.91 to 4.07 after both trims
-       (trim, 20 samples). The nominal part trims to 3.93 to 4.07 at all 60
-       crossings (crossings, CI at b03e202), sf, low R and C, 85 C, 1.98 V at
-       Q code 13. The other three extreme crossings are not yet run over the
-       draws.
+     - The repairs of R23 and R25, then a Q word that the host trims like f0,
+       now the 5-bit word on R1 (Q8, W1). Over 20 draws at each of the four
+       extreme crossings, with a 10 Mohm and a 1 Gohm source, every part
+       ends within 3.897 to 4.092 after both trims, at Q codes 9 to 30 with
+       nothing clamped (make q-mismatch on b7488ac).
      - q_trimmed_mismatch in sweeps/q_mismatch.toml (make q-mismatch, outside
-       CI for its run time); pending
+       CI for its run time), listed in signoff/pending
    * - R23
      - serious
      - M2B drained into in and M2A into outpa, so B was 1.958 to 1.966 held
        and 1.926 to 1.937 into R1, OUTPB over OUTPA read 1.9802 at fs, high R
        and C, −40 C, 1.62 V, and R1 sat at 2.23·R2.
      - Every pair unit drains through its own cascode at vcasn, which is
-       built on the tail. Before the Q word OUTPB over OUTPA was 1.997 to
-       1.999 over the 60 crossings and B held 1.980 to 1.993 at the five
-       corners (core). With the word at Q code 8 the ratio is 1.987 to 2.015
-       at the five corners (core, schematic Q word). B held stays low at the
-       85 C crossings, 1.973 at its worst, from the tail sink and vcasn's
-       feed.
+       built on the tail, and the Q word sits in R1 (Q8). OUTPB over OUTPA is
+       1.9972 to 1.9991 over the 60 crossings (make crossings on b7488ac). B
+       held stays low at the 85 C crossings, 1.973 at its worst, from the
+       tail sink and vcasn's feed.
      - core bench in sweeps/crossings.toml (core_ratio, core_ratio_target as
        a stretch row)
    * - R24
@@ -295,19 +298,16 @@ and the bias are extracted, unless a row says otherwise.
        and prints the amp curve alone beside it, and its scope (OUTPA's and
        OUTM's own swings, the sources' and switches' compliance are outside
        it) stands in its docstring and the datasheet. The margins beyond the
-       swing are not met at ss_hot_lowrc (amp source −123 mV, tail −3 mV,
-       core bench).
+       swing are not met at ss_hot_lowrc (amp source −116 mV, tail −5 mV,
+       core bench on b7488ac).
      - trimmed thd and noise benches, outpa_thd_corners; model bench thd_pct;
        headroom_budgets in signoff/pending
    * - R25
      - moderate
      - Five hot, high R and C crossings took code 0.
-     - Fixed part of 24 LSB in place of 26. With the cascoded core, the Q
-       word and the K = 4 bias the crossings take codes 0 to 27, and ff, high
-       R and C, 85 C still takes code 0 at both supplies, unclamped
-       (crossings, CI at b03e202). Pending.
-     - trim bench code and clamped, sweeps/crossings.toml;
-       trim_range_high_end in signoff/pending
+     - Fixed part of 24 LSB in place of 26. The crossings take capacitor
+       codes 2 to 28, none clamped (make crossings on b7488ac).
+     - trim bench code and clamped, sweeps/crossings.toml
    * - R26
      - serious
      - Plain make on a fresh clone stopped for want of the bias layout.
@@ -399,10 +399,9 @@ and the bias are extracted, unless a row says otherwise.
        M2A's), and its step in 1/Q stays within ±5% over the corners. Step
        decay at Q code 15 over 20 draws at tt is 0.002 to 0.180 (step_ends),
        and a step at Q code 15 with a 1 Gohm source at sf, high R and C, −40
-       C, 1.62 V decays (0.084, Q 7.38, scratch deck). That case over 20
-       draws is not yet run on the final design.
-     - step and step_ends at Q code 15; the 1 Gohm draw case pending with
-       q_mismatch_sweep
+       C, 1.62 V decays (0.084, Q 7.38, scratch deck). The word in R1 met
+       the same case again (W1).
+     - step and step_ends at the top Q code; step_decay_open_source
    * - Q4
      - moderate
      - An inner drain at tail + 0.2 V leaves the pair in triode when hot
@@ -435,3 +434,68 @@ and the bias are extracted, unless a row says otherwise.
      - The DC pool leaves a constant 7.5 LSB drawn from in, and the vret lift
        string gains six units to cancel it.
      - core bench levels
+   * - Q8
+     - serious
+     - OUTPB over OUTPA at the trimmed Q codes: 1.950 at tt (codes 11 and 5).
+     - The Q word moved into R1, one cascode per pair unit; 1.997 to 1.999.
+     - ratio bench, core_ratio_trimmed
+   * - W1
+     - serious
+     - sf, high R and C, −40 C, 1.62 V, capacitor code 0, Q code 31, 1 Gohm
+       source: 4 of 20 draws with negative damping, one oscillating at
+       101 kHz. A Q code moves 1/Q by about 0.009, so 31 codes span more
+       than the whole damping at Q = 4.
+     - The whole string is 142.5 units, set by the damping of that crossing
+       with a 1 Gohm source, and the lowest-Q corner trims to Q code 28.
+       Step decay at Q code 31, 10 nA from 1 Gohm, 20 draws: 0.621 at
+       ss_cold, 0.704 at the sf crossings (note 42).
+     - step_decay_open_source at ss_cold (20 draws, 10 nA from 1 Gohm); the
+       same row at the two sf, high R and C, −40 C crossings in `make
+       q-mismatch`
+   * - W2
+     - serious
+     - The model bench still instantiated the first word's block and stopped
+       at once, so model_f0_agreement gave no value; eight model tests
+       failed.
+     - Model and model bench on the R1 word: R1's admittance at every Q
+       code, the fitted R1 scaled to the Q code. Model against
+       transistors on f0 within 0.21%, on Q within 1.5%, at five corners.
+     - model bench at five corners; pytest
+   * - W3
+     - moderate
+     - OUTPA THD 1.30% at ss_hot, and no value at ss_hot_lowrc, where the
+       output peak stops at 0.864 uA with `in` reaching 1.05 V. The array
+       switches lose their drive at `in`'s high peak; the Q word is not the
+       cause.
+     - None in this change. THD at the trimmed codes is 1.23% at ss_hot and
+       0.83% at tt, where the specification holds it.
+     - outpa_thd_corners (stretch), listed in signoff/pending
+   * - W4
+     - moderate
+     - ss_hot_lowrc trimmed at 1.62 V and held at 1.98 V: Q 4.035 to 4.465
+       (+10.7%), against the plan's 3%. The amp source's cascode keeps 21 mV
+       at 1.62 V; an ideal Q word switch moves Q alike.
+     - None in this change. With the codes held, 4.001 to 4.414 (+10.3%);
+       the other corners move by 0.8% at most.
+     - trim bench with held codes, listed in signoff/pending
+   * - W5
+     - minor
+     - σ/mean of Q over 20 draws read 16.3% and 12.9% at Q code 31, where
+       Q is near 9, so it could not be set against the 7.5% target at Q = 4.
+     - step_ends takes Q at Q code 18, where Q is near 4 at tt, and the step
+       at Q code 31: 5.40% and 5.42% over 20 draws at tt.
+     - step_ends (q_sigma_code0 and q_sigma_code31, stretch)
+   * - W6
+     - minor
+     - signoff/pending still listed the distortion and ratio rows, met, and
+       described the first word's block.
+     - Pending list rewritten for the R1 word.
+     - `signoff run`
+   * - W7
+     - minor
+     - The Q fit's prediction is off the measured Q at the final codes by up
+       to 1.92% (sf, high R and C, −40 C, 1 Gohm), against the plan's 0.3%.
+     - The final measurement and the one-step check take up the error;
+       every trim lands inside 3.6 to 4.4. Q over the f0 code moves Q by up
+       to 3.1% over the f0 codes (qcodes).
+     - trim bench at five corners; q_trimmed_target; `make q-mismatch`
