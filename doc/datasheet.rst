@@ -79,8 +79,8 @@ The section is built of six cells, listed in the table below.
 =======
 
 The ports are listed in the table below. Every figure of section 3 holds for
-the source and loads in the last column, because the testbenches are built on
-them.
+the source and the reference loads in the last column, because the
+testbenches are built on them.
 
 +----------------+-----------+-------------------------+--------------------------------------------+
 | Port           | Direction | DC level                | Function and conditions                    |
@@ -93,9 +93,8 @@ them.
 |                |           |                         | source (section 4)                         |
 +----------------+-----------+-------------------------+--------------------------------------------+
 | outpa          | output    | 0.86 to 1.09 V          | +7 centre-band current on IBIAS of DC.     |
-|                |           |                         | Load: one diode-connected nfet_01v8 of     |
-|                |           |                         | W 0.5 um and L 5 um per IBIAS, holding     |
-|                |           |                         | OUTPA at 0.75 V or more                    |
+|                |           |                         | Reference load: one diode-connected        |
+|                |           |                         | nfet_01v8 of W 0.5 um and L 5 um per IBIAS |
 +----------------+-----------+-------------------------+--------------------------------------------+
 | outm           | output    | 0.86 to 1.09 V          | −14 centre-band current on 2·IBIAS of DC.  |
 |                |           |                         | Load: two such devices in parallel         |
@@ -109,10 +108,13 @@ them.
 |                |           |                         | the whole of R1                            |
 +----------------+-----------+-------------------------+--------------------------------------------+
 
-A short, wide next-stage diode (W 5 um, L 0.5 um) pulls OUTPA and OUTM down
-to the tail level and takes the pair out of saturation; with it the trimmed
-Q fell to 2.62 at tt on an earlier revision (trim bench, load swapped,
-outside CI).
+A wider next-stage diode of W 2.19 um and L 5 um brings OUTPA to 0.70 to
+0.75 V over the five corners, and OUTPB over OUTPA then stays within 1.997
+to 2.000 (ratio bench with that load at the trimmed codes, outside CI, on
+b7488ac); the other figures of section 3 are not run with it. A short, wide
+next-stage diode (W 5 um, L 0.5 um) pulls OUTPA and OUTM down to the tail
+level and takes the pair out of saturation; with it the trimmed Q fell to
+2.62 at tt on an earlier revision (trim bench, load swapped, outside CI).
 
 3 Electrical characteristics
 ============================
@@ -292,7 +294,7 @@ are the reference diodes unless a row says otherwise.
      - 27.6
      - 26.7
      - 46.9
-     - supply
+     - supply; startup's forced-on point agrees
    * - Start-up after a 1 us ramp (us)
      - 50
      - 3.52
@@ -557,6 +559,15 @@ Q code 18 and the picked code, and picks the capacitor code again. It then measu
 the section at both codes. Where the next Q code, with the measured Q scaled
 by the fit's step, lies nearer 4, the host moves the Q code by one and picks
 the capacitor code for it once more.
+
+The host trims again after a change of temperature of 20 K. At held codes
+f0 falls by up to 0.09%/K on heating (between 56 and 85 C) and rises by up
+to 0.05%/K on cooling (between 0 and 27 C): trimmed at tt and 27 C (codes
+12 and 19, 100.94 kHz) and held, f0 is 103.35, 102.19, 99.08 and 96.49 kHz
+at −40, 0, 56 and 85 C (trim bench with held codes at tt, on 3406ae8).
+With the trim's residual of up to 1.9%, a change of 20 K keeps f0 within
+96 to 104 kHz. Q at the held codes stays within 3.88 to 4.09 over the same
+range.
 
 The trim bench and the model run both procedures. The bench prints both
 codes, both clamps, the predicted f0 ratio and whether the final check moved

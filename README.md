@@ -181,9 +181,10 @@ tests/faults/ that the sign-off applies to a copy.
 | outpb_half_on_outpa | one OUTPB half-unit's drain drawn on OUTPA in the core layout | LVS of pisplit_core |
 
 The project's own rows guard the ports and the design's own mechanisms:
-outpa_level and outm_level hold both outputs at 0.75 V or more, q_source_cap
-and step_decay_source_cap repeat the trim and step benches with 30 fF and
-100 fF at `in`, q_source_res holds Q with a 1 Gohm source,
+outpa_level and outm_level hold both outputs at 0.75 V or more on the
+reference loads, q_source_cap and step_decay_source_cap repeat the trim and
+step benches with 30 fF and 100 fF at `in`, q_source_res holds Q with a
+1 Gohm source,
 q_trimmed_target holds Q after both trims within 3.6 to 4.4 at every corner,
 core_ratio_trimmed holds OUTPB over OUTPA at the codes both trims pick, and
 step_decay_open_source holds the damping at the top Q code with a 1 Gohm
