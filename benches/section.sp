@@ -5,8 +5,8 @@
 
 .param vin0 = 0.6
 .param csrc_ff = 30
-.param code = 13
-.param q_code = 14
+.param code = 12
+.param q_code = 19
 
 * Section at the codes the trims pick at tt, 10 Mohm source, next-stage loads
 xdut   vdd 0 in outpa outm trim4 trim3 trim2 trim1 trim0 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 pisplit
