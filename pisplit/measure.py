@@ -130,10 +130,10 @@ def peak_and_q(freq, mag):
 # Production trim
 # ---------------------------------------------------------------------------
 
-def _reciprocal_line(code_a, value_a, code_b, value_b):
-    """a and b of 1/value = a + b*code through two points."""
-    b = (1 / value_b - 1 / value_a) / (code_b - code_a)
-    return 1 / value_a - b * code_a, b
+def _line(code_a, value_a, code_b, value_b):
+    """a and b of value = a + b*code through two points."""
+    b = (value_b - value_a) / (code_b - code_a)
+    return value_a - b * code_a, b
 
 
 def _nearest_code(ideal, codes):
@@ -160,7 +160,7 @@ def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     if codes < 1:
         raise ValueError("there must be at least one code")
 
-    a, b = _reciprocal_line(code_a, f0_a, code_b, f0_b)
+    a, b = _line(code_a, 1 / f0_a, code_b, 1 / f0_b)
     if b == 0:
         raise ValueError("f0 does not move with the code")
 
@@ -170,12 +170,6 @@ def fit_trim(code_a, f0_a, code_b, f0_b, target_hz=100e3, codes=32):
     if period <= 0:
         raise ValueError(f"the fit gives no positive f0 at code {code}")
     return Trim(code, code != nearest, a, b, 1 / period)
-
-
-def _line(code_a, value_a, code_b, value_b):
-    """a and b of value = a + b*code through two points."""
-    b = (value_b - value_a) / (code_b - code_a)
-    return value_a - b * code_a, b
 
 
 def _q_line(damping, period, code):
@@ -308,11 +302,10 @@ def trim_both(centre, f0_codes=(8, 24), q_codes=(8, 24), reference_qcode=18,
 
     # one Q step from the final measurement
     qcode, qclamped, stepped = q_fit.code, q_fit.clamped, False
-    here = _q_line(q_fit.damping, q_fit.period, qcode)[0]
     for neighbour in (qcode - 1, qcode + 1):
         there = _q_line(q_fit.damping, q_fit.period, neighbour) \
             if 0 <= neighbour < qcodes else None
-        if there is not None and abs(final.q * there[0] / here - target_q) \
+        if there is not None and abs(final.q * there[0] / q_fit.q - target_q) \
                 < abs(final.q - target_q):
             qcode, qclamped, stepped = neighbour, False, True
             trim, ratio, final = picked(qcode)
